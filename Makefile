@@ -1,0 +1,44 @@
+# drumbeat-ring: build, test and run targets. Every simulation runs ngspice with one thread;
+# run folders are under build/ (never committed).
+PYTHON ?= python3
+CORNER ?= tt
+SIGNOFF ?= signoff
+
+.PHONY: all build test run signoff review f1 f2f3 f6 counter cp-match loop-behav clean
+
+all: build
+
+# Build: every circuit file elaborates in ngspice with the kit's models (pll_core with all
+# twelve leaf blocks, at the typical corner); an unknown device, model or port count fails.
+build:
+	$(PYTHON) benches/run_deck.py benches/elaborate.sp --corner tt --out build/run/elaborate-tt
+
+# The README's test command: the whole sign-off on each configuration in signoff/.
+# Exits non-zero when any run ends in SIGNOFF FAIL or ERROR (OPEN: every failure is pending).
+test:
+	@status=0; for cfg in signoff/*.toml; do \
+	  case "$$cfg" in *.limits.toml) continue ;; esac; \
+	  echo "--- $(SIGNOFF) run $$cfg"; $(SIGNOFF) run "$$cfg" || status=1; \
+	done; exit $$status
+
+# The README's run command: the whole transistor loop locking at one corner, with its figures.
+run:
+	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --out build/run/loop-$(CORNER)
+
+# Runs named in docs/review.md, one deck each, at one corner (CORNER=tt by default).
+f1:
+	$(PYTHON) benches/run_deck.py benches/f1_divider.sp --corner $(CORNER)
+f2f3:
+	$(PYTHON) benches/run_deck.py benches/ring.sp --corner $(CORNER)
+f6:
+	$(PYTHON) benches/run_deck.py benches/f6_lockdet.sp --corner $(CORNER)
+counter:
+	$(PYTHON) benches/run_deck.py benches/counter.sp --corner $(CORNER)
+cp-match:
+	$(PYTHON) benches/run_deck.py benches/cp_match.sp --corner $(CORNER)
+loop-behav:
+	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --behav all --out build/run/loop-behav-$(CORNER)
+review: f1 f2f3 f6
+
+clean:
+	rm -rf build

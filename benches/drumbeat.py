@@ -1,0 +1,462 @@
+#!/usr/bin/env python3
+"""drumbeat-ring's closed-loop bench (mode `loop`).
+
+    python3 benches/drumbeat.py loop                       # in signoff (command bench)
+    python3 benches/drumbeat.py loop --corner tt --out build/work/loop/X \\
+            [--behav all | --behav ring,replica,...] [--ratio N,k] [--tstop US]
+
+In signoff the environment gives SIGNOFF_HEADER (the corner's models and
+`.param vdd`), SIGNOFF_NETLIST (the twelve leaf cells as transistors),
+SIGNOFF_DIR (the work folder), SIGNOFF_CORNER and SIGNOFF_VDD. Outside signoff
+(--corner) the script writes the header itself (benches/run_deck.py) and a cell
+netlist that takes circuits/<cell>.spice for every cell except those named in
+--behav, which come from benches/behav/<cell>.spice (bench models).
+
+The run, as the start-up logic would do it:
+ 1. Band search: short runs of bias + replica + ring + the four phase buffers with
+    vctrl at vdd/2; a binary search over the 5 band bits (a higher code is slower)
+    ends on the band whose frequency is nearest the target (N + k/8) * 50 MHz.
+    Two more runs at vdd/2 -+ 0.1 V give Kvco, and the pump code is chosen for
+    fc = Icp*R*Kvco/(2 pi (N + k/8)) = 2 MHz with R = 11 kOhm, Icp = 12.5 uA (code + 1).
+ 2. Open-loop pre-run of pll_core (preset on, pump off, no ref) to learn when fdiv
+    rises. The main run is the same up to the first ref edge, so the reference can
+    be placed from it: ref stays low until one clearing edge 3 ns after an fdiv edge
+    (it answers the dn that unanswered fdiv edges leave pending in a tristate PFD;
+    without it the PFD starts a cycle out and pumps the wrong way), then rises every
+    20 ns from 1 ns before the next fdiv edge, so that ref leads fdiv by 1 ns at the
+    first comparison after the loop closes.
+ 3. Main run: rstb low for 5 ns, preset_en = 1 and cp_en = 0 while the ring and
+    divider start, then the loop closes (cp_en rises, preset_en falls) 5 ns after the
+    first regular reference edge; trap, max step T/50 of 800 MHz, bounded by
+    simulated time and a step limit.
+Figures (lines `name = number`):
+  lock_time_us           closing to the first reference cycle from which the phase
+                         error stays within 50 ps of the settled error to the end of
+                         the run (which must go on >= 0.5 us after it)
+  static_phase_error_ps  mean of (fdiv rising - ref rising) once locked:
+                         positive = fdiv lags ref
+  power_mw               mean of -i(vdd) * vdd over whole reference cycles once locked
+                         (the pll_core supply only; stimuli have their own sources)
+  sim_seconds            wall time of the main run
+A figure that could not be measured is printed as a failing value (lock_time_us =
+999, static_phase_error_ps = 99999, power_mw = 999) and the script exits non-zero;
+so does any ngspice error. The phase-error trace goes to loop_phase_error.csv in
+the work folder.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
+         "lpf", "preset", "lockdet", "outbuf"]
+FREF = 50e6            # reference frequency
+TREF = 1 / FREF
+R_LPF = 11e3           # loop filter resistor (architecture, section Loop and budgets)
+FC = 2e6               # loop bandwidth target
+ICP_LSB = 12.5e-6      # pump current per code step: Icp = 12.5 uA * (code + 1)
+TMAX = 1 / 800e6 / 50  # max time step: T/50 of the 800 MHz ring
+PHASE0 = 1e-9          # ref leads fdiv by this much at the first comparison after closing
+T_RSTB = 5e-9          # rstb low until here
+T_CLOSE_MIN = 150e-9   # earliest closing: ring, bias and divider have started
+LOCK_BAND = 50e-12     # lock: within 50 ps of the settled phase error
+HOLD = 0.5e-6          # ... held at least this long to the end of the run
+FAIL = {"lock_time_us": 999, "static_phase_error_ps": 99999, "power_mw": 999}
+
+
+# ---------------------------------------------------------------- measuring functions
+def rising_edges(t, v, th):
+    """Times where v crosses th upwards, linearly interpolated between time points."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def frequency(edges, t_from):
+    """Mean frequency of the rising edges after t_from (None if fewer than 8)."""
+    e = edges[edges >= t_from]
+    if len(e) < 8:
+        return None
+    return (len(e) - 1) / (e[-1] - e[0])
+
+
+def phase_errors(ref_edges, fdiv_edges, t_from):
+    """Per reference cycle from t_from: (ref edge time, fdiv edge - ref edge), the fdiv
+    edge taken as the one nearest the ref edge. Positive = fdiv lags ref."""
+    out = []
+    for tr in ref_edges[ref_edges >= t_from]:
+        if len(fdiv_edges) == 0:
+            break
+        j = np.argmin(np.abs(fdiv_edges - tr))
+        out.append((tr, fdiv_edges[j] - tr))
+    return np.array(out).reshape(-1, 2)
+
+
+def lock_time(pe, t_close, t_end, band=LOCK_BAND, hold=HOLD, settle_window=0.25e-6):
+    """Lock instant from a phase-error trace pe[:, (t, error)].
+    The settled error is the mean over the last settle_window of the trace; the lock
+    instant is the first cycle from which every error stays within band of it. Returns
+    (lock_time_s from t_close, settled error, lock instant) or None when the trace never
+    settles or the run does not go on for hold after the lock instant."""
+    if len(pe) < 5:
+        return None
+    tail = pe[pe[:, 0] >= t_end - settle_window, 1]
+    if len(tail) < 3:
+        return None
+    settled = tail.mean()
+    bad = np.nonzero(np.abs(pe[:, 1] - settled) >= band)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if first >= len(pe):
+        return None
+    t_lock = pe[first, 0]
+    if t_end - t_lock < hold:
+        return None
+    return t_lock - t_close, settled, t_lock
+
+
+def static_error(pe, t_lock):
+    """Mean ref-to-fdiv offset (s) over the cycles from the lock instant on."""
+    e = pe[pe[:, 0] >= t_lock, 1]
+    return e.mean() if len(e) else None
+
+
+def supply_power(t, i_vdd, vdd, ref_edges, t_from):
+    """Mean supply power (W) over whole reference cycles from t_from: -i(vdd) * vdd
+    integrated (trapezoid) between the first and last ref edge after t_from."""
+    e = ref_edges[ref_edges >= t_from]
+    if len(e) < 2:
+        return None
+    t0, t1 = e[0], e[-1]
+    tg = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    p = -np.interp(tg, t, i_vdd) * vdd
+    return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(tg)) / (t1 - t0))
+
+
+# ---------------------------------------------------------------- ngspice plumbing
+def read_raw(path):
+    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
+    data = pathlib.Path(path).read_bytes()
+    k = data.index(b"Binary:\n")
+    head = data[:k].decode(errors="replace").splitlines()
+    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+    iv = head.index("Variables:")
+    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
+    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
+    npts = len(arr) // nvar
+    arr = arr[:npts * nvar].reshape(npts, nvar)
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+def run_ngspice(deck_text, name, workdir):
+    """Write deck `name`.sp into workdir and run ngspice -b there. Returns the log.
+    Raises RuntimeError on a non-zero exit or an error line."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                       text=True, errors="replace")
+    log = r.stdout + r.stderr
+    (workdir / f"{name}.log").write_text(log)
+    bad = re.search(r"^\s*(Error|error)\b.*$|Timestep too small.*$|could not find.*$",
+                    log, re.M)
+    if r.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {name}.sp (exit {r.returncode}): "
+                           f"{bad.group(0) if bad else log[-500:]}")
+    return log
+
+
+class Setup:
+    """Where the models and cells come from, and where runs go."""
+
+    def __init__(self, args):
+        if args.corner is None and "SIGNOFF_HEADER" in os.environ:
+            if args.behav:
+                sys.exit("drumbeat: --behav is for development runs, not signoff")
+            self.workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.behav = []
+        else:
+            import tomllib
+            from run_deck import header
+            corner = args.corner or "tt"
+            limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
+            corners = {c["name"]: c for c in limits["corner"]}
+            if corner not in corners:
+                sys.exit(f"drumbeat: no corner {corner} in the limits file")
+            self.corner = corner
+            self.vdd = float(corners[corner]["vdd"])
+            self.workdir = pathlib.Path(args.out or ROOT / "build" / "run" /
+                                        f"loop-{corner}").resolve()
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            (self.workdir / "header.spice").write_text(header(corners[corner]))
+            items = [c for c in args.behav.split(",") if c]
+            but = {c[len("all-but-"):] for c in items if c.startswith("all-but-")}
+            if "all" in items:
+                behav = list(CELLS)
+            elif but:
+                behav = [c for c in CELLS if c not in but] + \
+                    [c for c in items if not c.startswith("all-but-")]
+                items = list(but)
+            else:
+                behav = items
+            unknown = [c for c in set(items) | set(behav) if c not in CELLS and c != "all"]
+            if unknown:
+                sys.exit(f"drumbeat: unknown cells in --behav: {unknown}")
+            if ("ring" in behav) != ("replica" in behav):
+                print("note: the behavioural ring goes with the behavioural replica; "
+                      "both are taken as bench models")
+                behav = sorted(set(behav) | {"ring", "replica"})
+            self.behav = behav
+            parts = []
+            for c in CELLS:
+                src = (ROOT / "benches" / "behav" if c in behav else ROOT / "circuits") \
+                    / f"{c}.spice"
+                if not src.exists():
+                    sys.exit(f"drumbeat: missing {src} (name it in --behav?)")
+                parts.append(f"* ---- {src.relative_to(ROOT)}\n" + src.read_text())
+            (self.workdir / "cells.spice").write_text("\n".join(parts))
+            self.header = str(self.workdir / "header.spice")
+            self.netlist = str(self.workdir / "cells.spice")
+        (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
+
+    def includes(self):
+        return (f".include {self.header}\n.include {self.netlist}\n"
+                f".include {ROOT / 'circuits' / 'pll_core.spice'}\n")
+
+
+def code_sources(prefix, value, nbits, vdd_expr="{vdd}"):
+    """DC sources for a binary code: prefix0 = LSB."""
+    return "".join(f"v{prefix}{b} {prefix}{b} 0 {vdd_expr if (value >> b) & 1 else 0}\n"
+                   for b in range(nbits))
+
+
+# ---------------------------------------------------------------- step 1: band and pump
+def ring_deck(setup, band, vctrl_offset, tstop=60e-9):
+    return f"""drumbeat loop bench: ring frequency, band {band}, vctrl = vdd/2 + {vctrl_offset}
+{setup.includes()}
+vvdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvc vctrl 0 {{vdd/2 + {vctrl_offset}}}
+{code_sources('b', band, 5)}
+* the pump's mirror diode stands in as 60 kOhm (10 uA -> 0.6 V)
+rcp vdd ib_cp 60k
+xbias vdd 0 en ib_cp ib_rep bias
+xrep  vdd 0 vctrl ib_rep vbp vbn replica
+xring vdd 0 vbp vbn b0 b1 b2 b3 b4 o0p o0n o1p o1n o2p o2n o3p o3n ring
+xpb0  vdd 0 o0p o0n ph0 ph4 phasebuf
+xpb1  vdd 0 o1p o1n ph1 ph5 phasebuf
+xpb2  vdd 0 o2p o2n ph2 ph6 phasebuf
+xpb3  vdd 0 o3p o3n ph3 ph7 phasebuf
+* a 100 ps kick so that a symmetric ring leaves its balanced point
+ikick o0p 0 pulse(0 50u 1n 10p 10p 100p 1)
+.options method=trap
+.save v(ph0)
+.control
+set num_threads=1
+set filetype=binary
+stop after {int(20 * tstop / TMAX)}
+tran {TMAX} {tstop} 0 {TMAX}
+write ring.raw v(ph0)
+.endc
+.end
+"""
+
+
+def ring_frequency(setup, band, vctrl_offset=0.0, tstop=60e-9):
+    run_ngspice(ring_deck(setup, band, vctrl_offset, tstop), "ring", setup.workdir)
+    d = read_raw(setup.workdir / "ring.raw")
+    if d["time"][-1] < tstop * 0.999:
+        raise RuntimeError("ring run stopped before its end (step limit)")
+    f = frequency(rising_edges(d["time"], d["v(ph0)"], setup.vdd / 2), tstop / 2)
+    if f is None:
+        raise RuntimeError(f"ring does not oscillate at band {band}")
+    return f
+
+
+def band_search(setup, f_target, log):
+    """Binary search as the logic does it: the largest code whose frequency is still
+    >= target, then that code or the next, whichever is nearer the target."""
+    seen = {}
+
+    def f(code):
+        if code not in seen:
+            seen[code] = ring_frequency(setup, code)
+            log(f"band {code:2d}: {seen[code] / 1e6:8.2f} MHz at vctrl = vdd/2")
+        return seen[code]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if f(code | bit) >= f_target:
+            code |= bit
+    if code < 31 and abs(f(code + 1) - f_target) < abs(f(code) - f_target):
+        code += 1
+    return code, f(code)
+
+
+def pump_code(kvco, n_eff):
+    """Pump code for fc = Icp*R*Kvco/(2 pi N) = FC, Icp = ICP_LSB*(code + 1)."""
+    icp = 2 * math.pi * FC * n_eff / (R_LPF * kvco)
+    return max(0, min(15, round(icp / ICP_LSB) - 1))
+
+
+# ---------------------------------------------------------------- steps 2 and 3: the loop
+def loop_deck(setup, n, k, band, icp, ref_start, t_clear, t_close, tstop, name):
+    """pll_core with its stimuli. ref_start None: no reference and the loop stays open
+    (the pre-run). Else ref stays low until one clearing edge at t_clear (it resets the
+    dn that the unanswered fdiv edges left pending in the tristate PFD), then rises
+    every 20 ns from ref_start (two sources in series; their pulses never overlap)."""
+    v = "{vdd}"
+    if ref_start is None:
+        ref = "vref ref 0 0\n"
+        ctl = f"vpre preset_en 0 {v}\nvcpen cp_en 0 0\n"
+    else:
+        ref = (f"vrefc ref refp pulse(0 {v} {t_clear:.6e} 50p 50p 5n 1)\n"
+               f"vref refp 0 pulse(0 {v} {ref_start:.6e} 50p 50p 10n {TREF})\n")
+        ctl = (f"vpre preset_en 0 pwl(0 {v} {t_close:.6e} {v} {t_close + 100e-12:.6e} 0)\n"
+               f"vcpen cp_en 0 pwl(0 0 {t_close:.6e} 0 {t_close + 100e-12:.6e} {v})\n")
+    return f"""drumbeat loop bench: pll_core, N = {n}, k = {k}, band {band}, pump code {icp}
+{setup.includes()}
+* pll_core's supply alone: power is measured on vvdd; stimuli have their own sources
+vvdd vdd 0 {v}
+ven en 0 {v}
+vrstb rstb 0 pwl(0 0 {T_RSTB} 0 {T_RSTB + 100e-12} {v})
+{ref}{ctl}{code_sources('n', n, 5)}{code_sources('k', k, 3)}{code_sources('b', band, 5)}{code_sources('i', icp, 4)}
+xpll vdd 0 ref rstb en n0 n1 n2 n3 n4 k0 k1 k2 b0 b1 b2 b3 b4 i0 i1 i2 i3 cp_en preset_en
++ clk_out fdiv inlock vctrl pll_core
+* the clock tree's root on clk_out; light loads on the logic's inputs
+cclk clk_out 0 250f
+cfdiv fdiv 0 2f
+cinl inlock 0 2f
+.options method=trap
+.save v(ref) v(fdiv) v(vctrl) v(inlock) i(vvdd)
+.control
+set num_threads=1
+set filetype=binary
+stop after {int(20 * tstop / TMAX)}
+tran {TMAX} {tstop:.6e} 0 {TMAX}
+write {name}.raw v(ref) v(fdiv) v(vctrl) v(inlock) i(vvdd)
+.endc
+.end
+"""
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("mode", choices=["loop"])
+    ap.add_argument("--corner", help="development run at this corner (else signoff's)")
+    ap.add_argument("--out", help="work folder of a development run")
+    ap.add_argument("--behav", default="", help="cells taken from benches/behav/: "
+                    "all, a list (ring,selector,...), or all-but-CELL,...")
+    ap.add_argument("--ratio", default="16,0", help="N,k (default 16,0)")
+    ap.add_argument("--tstop", type=float, help="end of the main run in us "
+                    "(default: closing + 3.5 us)")
+    args = ap.parse_args()
+    setup = Setup(args)
+    n, k = (int(x) for x in args.ratio.split(","))
+    n_eff = n + k / 8
+    f_target = n_eff * FREF
+    vdd = setup.vdd
+    notes = open(setup.workdir / "loop_notes.txt", "w")
+
+    def log(msg):
+        notes.write(msg + "\n")
+        notes.flush()
+        print("# " + msg)
+
+    figures = dict(FAIL)
+    ok = True
+    try:
+        log(f"corner {setup.corner}, vdd {vdd}, N = {n}, k = {k}, target "
+            f"{f_target / 1e6:.3f} MHz, behavioural cells: {','.join(setup.behav) or 'none'}")
+        band, f_band = band_search(setup, f_target, log)
+        f_hi = ring_frequency(setup, band, +0.1)
+        f_lo = ring_frequency(setup, band, -0.1)
+        kvco = (f_hi - f_lo) / 0.2
+        icp = pump_code(kvco, n_eff)
+        log(f"band {band} ({f_band / 1e6:.2f} MHz), Kvco {kvco / 1e6:.1f} MHz/V, "
+            f"pump code {icp} (Icp {ICP_LSB * (icp + 1) * 1e6:.1f} uA, fc "
+            f"{ICP_LSB * (icp + 1) * R_LPF * kvco / (2 * math.pi * n_eff) / 1e6:.2f} MHz)")
+        print(f"band_code = {band}\nkvco_mhz_per_v = {kvco / 1e6:.2f}\npump_code = {icp}")
+
+        # pre-run: when does fdiv rise with the loop open?
+        t_pre = T_CLOSE_MIN + TREF + 3 * TREF
+        run_ngspice(loop_deck(setup, n, k, band, icp, None, 0, 0, t_pre, "prerun"),
+                    "prerun", setup.workdir)
+        d = read_raw(setup.workdir / "prerun.raw")
+        fd = rising_edges(d["time"], d["v(fdiv)"], vdd / 2)
+        fd_late = fd[fd > T_CLOSE_MIN - TREF]
+        if len(fd_late) < 3:
+            raise RuntimeError("no fdiv edges in the open-loop pre-run")
+        log(f"open loop: fdiv period {np.diff(fd_late).mean() * 1e9:.3f} ns "
+            f"(ring {n_eff / np.diff(fd_late).mean() / 1e6:.2f} MHz)")
+        # ref is absent until tf0 + 3 ns: one clearing edge there pairs the PFD (its dn
+        # is pending from the unanswered fdiv edges); the regular ref then starts 1 ns
+        # before fdiv's next edge, the loop closes 5 ns later, and the first comparison
+        # with the pump on comes one reference period after that, at 1 ns (ref leads).
+        tf0 = fd_late[0]
+        t_clear = tf0 + 3e-9
+        t_ref1 = fd_late[2] - PHASE0        # first comparison after closing
+        ref_start = t_ref1 - TREF - 25e-12  # the 50 ps ramp crosses vdd/2 at +25 ps
+        t_close = t_ref1 - TREF + 5e-9      # 5 ns after the first regular ref edge
+        tstop = args.tstop * 1e-6 if args.tstop else t_close + 3.5e-6
+        log(f"closing at {t_close * 1e9:.2f} ns, first comparison at "
+            f"{t_ref1 * 1e9:.2f} ns, run to {tstop * 1e6:.3f} us")
+
+        t0 = time.time()
+        run_ngspice(loop_deck(setup, n, k, band, icp, ref_start, t_clear, t_close, tstop, "loop"),
+                    "loop", setup.workdir)
+        sim_seconds = time.time() - t0
+        print(f"sim_seconds = {sim_seconds:.1f}")
+        d = read_raw(setup.workdir / "loop.raw")
+        t = d["time"]
+        if t[-1] < tstop * 0.999:
+            raise RuntimeError(f"main run stopped at {t[-1] * 1e6:.3f} us (step limit)")
+        refe = rising_edges(t, d["v(ref)"], vdd / 2)
+        fde = rising_edges(t, d["v(fdiv)"], vdd / 2)
+        pe = phase_errors(refe, fde, t_close)
+        vc = np.interp(pe[:, 0], t, d["v(vctrl)"]) if len(pe) else []
+        with open(setup.workdir / "loop_phase_error.csv", "w") as fh:
+            fh.write("t_ref_us,phase_error_ps,vctrl_v\n")
+            for (tr, e), v in zip(pe, vc):
+                fh.write(f"{tr * 1e6:.6f},{e * 1e12:.2f},{v:.5f}\n")
+        lk = lock_time(pe, t_close, t[-1])
+        if lk is None:
+            log("no lock: the phase error does not settle within 50 ps for 0.5 us")
+            ok = False
+        else:
+            lt, settled, t_lock = lk
+            figures["lock_time_us"] = lt * 1e6
+            figures["static_phase_error_ps"] = static_error(pe, t_lock) * 1e12
+            p = supply_power(t, d["i(vvdd)"], vdd, refe, t_lock)
+            if p is None:
+                ok = False
+            else:
+                figures["power_mw"] = p * 1e3
+            tail = pe[pe[:, 0] >= t_lock, 1]
+            log(f"locked at {t_lock * 1e6:.3f} us; settled error {settled * 1e12:.1f} ps, "
+                f"spread after lock {(tail.max() - tail.min()) * 1e12:.1f} ps p-p, "
+                f"vctrl at end {d['v(vctrl)'][-1]:.4f} V")
+    except (RuntimeError, ValueError, StopIteration, FileNotFoundError) as e:
+        log(f"failed: {e}")
+        ok = False
+    print(f"lock_time_us = {figures['lock_time_us']:.4g}")
+    print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.6g}")
+    print(f"power_mw = {figures['power_mw']:.4g}")
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,211 @@
+f1_divider: phase-switching divider (selector + counter as transistors), design review F1
+* The design review, F1, and the architecture, section "The phase-switching
+* divider". Selector and counter as transistors, fed by ideal phases ph0..ph7
+* (PULSE, 50% duty, 40 ps edges, ph(i) lagging by i T/8). Three runs, each from
+* reset (rstb low for 3 T while the phases run):
+*   T = 1.25 ns (800 MHz), N = 8,  k = 7 1 2 3 4 5 6 0
+*   T = 2.5 ns  (400 MHz), N = 8,  k = 7 1 2 3 4 5 6 0  (T/8 = 312 ps: the case
+*       where one shared pointer re-clocks itself)
+*   T = 2.5 ns  (400 MHz), N = 15, k = 7 1
+* k changes during the run (PWL); each k value is held for three division
+* cycles, which are all measured: every fdiv period (rising to rising) must be
+* (N + k/8) T within T/16. A missing fdiv edge counts as an error.
+* min_pulse_ps: the narrowest high or low pulse of clk_sw over the measured
+* cycles (k advances in each; a glitch or runt would show here).
+* Prints one comment line per case and the totals
+*   count_errors = (periods off by more than T/16 or missing, all cases)
+*   min_pulse_ps = (narrowest clk_sw pulse, all cases; 0 when not measured)
+* Cost: about 540 ring periods of ~450 devices, about 10 minutes at one corner.
+* Run: python3 benches/run_deck.py benches/f1_divider.sp --corner tt --out DIR
+.include header.spice
+.include cells.spice
+
+.param tp=1.25n tr=40p nn=8
+* N's bits from nn (CMOS levels)
+.param nb0={nn-2*floor(nn/2)} nb1={floor(nn/2)-2*floor(nn/4)} nb2={floor(nn/4)-2*floor(nn/8)}
+.param nb3={floor(nn/8)-2*floor(nn/16)} nb4={floor(nn/16)-2*floor(nn/32)}
+
+vdd vdd 0 {vdd}
+* ideal phases: ph(i) lags ph0 by i T/8
+vp0 ph0 0 pulse(0 {vdd} {tp+0*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp1 ph1 0 pulse(0 {vdd} {tp+1*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp2 ph2 0 pulse(0 {vdd} {tp+2*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp3 ph3 0 pulse(0 {vdd} {tp+3*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp4 ph4 0 pulse(0 {vdd} {tp+4*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp5 ph5 0 pulse(0 {vdd} {tp+5*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp6 ph6 0 pulse(0 {vdd} {tp+6*tp/8} {tr} {tr} {tp/2-tr} {tp})
+vp7 ph7 0 pulse(0 {vdd} {tp+7*tp/8} {tr} {tr} {tp/2-tr} {tp})
+* k steps through 7 1 2 3 4 5 6 0, three division cycles each, changing in the
+* middle of the cycle before (the selector loads k at tc, at the cycle's end);
+* the change times assume the first fdiv edge at about (N + 2.3) T (+-3 T is safe)
+vk0 k0 0 pwl(0 {vdd*1})
++ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)+20p} {vdd*0}
+vk1 k1 0 pwl(0 {vdd*1})
++ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)+20p} {vdd*0}
+vk2 k2 0 pwl(0 {vdd*1})
++ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)+20p} {vdd*0}
++ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)} {vdd*0}
++ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)+20p} {vdd*1}
++ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)} {vdd*1}
++ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)+20p} {vdd*0}
+vn0 n0 0 {vdd*nb0}
+vn1 n1 0 {vdd*nb1}
+vn2 n2 0 {vdd*nb2}
+vn3 n3 0 {vdd*nb3}
+vn4 n4 0 {vdd*nb4}
+vrst rstb 0 pwl(0 0 {3*tp} 0 {3*tp+50p} {vdd})
+
+xsel vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 k0 k1 k2 tc rstb clk_sw selector
+xcnt vdd 0 clk_sw n0 n1 n2 n3 n4 rstb fdiv tc counter
+* wire load on clk_sw and fdiv until drawn
+cw1 clk_sw 0 10f
+cw2 fdiv 0 10f
+
+.control
+set num_threads=1
+set nerr = 0
+set minpw = 1e6
+compose ks values 7 1 2 3 4 5 6 0
+* runs: period, N, number of k segments
+compose tpl values 1.25e-9 2.5e-9 2.5e-9
+compose nl values 8 8 15
+compose sl values 8 8 2
+let i = 0
+while i < length(tpl)
+  let tpv = tpl[i]
+  let nv = nl[i]
+  let nseg = sl[i]
+  alterparam tp = $&tpv
+  alterparam nn = $&nv
+  reset
+  save fdiv clk_sw vdd
+  * expected end: first fdiv edge + 3 cycles per segment, plus margin
+  let tstop = nv + 5
+  let m = 0
+  while m < nseg
+    let tstop = tstop + 3*(nv + ks[m]/8)
+    let m = m + 1
+  end
+  let tstop = tstop*tpv
+  let tst = tpv/32
+  tran $&tst $&tstop uic
+  let vh = 0.5*v(vdd)[0]
+  let nfr = 3*nseg + 1
+  let fr = vector(nfr)
+  let j = 0
+  while j < nfr
+    let jj = j + 1
+    let fx = -1
+    meas tran fx when v(fdiv)=$&vh rise=$&jj
+    let fr[j] = fx
+    let j = j + 1
+  end
+  let m = 0
+  while m < nseg
+    let kv = ks[m]
+    let pexp = (nv + kv/8)*tpv
+    let cerr = 0
+    let per = vector(3)
+    let j = 0
+    while j < 3
+      let a = 3*m + j
+      let per[j] = 0
+      if fr[a] < 0
+        let cerr = cerr + 1
+      else
+        if fr[a+1] < 0
+          let cerr = cerr + 1
+        else
+          let per[j] = (fr[a+1] - fr[a])/tpv
+          if abs(fr[a+1] - fr[a] - pexp) > tpv/16
+            let cerr = cerr + 1
+          end
+        end
+      end
+      let j = j + 1
+    end
+    * narrowest clk_sw pulse over the segment's three division cycles
+    let cmin = 0
+    let t0 = fr[3*m]
+    if t0 > 0
+      let cmin = 1
+      let ncr = 6*nv
+      let tprev = -1
+      meas tran tprev when v(clk_sw)=$&vh cross=1 td=$&t0
+      let jc = 2
+      while jc <= ncr + 1
+        let tcr = -1
+        meas tran tcr when v(clk_sw)=$&vh cross=$&jc td=$&t0
+        if tcr < 0
+          let cmin = 0
+          let jc = ncr + 2
+        else
+          if tprev < 0
+            let cmin = 0
+          else
+            if tcr - tprev < cmin
+              let cmin = tcr - tprev
+            end
+          end
+          let tprev = tcr
+        end
+        let jc = jc + 1
+      end
+    end
+    let cminps = cmin*1e12
+    let p0 = per[0]
+    let p1 = per[1]
+    let p2 = per[2]
+    let pexpt = pexp/tpv
+    echo "* case T=$&tpv N=$&nv k=$&kv: periods/T = $&p0 $&p1 $&p2 (expected $&pexpt); count_errors = $&cerr, min_pulse_ps = $&cminps"
+    let tmp = $nerr + cerr
+    set nerr = "$&tmp"
+    let tmp = $minpw
+    if cminps < tmp
+      let tmp = cminps
+    end
+    set minpw = "$&tmp"
+    let m = m + 1
+  end
+  destroy all
+  let i = i + 1
+end
+echo "count_errors = $nerr"
+echo "min_pulse_ps = $minpw"
+.endc
+.end

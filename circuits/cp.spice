@@ -1,0 +1,113 @@
+* cp: cascode charge pump with a 4-bit current DAC. drumbeat-ring, the
+* architecture, section Leaf blocks: ports vdd vss up upb dn dnb i0 i1 i2 i3 ib en out.
+*
+* Icp = 12.5 uA x (code + 1), code = i3..i0: unit = 5 source fingers of 2.5 uA.
+* Up: vdd - PMOS sources (gate vbp, per bit) - code switches (bit AND en) -
+*     PMOS cascode (gate vcp) - node pc - steering pair: to out (up = 1) or
+*     to vbuf (up = 0).
+* Dn: the mirror image (NMOS), node nc steered to out (dn = 1) or vbuf.
+* Current steering after the cascodes: sources and cascodes stay on, so their
+* nodes never move and nothing is shared with out at a switch edge (a first
+* cut with the switches between sources and cascodes lost 7-14 fC a cycle to
+* the cascodes' floating source nodes: 70-140 ps of static offset).
+* vbuf is held at out (= vctrl) by a unity-gain buffer (rail-to-rail input:
+* an NMOS-input and a PMOS-input OTA into one node), so pc and nc sit at
+* vctrl in both states. When both sides dump, up's current flows through vbuf
+* into dn: the pump draws Icp from vdd, not 2 Icp.
+* Switches are CMOS pass gates of low-Vt devices (both pairs of complements
+* used): on over the whole window 0.45 V .. vdd-0.45 V.
+* Reference: the bias block sinks 10 uA out of ib. ib is the drain of the PMOS
+* diode stack (source 4 fingers, on code-switch replica, cascode; gate vbp = ib,
+* a wide-swing cascode mirror): every PMOS source runs at the same Vds as in
+* the outputs. The same stack feeds an NMOS diode stack of the same form (vbn).
+* Cascode gates: vcn = Vgs of a cascode-finger diode + 5 uA x 43 kOhm, and vcp
+* the same from vdd, so each source keeps about 0.2 V of Vds (saturated) and the
+* output stays in saturation over the window.
+* en = 0: every code switch off (both sides): out floats (off devices only).
+* Source fingers: PMOS w=4 l=1 and NMOS w=2 l=1, 2.5 uA each in moderate
+* inversion (long: output resistance and matching).
+
+.subckt cp vdd vss up upb dn dnb i0 i1 i2 i3 ib en out
+* --- code logic: eX = bit AND en (NMOS gates), ebX = NAND (PMOS gates)
+xl0 vdd vss i0 en eb0 e0 cp_and
+xl1 vdd vss i1 en eb1 e1 cp_and
+xl2 vdd vss i2 en eb2 e2 cp_and
+xl3 vdd vss i3 en eb3 e3 cp_and
+xlb vdd vss vdd en ebb eb cp_and   $ the always-on unit (code + 1), gated by en only
+* --- reference stack from ib (10 uA): wide-swing PMOS diode
+XPr  pr1 ib  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4     $ 4 source fingers = 10 uA
+XPrs pr2 vss pr1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4  $ replica of the code switch (on)
+XPrc ib  vcp pr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2   $ cascode, 5 uA/finger as the output at code 7
+* --- NMOS reference: 10 uA from a PMOS stack copy into an NMOS wide-swing diode
+XPn  pn1 ib  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4     $ copy of the reference stack: 10 uA
+XPns pn2 vss pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4  $ code switch replica
+XPnc vbn vcp pn2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2   $ cascode
+XNnc vbn vcn nn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2   $ NMOS cascode, 5 uA/finger as the output at code 7
+XNns nn2 vdd nn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 $ code switch replica
+XNn  nn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4     $ 4 NMOS source fingers = 10 uA, gate vbn = drain of the stack
+* --- cascode gate voltages (5 uA each)
+XPa  vcn ib  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2     $ 5 uA into the vcn diode
+XNa  vcn vcn na1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1   $ cascode-finger diode at 5 uA: Vgs of the cascodes
+XRa  na1 vss vss sky130_fd_pr__res_high_po w=0.35 l=42       $ 43 kOhm: ~0.2 V of source headroom
+XRb  vdd pb1 vss sky130_fd_pr__res_high_po w=0.35 l=42       $ 43 kOhm, same for the PMOS side
+XPb  vcp vcp pb1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=1   $ PMOS cascode-finger diode
+XNb  vcp vcn nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1   $ copies the vcn branch current (5 uA)
+XRc  nb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=42       $ same degeneration as the vcn branch
+* --- up side: sources and code switches (fingers: base 5, i0 5, i1 10, i2 20, i3 40)
+XPsb ps_b ib   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5    $ base unit 12.5 uA
+XPeb pa   ebb  ps_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 $ switch, 1 um per finger
+XPs0 ps_0 ib   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5    $ i0: 12.5 uA
+XPe0 pa   eb0  ps_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 $ code switch, 1 um per finger (static gate)
+XPs1 ps_1 ib   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10   $ i1: 25 uA
+XPe1 pa   eb1  ps_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=10 $ code switch, 1 um per finger (static gate)
+XPs2 ps_2 ib   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20   $ i2: 50 uA
+XPe2 pa   eb2  ps_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=20 $ code switch, 1 um per finger (static gate)
+XPs3 ps_3 ib   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=40   $ i3: 100 uA
+XPe3 pa   eb3  ps_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=40 $ code switch, 1 um per finger (static gate)
+XPc  pc   vcp  pa   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20 $ output cascode, 5 uA/finger at code 7
+* up steering: pass gates pc -> out (up = 1) and pc -> vbuf (up = 0)
+XSu1 out  upb pc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35  $ up pass gate, p half (low Vt: on at 0.45 V)
+XSu2 out  up  pc vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  $ up pass gate, n half (on at vdd-0.45)
+XSu3 vbuf up  pc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35  $ dump pass gate, as the up one
+XSu4 vbuf upb pc vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  $ dump pass gate
+* --- dn side
+XNsb ns_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5       $ base unit 12.5 uA
+XNeb na   eb  ns_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 $ switch, 0.5 um per finger
+XNs0 ns_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5       $ i0
+XNe0 na   e0  ns_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 $ code switch, 0.5 um per finger (static gate)
+XNs1 ns_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10      $ i1
+XNe1 na   e1  ns_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=10 $ code switch, 0.5 um per finger (static gate)
+XNs2 ns_2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=20      $ i2
+XNe2 na   e2  ns_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=20 $ code switch, 0.5 um per finger (static gate)
+XNs3 ns_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=40      $ i3
+XNe3 na   e3  ns_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=40 $ code switch, 0.5 um per finger (static gate)
+XNc  nc   vcn na   vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20   $ output cascode
+* dn steering: nc -> out (dn = 1) or nc -> vbuf (dn = 0)
+XSd1 out  dn  nc vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  $ dn pass gate, n half
+XSd2 out  dnb nc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35  $ dn pass gate, p half
+XSd3 vbuf dnb nc vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  $ dump pass gate
+XSd4 vbuf dn  nc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35  $ dump pass gate
+* --- vbuf = out: unity-gain buffer, NMOS-input and PMOS-input OTAs in parallel
+* (each 10 uA; the input pairs of low-Vt devices, together 0 .. vdd of input)
+XBn1 bd1  out  bt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  $ n pair, + input (low Vt: works down to ~0.5 V)
+XBn2 vbuf vbuf bt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  $ n pair, - input = output
+XBn3 bd1  bd1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1    $ mirror load, diode (low Vt: keeps bd1 high, input range to ~1.6 V)
+XBn4 vbuf bd1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1    $ mirror load
+XBn5 bt1  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4    $ tail 10 uA (4 source fingers)
+XBp1 bd2  out  bt2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5  $ p pair, + input (works up to vdd)
+XBp2 vbuf vbuf bt2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5  $ p pair, - input = output
+XBp3 bd2  bd2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1        $ mirror load, diode
+XBp4 vbuf bd2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1        $ mirror load
+XBp5 bt2  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4    $ tail 10 uA
+XBc  vbuf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22            $ 1 pF: holds vbuf through a short one-sided pulse
+.ends cp
+
+* eb = NAND(a, b), e = AND(a, b): code switch gates.
+.subckt cp_and vdd vss a b eb e
+XM1 eb a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ NAND2, static control: small
+XM2 eb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ NAND2
+XM3 eb a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  $ NAND2 stack
+XM4 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ NAND2 stack
+XM5 e eb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ inverter
+XM6 e eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  $ inverter
+.ends cp_and

@@ -1,0 +1,20 @@
+* outbuf: CMOS taper from ph0 into the clock tree's root (250 fF), 400-800 MHz.
+* The architecture, section Leaf blocks; budget 1.5 mW at 800 MHz tt.
+* Four inverters (even: out follows in), each ~3x the one before: the first
+* loads ph0 with ~2.5 fF (limit ~5 fF), the last (15/42 um) drives 250 fF with
+* 10-90% edges under 100 ps at tt. Total effort 250 fF / 3 fF ~ 80, four
+* stages of ~3 (near the optimum for speed at little power: the stages' own
+* capacitance adds about 0.5 mW to the load's 0.65 mW at 800 MHz).
+* p/n = 2.8: at 250 fF the sky130 pfet needs ~2.8x the nfet's width for equal
+* edges (2.2x gave 96 ps rise against 70 ps fall), so out's duty follows ph0's.
+* L = 0.15 um everywhere (speed); bodies to the rails.
+.subckt outbuf vdd vss in out
+XP1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ stage 1: ~2.5 fF on ph0 together with XN1
+XN1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 1 n
+XP2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 $ stage 2: 3x
+XN2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 $ stage 2 n
+XP3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 $ stage 3: ~3x
+XN3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 $ stage 3 n
+XP4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 $ stage 4: drives 250 fF (rise ~80 ps), ~3x its gate cap
+XN4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 $ stage 4 n (fall ~70 ps)
+.ends outbuf

@@ -1,0 +1,54 @@
+* preset: holds vctrl at the control window's middle (vdd/2) while en = 1;
+* high impedance (off devices' leakage only) while en = 0. drumbeat-ring, the
+* architecture, section Leaf blocks: ports vdd vss en vctrl.
+*
+* A class-AB follower with replica bias: a resistor divider sets r = vdd/2;
+* an NMOS diode (va = r + Vgs_n) and a PMOS diode (vb = r - |Vgs_p|) carry the
+* same current I (about 2.5 uA, mirrored from one reference), so the divider
+* carries no net diode current. The output pair (NMOS from vdd, gate va;
+* PMOS to vss, gate vb; both sources on vctrl) is the same pair of devices
+* 5 times wider: at vctrl = r each carries 5 I and the two cancel, so vctrl
+* settles on r with no Vt offset (both sides see the same body bias). Away from
+* r one side turns hard on (class AB): 25 pF slews from either rail in tens of
+* ns, then settles with gm of the pair.
+* Low-Vt devices in the chain: va and vb must stay inside the rails at every
+* corner (a standard PMOS's |Vgs| of ~1.1 V would put vb below vss).
+* Current while on: divider ~9 uA + reference and mirrors ~9 uA + output
+* pair ~15 uA; while off: all paths cut by the en switches; the output
+* devices' drains are cut by series switches, their gates parked.
+* Residual error (no trim, tt/ss/ff): -3.4 / +7.9 / -8.7 mV: DIBL of the output
+* pair (Vds vdd/2 against the diodes' ~0.6 V) and mirror mismatch into r; the
+* divider is skewed by 0.08% to centre the three corners.
+* Note: in the loop, C1 sits behind the filter's 11 kOhm; vctrl itself reaches
+* vdd/2 quickly, C1 follows with R*C1 = 0.28 us.
+.subckt preset vdd vss en vctrl
+XIp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      $ enb = NOT en, static: small
+XIn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15    $ inverter
+* divider: r = vdd/2 (matched high-poly halves), about 9 uA
+XSd1 d1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15     $ divider switch: wide, its Ron (~0.3 kOhm) matched to the lower one
+XRd1 d1 r vss sky130_fd_pr__res_high_po w=0.35 l=90.07     $ 90 kOhm upper half (0.08% longer: centres the corners)
+XRd2 r d2 vss sky130_fd_pr__res_high_po w=0.35 l=89.93     $ 90 kOhm lower half
+XSd2 d2 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      $ divider switch, as the upper one (same Ron)
+* reference current: long PMOS (on while en) into an NMOS diode, ~2.5 uA
+XPref nref enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 $ long: ~2.3 uA from vdd (value not critical; sets the on-current)
+XNref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2    $ reference diode; 2 um long (mirror accuracy), small gates: starts in ~20 ns
+XNm1 vb nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2       $ I into the PMOS diode (sink)
+XNm2 pm nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2       $ I into the PMOS mirror
+XPm1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2         $ PMOS mirror diode
+XPm2 va pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2         $ I into the NMOS diode (source); the sink/source mismatch x 45 kOhm moves r
+* replica diodes on r
+XNd nd va r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1        $ va = r + Vgs_n(I); 1 um long: little DIBL against the output
+XSn va en nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ closes the diode while en (drain side: no effect on Vgs); open when off
+XPd pd vb r vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1        $ vb = r - |Vgs_p(I)|; wide (weak inversion) so vb stays above ~0.1 V for the sink
+XSp vb enb pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       $ closes the diode while en; open when off (no path va-r-vb)
+* output pair: 5x the diodes; drains through the enable switches
+XNo no va vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1   $ pulls vctrl up to r, 5 I at rest
+XPo po vb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1   $ pulls vctrl down to r, 5 I at rest
+XSo1 no enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15    $ enable switch: wide, does not limit the slewing current
+XSo2 po en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15     $ enable switch
+* off state: output gates parked on the far side (va = vdd, vb = vss), so at
+* en the diodes pull them to their levels at once (tens of ns otherwise)
+XOa va en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      $ en = 0: va = vdd (output drain cut by XSo1)
+XOb vb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15   $ en = 0: vb = vss (output drain cut by XSo2)
+XOm pm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      $ en = 0: PMOS mirror fully off
+.ends preset

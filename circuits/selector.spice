@@ -1,0 +1,295 @@
+* selector: glitch-free phase selector of the phase-switching divider.
+* The architecture, section "The phase-switching divider"; the design review, F1;
+* the 2013 source paper ("121.15 MHz frequency synthesizers using a multi-phase
+* DLL-based phase selector and a fractional-N PLL", section II and figure 3).
+*
+* ph0..ph7 lag in order by T/8. MUX0 passes ph(p) as clk_sw; the look-ahead MUX1
+* passes ph(p+1). g = clk_sw AND MUX1 AND advance.
+* - MUX0's register (3 flops) loads MUX1's register on g's RISING edge, i.e. when
+*   ph(p+1) has risen while ph(p) is still high (overlap 3T/8): clk_sw moves to
+*   ph(p+1) while both are high, so no edge is made or lost; that period grows
+*   by T/8.
+* - MUX1's own register (3 flops) steps to its own successor on g's FALLING edge,
+*   while clk_sw is low, so the glitch MUX1 then makes is masked by the AND.
+*   The two registers never share a pointer (design review F1): after any g
+*   pulse, MUX1 = MUX0 + 1.
+* - advance = (sequencer count != 0). The sequencer is a 3-bit down counter
+*   clocked on clk_sw's FALLING edge: where tc = 1 it loads k (k2 k1 k0),
+*   otherwise it counts down to 0 and stays. advance is therefore high for the
+*   first k clk_sw periods after tc, and each division cycle is (N + k/8) T.
+*
+* State coding: both registers hold the phase index in 3-bit GRAY code and drive
+* a binary tree of transmission-gate 2:1 multiplexers directly (no decoder).
+* Chosen over the one-hot registers the plan names (same function): every one of
+* the 8 codes is a valid single phase, so there is no empty or multi-hot
+* power-up state to repair (a one-hot register that is never clocked, k = 0,
+* could never repair itself, and an empty MUX0 stops clk_sw for good); and a
+* step p -> p+1 changes exactly one select bit, so exactly one tree switch
+* moves, between two subtrees that carry ph(p) and ph(p+1), both high. A
+* transmission-gate tree holds its output while a switch moves (no static-1
+* hazard as in an AND-OR mux).
+* Power-up: any pair of register states is legal; the first g pulse sets MUX0 to
+* MUX1's phase (both high at that moment) and its fall sets MUX1 = MUX0 + 1.
+* The sequencer's 8 states all count down to 0 and are reloaded at tc. So the
+* pattern is right from the second reference cycle on, without rstb.
+* rstb = 0 (asynchronous): MUX0 = ph0, MUX1 = ph1, sequencer empty (advance = 0).
+*
+* Flip-flops: static transmission-gate master-slave with asynchronous reset or
+* set (NAND/NOR in the loops): the MUX registers may go unclocked for a long
+* time (k = 0), so no dynamic storage.
+* Devices: 1.8 V core fets, L = 0.15 um throughout (speed at ss).
+* Critical path (budget 370 ps at ss, 800 MHz): ph(p+1) -> MUX1's flat TG ->
+* NAND3 (gb) -> slave TG of MUX0's flop -> inverter -> select line -> tree
+* switch: 251-296 ps at ss, 188-226 tt, 145-179 ff (ideal phases, 40 ps edges).
+* g falling -> MUX1's select: 208-294 ps at ss (budget 500 ps).
+* Power at 800 MHz tt (N = 8, k = 3): 0.28 mW. 464 transistors.
+
+* ---------------------------------------------------------------- helpers
+* inverter; default: small n, 2x p for balanced edges
+.subckt selector_inv vdd vss a y wn=0.5 wp=1.0
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ pull-up, 2x n for mobility
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ pull-down
+.ends selector_inv
+
+* NAND2: series n stack widened
+.subckt selector_nand2 vdd vss a b y wn=0.84 wp=1.0
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
+XMNA y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 2x
+XMNB m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 2x
+.ends selector_nand2
+
+* NAND3: series n stack; input a is next to the output (latest input there)
+.subckt selector_nand3 vdd vss a b c y wn=1.2 wp=1.0
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
+XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, ~2.5x
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down
+XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down
+.ends selector_nand3
+
+* NOR2: series p stack widened
+.subckt selector_nor2 vdd vss a b y wn=0.5 wp=2.0
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up, 4x n
+XMPB y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+.ends selector_nor2
+
+* NOR3: series p stack of three (sequencer only, not timing critical)
+.subckt selector_nor3 vdd vss a b c y wn=0.42 wp=1.5
+XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
+XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
+XMPC y c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+.ends selector_nor3
+
+* AOI22: y = !(a1 a2 + b1 b2)
+.subckt selector_aoi22 vdd vss a1 a2 b1 b2 y wn=0.64 wp=1.0
+XMP1 m a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
+XMP2 m a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
+XMP3 y b1 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
+XMP4 y b2 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
+XMN1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
+XMN2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
+XMN3 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
+XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
+.ends selector_aoi22
+
+* XOR2 y = a ^ b = !(a b + !a !b); minimum devices (off the fast paths)
+.subckt selector_xor2 vdd vss a b y
+Xia vdd vss a ab selector_inv wn=0.42 wp=0.64
+Xib vdd vss b bb selector_inv wn=0.42 wp=0.64
+Xo vdd vss a b ab bb y selector_aoi22
+.ends selector_xor2
+
+* XNOR2 y = !(a ^ b) = !(a !b + !a b)
+.subckt selector_xnor2 vdd vss a b y
+Xia vdd vss a ab selector_inv wn=0.42 wp=0.64
+Xib vdd vss b bb selector_inv wn=0.42 wp=0.64
+Xo vdd vss a bb ab b y selector_aoi22
+.ends selector_xnor2
+
+* 2:1 transmission-gate multiplexer, y = s ? i1 : i0 (s, sb complementary)
+.subckt selector_mux2 i0 i1 s sb y vdd vss wn=0.6 wp=1.0
+XN0 i0 sb y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ path 0, n half
+XP0 i0 s y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ path 0, p half
+XN1 i1 s y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ path 1, n half
+XP1 i1 sb y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ path 1, p half
+.ends selector_mux2
+
+* 8:1 tree in Gray code: code (s2 s1 s0) = gray(p) selects i<p>.
+* gray: 0=000 1=001 2=011 3=010 4=110 5=111 6=101 7=100
+* Every phase passes three TGs of equal size (matched paths, <= 2 ps budget).
+.subckt selector_tree vdd vss i0 i1 i2 i3 i4 i5 i6 i7 s0 s0b s1 s1b s2 s2b y w1=1.0 w2=1.0 w3=1.0
+Xa i0 i1 s0 s0b na vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
+Xb i3 i2 s0 s0b nb vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
+Xc i4 i5 s0 s0b nc vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
+Xd i7 i6 s0 s0b nd vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
+Xl na nb s1 s1b nl vdd vss selector_mux2 wn={0.6*w2} wp={1.0*w2}
+Xr nd nc s1 s1b nr vdd vss selector_mux2 wn={0.6*w2} wp={1.0*w2}
+Xy nl nr s2 s2b y vdd vss selector_mux2 wn={0.6*w3} wp={1.0*w3}
+.ends selector_tree
+
+* Static master-slave flip-flop, async reset (q = 0 while rb = 0; r = !rb).
+* Slave transparent while ck = 1 (ckb = !ck): a positive-edge flop on ck; swap
+* ck and ckb for a negative-edge flop. The reset sits in the master's NAND and
+* in the slave's keeper, so the fast path ck -> slave TG -> c -> q is one TG and
+* one inverter. qb is one inverter after q.
+.subckt selector_dffr vdd vss d ck ckb rb q qb
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master input TG, on while ck = 0, minimum
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master input TG, p half
+Xmb vdd vss a rb b selector_nand2 wn=1.26 wp=1.26
+Xmf vdd vss b af selector_inv wn=0.42 wp=0.42
+XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master keeper TG, on while ck = 1, minimum
+XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master keeper TG, p half
+XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 $ slave input TG, on while ck = 1: on the critical path, 3x
+XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ slave input TG, p half, turns on first (ckb falls first)
+Xsq vdd vss c q selector_inv wn=1.2 wp=2.4
+Xsf vdd vss q rb cf selector_nand2 wn=0.42 wp=0.42
+XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave keeper TG, on while ck = 0, minimum
+XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave keeper TG, p half
+Xqb vdd vss q qb selector_inv wn=0.84 wp=1.68
+.ends selector_dffr
+
+* Same flop with async set (q = 1 while rb = 0; r = !rb)
+.subckt selector_dffs vdd vss d ck ckb r q qb
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master input TG, on while ck = 0, minimum
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master input TG, p half
+Xmb vdd vss a r b selector_nor2 wn=0.5 wp=2.0
+Xmf vdd vss b af selector_inv wn=0.42 wp=0.42
+XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master keeper TG, minimum
+XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master keeper TG, p half
+XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ slave input TG, critical path, 2x
+XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ slave input TG, p half
+Xsq vdd vss c q selector_inv wn=1.2 wp=2.4
+Xsf vdd vss q r cf selector_nor2 wn=0.42 wp=0.84
+XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave keeper TG, minimum
+XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave keeper TG, p half
+Xqb vdd vss q qb selector_inv wn=0.84 wp=1.68
+.ends selector_dffs
+
+* Flat 8:1 transmission-gate multiplexer for MUX1 (look-ahead), one-hot
+* selects from a Gray decoder: one TG between a phase and the output, so the
+* rising ph(p+1) reaches the AND in ~40 ps at ss (a 3-level tree took 130 ps).
+* Its glitches at a select change fall while clk_sw is low (masked).
+.subckt selector_mux8 vdd vss i0 i1 i2 i3 i4 i5 i6 i7 m0 m0b m1 m1b m2 m2b y
+* decoder: sb<p> = NAND3 of the Gray literals of p, s<p> = !sb<p>
+Xd0 vdd vss m2b m1b m0b sb0 selector_nand3 wn=0.64 wp=0.42
+Xd1 vdd vss m2b m1b m0  sb1 selector_nand3 wn=0.64 wp=0.42
+Xd2 vdd vss m2b m1  m0  sb2 selector_nand3 wn=0.64 wp=0.42
+Xd3 vdd vss m2b m1  m0b sb3 selector_nand3 wn=0.64 wp=0.42
+Xd4 vdd vss m2  m1  m0b sb4 selector_nand3 wn=0.64 wp=0.42
+Xd5 vdd vss m2  m1  m0  sb5 selector_nand3 wn=0.64 wp=0.42
+Xd6 vdd vss m2  m1b m0  sb6 selector_nand3 wn=0.64 wp=0.42
+Xd7 vdd vss m2  m1b m0b sb7 selector_nand3 wn=0.64 wp=0.42
+Xs0 vdd vss sb0 s0 selector_inv wn=0.42 wp=0.84
+Xs1 vdd vss sb1 s1 selector_inv wn=0.42 wp=0.84
+Xs2 vdd vss sb2 s2 selector_inv wn=0.42 wp=0.84
+Xs3 vdd vss sb3 s3 selector_inv wn=0.42 wp=0.84
+Xs4 vdd vss sb4 s4 selector_inv wn=0.42 wp=0.84
+Xs5 vdd vss sb5 s5 selector_inv wn=0.42 wp=0.84
+Xs6 vdd vss sb6 s6 selector_inv wn=0.42 wp=0.84
+Xs7 vdd vss sb7 s7 selector_inv wn=0.42 wp=0.84
+XN0 i0 s0 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ TG n half; output node carries 8 TGs (~12 fF)
+XP0 i0 sb0 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ TG p half, passes the rising edge that matters
+XN1 i1 s1 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP1 i1 sb1 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN2 i2 s2 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP2 i2 sb2 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN3 i3 s3 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP3 i3 sb3 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN4 i4 s4 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP4 i4 sb4 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN5 i5 s5 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP5 i5 sb5 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN6 i6 s6 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP6 i6 sb6 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN7 i7 s7 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
+XP7 i7 sb7 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+.ends selector_mux8
+
+* ---------------------------------------------------------------- selector
+.subckt selector vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 k0 k1 k2 tc rstb clk_sw
+* reset: r = !rstb, rb = rstb buffered (drives 9 flops)
+Xr1 vdd vss rstb r selector_inv wn=0.84 wp=1.68
+Xr2 vdd vss r rb selector_inv wn=0.84 wp=1.68
+
+* MUX0: Gray tree on register a (a2 a1 a0), output y0 -> clk_sw. TGs 1.5x at
+* the two lower levels and 2x at the output level (it carries the largest load):
+* ph -> y0 about 150 ps at ss, which must lead MUX1's y1 into the AND.
+Xt0 vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a0 a0b a1 a1b a2 a2b y0 selector_tree w1=1.5 w2=1.5 w3=2
+* y0 -> i1 -> clk_sw (the counter's clock input is ~2 fF; the deck adds wire)
+Xo1 vdd vss y0 i1 selector_inv wn=0.84 wp=1.68
+Xo2 vdd vss i1 clk_sw selector_inv wn=1.5 wp=3.0
+
+* MUX1: flat one-hot mux on register m (Gray m2 m1 m0), output y1 into the AND.
+* Each phase thus loads the selector with one tree TG (n 0.9 / p 1.5 um) and one
+* flat TG (n 0.6 / p 1.0 um), ~5 fF.
+Xt1 vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m0 m0b m1 m1b m2 m2b y1 selector_mux8
+
+* g = clk_sw AND MUX1 AND advance. clk_sw is taken at the tree output y0, before
+* the output inverters: at 800 MHz ss, y0 (3 TGs) is ~130 ps behind ph(p) and y1
+* (1 TG) ~35 ps behind ph(p+1), which is only T/8 = 156 ps later; through two
+* more inverters clk_sw would arrive with y1 and delay g. y1 sits next to the
+* output (late input); y0 sits at the bottom of the stack, where its load on
+* the tree output does not depend on advance (with y0 in the middle, clk_sw's
+* rise was 14 ps later while advance = 1; now 4 ps). gb clocks only MUX0's 3 flops (~12 fF) and two
+* inverters: g (MUX0's ck) and gd. MUX1's register is clocked from gd:
+* gd = !g rises at g's FALLING edge, gq = !gd.
+Xg1 vdd vss y1 adv y0 gb selector_nand3 wn=2.2 wp=1.5
+Xg2 vdd vss gb g selector_inv wn=0.84 wp=1.68
+Xg3 vdd vss g gd selector_inv wn=0.64 wp=1.26
+Xg4 vdd vss gd gq selector_inv wn=0.64 wp=1.26
+
+* MUX0 register: rising edge of g, loads MUX1's state
+Xa0 vdd vss m0 g gb rb a0 a0b selector_dffr
+Xa1 vdd vss m1 g gb rb a1 a1b selector_dffr
+Xa2 vdd vss m2 g gb rb a2 a2b selector_dffr
+
+* MUX1 register: falling edge of g (ck = gd), loads gray(m + 1); reset = 001.
+* gray successor: P = m2^m1^m0; n0 = !(m2^m1); n1 = m1^(P m0); n2 = m2^(P !m0)
+Xm0 vdd vss n0 gd gq r m0 m0b selector_dffs
+Xm1 vdd vss n1 gd gq rb m1 m1b selector_dffr
+Xm2 vdd vss n2 gd gq rb m2 m2b selector_dffr
+Xx1 vdd vss m2 m1 x21 selector_xor2
+Xn0 vdd vss x21 n0 selector_inv wn=0.42 wp=0.84
+Xxp vdd vss x21 m0 par selector_xor2
+Xpb vdd vss par parb selector_inv wn=0.42 wp=0.84
+Xt1a vdd vss parb m0b t1 selector_nor2
+Xt2a vdd vss parb m0 t2 selector_nor2
+Xx2 vdd vss m1 t1 n1 selector_xor2
+Xx3 vdd vss m2 t2 n2 selector_xor2
+
+* k-sequencer: 3-bit down counter c, clocked on clk_sw's falling edge, loads k
+* where tc = 1, otherwise counts down and stops at 0. advance = (c != 0).
+* tc comes from the counter ~240 ps (ss) after clk_sw's rise and must be in the
+* flops by clk_sw's fall (~590 ps high at ss, 800 MHz): tc enters the load
+* AOI22 directly and the AOI22 drives the flop (no inverter between), so each
+* flop holds !c_i (q) and c_i is its qb; the clock is taken after the output
+* inverter (ckq = !clk_sw), which gives tc two more gate delays.
+* Changes of advance fall while clk_sw is low (masked in g).
+Xq1 vdd vss clk_sw ckq selector_inv wn=0.64 wp=1.26
+Xq2 vdd vss ckq ckqb selector_inv wn=0.64 wp=1.26
+Xc0 vdd vss d0b ckq ckqb r c0b c0 selector_dffs
+Xc1 vdd vss d1b ckq ckqb r c1b c1 selector_dffs
+Xc2 vdd vss d2b ckq ckqb r c2b c2 selector_dffs
+Xz vdd vss c0 c1 c2 z selector_nor3
+Xadv vdd vss z adv selector_inv wn=0.64 wp=1.26
+* decrement enabled by advance: e0 = adv !c0; e1 = adv !(c1^c0);
+* e2 = adv (c2 ^ !(c1|c0))
+Xe0 vdd vss c0 z e0 selector_nor2
+Xy1 vdd vss c1 c0 y1x selector_xor2
+Xe1 vdd vss y1x z e1 selector_nor2
+Xw vdd vss c1 c0 w10 selector_nor2
+Xy2 vdd vss c2 w10 y2n selector_xnor2
+Xe2 vdd vss y2n z e2 selector_nor2
+* load multiplexers !d_i = !(tc k_i + !tc e_i)
+Xtb1 vdd vss tc tcb selector_inv wn=0.64 wp=1.26
+Xl0 vdd vss tc k0 tcb e0 d0b selector_aoi22
+Xl1 vdd vss tc k1 tcb e1 d1b selector_aoi22
+Xl2 vdd vss tc k2 tcb e2 d2b selector_aoi22
+.ends selector
