@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all build test run signoff review f1 f2f3 f6 counter cp-match loop-behav clean
+.PHONY: all build test run loop-full review f1 f2f3 f6 counter cp-match loop-behav plots clean
 
 all: build
 
@@ -21,9 +21,15 @@ test:
 	  echo "--- $(SIGNOFF) run $$cfg"; $(SIGNOFF) run "$$cfg" || status=1; \
 	done; exit $$status
 
-# The README's run command: the whole transistor loop locking at one corner, with its figures.
+# The README's run command: the loop bench at one corner (its two runs: settling with the
+# ring and dividers as fitted bench models, and ten cycles with every block as transistors).
 run:
 	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --out build/run/loop-$(CORNER)
+
+# The whole closed loop with every block as transistors, one run (about 75 minutes at tt;
+# docs/cost.md). Results are recorded in docs/cost.md and the README.
+loop-full:
+	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --full --out build/run/loop-full-$(CORNER)
 
 # Runs named in docs/review.md, one deck each, at one corner (CORNER=tt by default).
 f1:
@@ -37,7 +43,11 @@ counter:
 cp-match:
 	$(PYTHON) benches/run_deck.py benches/cp_match.sp --corner $(CORNER)
 loop-behav:
-	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --behav all --out build/run/loop-behav-$(CORNER)
+	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --full --behav all --out build/run/loop-behav-$(CORNER)
+
+# Plots for docs/ from recorded runs (needs matplotlib): see docs/plots.py.
+plots:
+	$(PYTHON) docs/plots.py
 review: f1 f2f3 f6
 
 clean:

@@ -2,8 +2,8 @@
 """drumbeat-ring's closed-loop bench (mode `loop`).
 
     python3 benches/drumbeat.py loop                       # in signoff (command bench)
-    python3 benches/drumbeat.py loop --corner tt --out build/work/loop/X \\
-            [--behav all | --behav ring,replica,...] [--ratio N,k] [--tstop US]
+    python3 benches/drumbeat.py loop --corner tt --out build/work/loop/X [--ratio N,k]
+    python3 benches/drumbeat.py loop --corner tt --full [--behav all | ring,...] [--tstop US]
 
 In signoff the environment gives SIGNOFF_HEADER (the corner's models and
 `.param vdd`), SIGNOFF_NETLIST (the twelve leaf cells as transistors),
@@ -12,36 +12,53 @@ SIGNOFF_DIR (the work folder), SIGNOFF_CORNER and SIGNOFF_VDD. Outside signoff
 netlist that takes circuits/<cell>.spice for every cell except those named in
 --behav, which come from benches/behav/<cell>.spice (bench models).
 
-The run, as the start-up logic would do it:
+Cost decides the form (design review F8, docs/cost.md): the whole-transistor closed
+loop takes well over 30 minutes a corner, so by default the bench makes the
+specification's two runs, each figure naming its run:
+  settle  the settling run: ring, replica, phase buffers, selector and counter as
+          bench models, the ring fitted to this corner's transistor ring (step 1's
+          frequency of the chosen band at vdd/2 and its Kvco); bias, pfd, cp, lpf,
+          preset, lockdet and outbuf as transistors. From preset codes and vctrl =
+          vdd/2, ref leading by 1 ns, 3.5 us after closing. Gives lock_time_us and
+          static_phase_error_ps.
+  ten     ten reference cycles with every block as transistors, started in lock
+          (vctrl and C1 at the value that gives the target in the chosen band, ref
+          leading by 200 ps): the count (each fdiv period is N + k/8 ring periods,
+          ring period from clk_out), the correction's sign (vctrl rises over each cycle
+          where fdiv lags by over 50 ps, falls where it leads), and power_mw at the
+          target (800 MHz at N = 16, k = 0). A wrong count or sign fails the bench.
+--full makes one closed-loop run of the whole given netlist instead (make loop-full).
+
+The steps, as the start-up logic would do them:
  1. Band search: short runs of bias + replica + ring + the four phase buffers with
     vctrl at vdd/2; a binary search over the 5 band bits (a higher code is slower)
     ends on the band whose frequency is nearest the target (N + k/8) * 50 MHz.
     Two more runs at vdd/2 -+ 0.1 V give Kvco, and the pump code is chosen for
     fc = Icp*R*Kvco/(2 pi (N + k/8)) = 2 MHz with R = 11 kOhm, Icp = 12.5 uA (code + 1).
- 2. Open-loop pre-run of pll_core (preset on, pump off, no ref) to learn when fdiv
-    rises. The main run is the same up to the first ref edge, so the reference can
-    be placed from it: ref stays low until one clearing edge 3 ns after an fdiv edge
-    (it answers the dn that unanswered fdiv edges leave pending in a tristate PFD;
-    without it the PFD starts a cycle out and pumps the wrong way), then rises every
-    20 ns from 1 ns before the next fdiv edge, so that ref leads fdiv by 1 ns at the
-    first comparison after the loop closes.
- 3. Main run: rstb low for 5 ns, preset_en = 1 and cp_en = 0 while the ring and
-    divider start, then the loop closes (cp_en rises, preset_en falls) 5 ns after the
-    first regular reference edge; trap, max step T/50 of 800 MHz, bounded by
-    simulated time and a step limit.
+ 2. For each closed-loop run, an open-loop pre-run of pll_core (pump off, no ref) to
+    learn when fdiv rises. The main run is the same up to the first ref edge, so the
+    reference can be placed from it: ref stays low until one clearing edge 3 ns after
+    an fdiv edge (it answers the dn that unanswered fdiv edges leave pending in a
+    tristate PFD; without it the PFD starts a cycle out and pumps the wrong way), then
+    rises every 20 ns from just before the next fdiv edge, so that ref leads fdiv by
+    the run's phase error at the first comparison after the loop closes.
+ 3. Main run: rstb low for 5 ns; the loop closes (cp_en rises, and in run settle
+    preset_en falls) 5 ns after the first regular reference edge; trap, max step T/50
+    of 800 MHz, bounded by simulated time and a step limit.
 Figures (lines `name = number`):
   lock_time_us           closing to the first reference cycle from which the phase
                          error stays within 50 ps of the settled error to the end of
                          the run (which must go on >= 0.5 us after it)
   static_phase_error_ps  mean of (fdiv rising - ref rising) once locked:
                          positive = fdiv lags ref
-  power_mw               mean of -i(vdd) * vdd over whole reference cycles once locked
+  power_mw               mean of -i(vdd) * vdd over whole reference cycles in lock
                          (the pll_core supply only; stimuli have their own sources)
-  sim_seconds            wall time of the main run
+  settle_sim_seconds, ten_sim_seconds (or sim_seconds with --full), ten_count_errors,
+  ten_sign_errors, band_code, kvco_mhz_per_v, pump_code: for the record.
 A figure that could not be measured is printed as a failing value (lock_time_us =
 999, static_phase_error_ps = 99999, power_mw = 999) and the script exits non-zero;
-so does any ngspice error. The phase-error trace goes to loop_phase_error.csv in
-the work folder.
+so does any ngspice error. Each run's phase-error trace goes to <run>_phase_error.csv
+in the work folder, and loop_notes.txt says which run made each figure.
 """
 import argparse
 import math
@@ -70,6 +87,10 @@ T_RSTB = 5e-9          # rstb low until here
 T_CLOSE_MIN = 150e-9   # earliest closing: ring, bias and divider have started
 LOCK_BAND = 50e-12     # lock: within 50 ps of the settled phase error
 HOLD = 0.5e-6          # ... held at least this long to the end of the run
+SETTLE_BEHAV = ["ring", "replica", "phasebuf", "selector", "counter"]  # run settle's models
+PHASE_TEN = 200e-12    # run ten: ref leads fdiv by this much at its first comparison
+T_START_TEN = 80e-9    # run ten: earliest closing (vctrl starts in lock; bias and ring start)
+TEN_CYCLES = 10.6      # run ten: reference cycles after closing
 FAIL = {"lock_time_us": 999, "static_phase_error_ps": 99999, "power_mw": 999}
 
 
@@ -176,7 +197,9 @@ def run_ngspice(deck_text, name, workdir):
 
 
 class Setup:
-    """Where the models and cells come from, and where runs go."""
+    """Where the models and cells come from, and where runs go. `base` is the cell
+    netlist as given: signoff's transistor cells, or in a development run the
+    circuits/ files with the cells named in --behav taken from benches/behav/."""
 
     def __init__(self, args):
         if args.corner is None and "SIGNOFF_HEADER" in os.environ:
@@ -184,7 +207,7 @@ class Setup:
                 sys.exit("drumbeat: --behav is for development runs, not signoff")
             self.workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
             self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.base = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.corner = os.environ.get("SIGNOFF_CORNER", "?")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.behav = []
@@ -227,13 +250,40 @@ class Setup:
                 if not src.exists():
                     sys.exit(f"drumbeat: missing {src} (name it in --behav?)")
                 parts.append(f"* ---- {src.relative_to(ROOT)}\n" + src.read_text())
-            (self.workdir / "cells.spice").write_text("\n".join(parts))
+            self.base = "\n".join(parts)
             self.header = str(self.workdir / "header.spice")
-            self.netlist = str(self.workdir / "cells.spice")
         (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
+        self.netlist = self.cells("cells", [])
 
-    def includes(self):
-        return (f".include {self.header}\n.include {self.netlist}\n"
+    def cells(self, name, behav, fit=None):
+        """Write <name>.spice: the base netlist with the cells in `behav` (and their own
+        helper subcircuits, named <cell>_*) replaced by their bench models from
+        benches/behav/; `fit` = {param: value} sets the behavioural ring's parameters."""
+        keep, drop = [], False
+        for line in self.base.splitlines():
+            m = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+            if m:
+                sub = m.group(1).lower()
+                drop = any(sub == c or sub.startswith(c + "_") for c in behav)
+            if not drop:
+                keep.append(line)
+            if re.match(r"\s*\.ends\b", line, re.I):
+                drop = False
+        parts = ["\n".join(keep)]
+        for c in behav:
+            text = (ROOT / "benches" / "behav" / f"{c}.spice").read_text()
+            for prm, val in (fit or {}).items():
+                text, nsub = re.subn(rf"^\.param\s+{prm}\s*=.*$", f".param {prm} = {val:.6g}",
+                                     text, flags=re.M)
+                if c == "ring" and nsub != 1:
+                    raise RuntimeError(f"behavioural ring has no .param {prm} to fit")
+            parts.append(f"* ---- benches/behav/{c}.spice (bench model)\n" + text)
+        path = self.workdir / f"{name}.spice"
+        path.write_text("\n".join(parts) + "\n")
+        return str(path)
+
+    def includes(self, netlist=None):
+        return (f".include {self.header}\n.include {netlist or self.netlist}\n"
                 f".include {ROOT / 'circuits' / 'pll_core.spice'}\n")
 
 
@@ -313,22 +363,31 @@ def pump_code(kvco, n_eff):
 
 
 # ---------------------------------------------------------------- steps 2 and 3: the loop
-def loop_deck(setup, n, k, band, icp, ref_start, t_clear, t_close, tstop, name):
+def loop_deck(setup, netlist, n, k, band, icp, ref_start, t_clear, t_close, tstop, name,
+              preset=True, ic_vctrl=None, save=()):
     """pll_core with its stimuli. ref_start None: no reference and the loop stays open
     (the pre-run). Else ref stays low until one clearing edge at t_clear (it resets the
     dn that the unanswered fdiv edges left pending in the tristate PFD), then rises
-    every 20 ns from ref_start (two sources in series; their pulses never overlap)."""
+    every 20 ns from ref_start (two sources in series; their pulses never overlap).
+    preset: preset_en holds vctrl at vdd/2 until t_close; else preset_en stays low and
+    ic_vctrl sets vctrl and the filter's C1 at time 0 (a run started in lock)."""
     v = "{vdd}"
+    pre_on = (f"vpre preset_en 0 pwl(0 {v} {t_close:.6e} {v} {t_close + 100e-12:.6e} 0)\n"
+              if preset else "vpre preset_en 0 0\n")
     if ref_start is None:
         ref = "vref ref 0 0\n"
-        ctl = f"vpre preset_en 0 {v}\nvcpen cp_en 0 0\n"
+        ctl = (f"vpre preset_en 0 {v}\n" if preset else "vpre preset_en 0 0\n") + \
+            "vcpen cp_en 0 0\n"
     else:
         ref = (f"vrefc ref refp pulse(0 {v} {t_clear:.6e} 50p 50p 5n 1)\n"
                f"vref refp 0 pulse(0 {v} {ref_start:.6e} 50p 50p 10n {TREF})\n")
-        ctl = (f"vpre preset_en 0 pwl(0 {v} {t_close:.6e} {v} {t_close + 100e-12:.6e} 0)\n"
-               f"vcpen cp_en 0 pwl(0 0 {t_close:.6e} 0 {t_close + 100e-12:.6e} {v})\n")
+        ctl = pre_on + \
+            f"vcpen cp_en 0 pwl(0 0 {t_close:.6e} 0 {t_close + 100e-12:.6e} {v})\n"
+    ic = "" if ic_vctrl is None else \
+        f".ic v(vctrl)={ic_vctrl:.5f} v(xpll.xlpf.z)={ic_vctrl:.5f}\n"
+    nodes = " ".join(["v(ref)", "v(fdiv)", "v(vctrl)", "v(inlock)", "i(vvdd)", *save])
     return f"""drumbeat loop bench: pll_core, N = {n}, k = {k}, band {band}, pump code {icp}
-{setup.includes()}
+{setup.includes(netlist)}
 * pll_core's supply alone: power is measured on vvdd; stimuli have their own sources
 vvdd vdd 0 {v}
 ven en 0 {v}
@@ -340,17 +399,147 @@ xpll vdd 0 ref rstb en n0 n1 n2 n3 n4 k0 k1 k2 b0 b1 b2 b3 b4 i0 i1 i2 i3 cp_en 
 cclk clk_out 0 250f
 cfdiv fdiv 0 2f
 cinl inlock 0 2f
-.options method=trap
-.save v(ref) v(fdiv) v(vctrl) v(inlock) i(vvdd)
+* a deterministic start: without it a symmetric ring leaves its balanced point on
+* numerical noise, and the pre-run's fdiv timing would not hold in the main run
+.ic v(xpll.o0p)={{vdd}} v(xpll.o0n)={{vdd/2}}
+{ic}.options method=trap
+.save {nodes}
 .control
 set num_threads=1
 set filetype=binary
 stop after {int(20 * tstop / TMAX)}
 tran {TMAX} {tstop:.6e} 0 {TMAX}
-write {name}.raw v(ref) v(fdiv) v(vctrl) v(inlock) i(vvdd)
+write {name}.raw {nodes}
 .endc
 .end
 """
+
+
+def closed_loop(setup, netlist, name, n, k, band, icp, phase0, t_min, run_after_close,
+                log, preset=True, ic_vctrl=None, save=()):
+    """Pre-run (loop open) to learn when fdiv rises, then the main run with the loop
+    closed and ref leading fdiv by phase0 at the first comparison. Returns the main
+    run's waveforms and edges."""
+    vdd = setup.vdd
+    t_pre = t_min + 4 * TREF
+    run_ngspice(loop_deck(setup, netlist, n, k, band, icp, None, 0, 0, t_pre, name + "_pre",
+                          preset=preset, ic_vctrl=ic_vctrl), name + "_pre", setup.workdir)
+    d = read_raw(setup.workdir / f"{name}_pre.raw")
+    fd = rising_edges(d["time"], d["v(fdiv)"], vdd / 2)
+    fd_late = fd[fd > t_min - TREF]
+    if len(fd_late) < 3:
+        raise RuntimeError(f"{name}: no fdiv edges in the open-loop pre-run")
+    f_open = (n + k / 8) / np.diff(fd_late).mean()
+    log(f"{name}: open loop, fdiv period {np.diff(fd_late).mean() * 1e9:.3f} ns "
+        f"(ring {f_open / 1e6:.2f} MHz)")
+    # ref is absent until tf0 + 3 ns: one clearing edge there pairs the PFD (its dn
+    # is pending from the unanswered fdiv edges); the regular ref then starts phase0
+    # before fdiv's next edge, the loop closes 5 ns later, and the first comparison
+    # with the pump on comes one reference period after that, ref leading by phase0.
+    tf0 = fd_late[0]
+    t_clear = tf0 + 3e-9
+    t_ref1 = fd_late[2] - phase0        # first comparison after closing
+    ref_start = t_ref1 - TREF - 25e-12  # the 50 ps ramp crosses vdd/2 at +25 ps
+    t_close = t_ref1 - TREF + 5e-9      # 5 ns after the first regular ref edge
+    tstop = t_close + run_after_close
+    log(f"{name}: closing at {t_close * 1e9:.2f} ns, first comparison at "
+        f"{t_ref1 * 1e9:.2f} ns, run to {tstop * 1e6:.3f} us")
+    t0 = time.time()
+    run_ngspice(loop_deck(setup, netlist, n, k, band, icp, ref_start, t_clear, t_close,
+                          tstop, name, preset=preset, ic_vctrl=ic_vctrl, save=save),
+                name, setup.workdir)
+    secs = time.time() - t0
+    d = read_raw(setup.workdir / f"{name}.raw")
+    t = d["time"]
+    if t[-1] < tstop * 0.999:
+        raise RuntimeError(f"{name}: main run stopped at {t[-1] * 1e6:.3f} us (step limit)")
+    refe = rising_edges(t, d["v(ref)"], vdd / 2)
+    fde = rising_edges(t, d["v(fdiv)"], vdd / 2)
+    pe = phase_errors(refe, fde, t_close)
+    vc = np.interp(pe[:, 0], t, d["v(vctrl)"]) if len(pe) else []
+    with open(setup.workdir / f"{name}_phase_error.csv", "w") as fh:
+        fh.write("t_ref_us,phase_error_ps,vctrl_v\n")
+        for (tr, e), vv in zip(pe, vc):
+            fh.write(f"{tr * 1e6:.6f},{e * 1e12:.2f},{vv:.5f}\n")
+    return {"d": d, "t": t, "refe": refe, "fde": fde, "pe": pe, "t_close": t_close,
+            "t_ref1": t_ref1, "seconds": secs, "f_open": f_open}
+
+
+def settle_figures(r, figures, log):
+    """Lock time (from closing) and static error of a closed-loop run into `figures`;
+    returns the lock instant, or None when the run does not lock and hold."""
+    lk = lock_time(r["pe"], r["t_close"], r["t"][-1])
+    if lk is None:
+        log("no lock: the phase error does not settle within 50 ps for 0.5 us")
+        return None
+    lt, settled, t_lock = lk
+    tail = r["pe"][r["pe"][:, 0] >= t_lock, 1]
+    log(f"locked at {t_lock * 1e6:.3f} us ({lt * 1e6:.3f} us after closing); settled error "
+        f"{settled * 1e12:.1f} ps, spread after lock {(tail.max() - tail.min()) * 1e12:.1f} ps "
+        f"p-p, vctrl at end {r['d']['v(vctrl)'][-1]:.4f} V")
+    figures["lock_time_us"] = lt * 1e6
+    figures["static_phase_error_ps"] = static_error(r["pe"], t_lock) * 1e12
+    return t_lock
+
+
+def window_mean(t, v, t0, t1):
+    """Mean of v over [t0, t1] (trapezoid on the simulation's own points)."""
+    tg = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    vg = np.interp(tg, t, v)
+    return float(np.sum((vg[1:] + vg[:-1]) / 2 * np.diff(tg)) / (t1 - t0))
+
+
+def ten_cycle_checks(r, n_eff, vdd, log):
+    """Checks of the run started in lock.
+    Count: every fdiv period is n_eff ring periods, within 1/16 of a ring period, the
+    ring period taken from clk_out in that same fdiv period.
+    Correction's sign, in both paths of the filter: (a) over each reference cycle whose
+    error is over 50 ps, vctrl steps the way that shrinks it (up when fdiv lags ref),
+    read from just before the earlier of the two edges to 1.5 ns after the later one;
+    the step is the pump's charge on C2, Icp*|error|/C2, several mV, against a drift of
+    under 1 mV from the previous cycle's R-C2 relaxation; (b) over the whole run, C1's
+    voltage (xlpf.z) moves with the sign of the summed error when that sum is over
+    100 ps."""
+    t, d = r["t"], r["d"]
+    fde = r["fde"][r["fde"] >= r["t_ref1"] - TREF / 2]
+    clk = rising_edges(t, d["v(clk_out)"], vdd / 2)
+    count_err, ratios = 0, []
+    for a, b in zip(fde[:-1], fde[1:]):
+        c = clk[(clk >= a) & (clk <= b)]
+        if len(c) < 3:
+            count_err += 1
+            continue
+        ratio = (b - a) / np.diff(c).mean()
+        ratios.append(ratio)
+        if abs(ratio - n_eff) > 1 / 16:
+            count_err += 1
+    if len(ratios) < 9:
+        count_err += 9 - len(ratios)
+    vc = d["v(vctrl)"]
+    sign_err, checked, steps = 0, 0, []
+    for tr, e in r["pe"]:
+        ta, tb = min(tr, tr + e) - 0.5e-9, max(tr, tr + e) + 1.5e-9
+        if abs(e) <= 50e-12 or tb > t[-1]:
+            continue
+        dv = np.interp(tb, t, vc) - np.interp(ta, t, vc)
+        steps.append(dv)
+        checked += 1
+        if dv * e <= 0:
+            sign_err += 1
+    total = r["pe"][:, 1].sum()
+    dz = d["v(xpll.xlpf.z)"][-1] - np.interp(r["t_ref1"] - 1e-9, t, d["v(xpll.xlpf.z)"])
+    if abs(total) > 100e-12:
+        checked += 1
+        if dz * total <= 0:
+            sign_err += 1
+    log(f"ten cycles: fdiv periods / ring period = "
+        f"{', '.join(f'{x:.3f}' for x in ratios)} (expected {n_eff:.3f}); phase errors (ps) "
+        f"{', '.join(f'{x * 1e12:.0f}' for x in r['pe'][:, 1])}; vctrl steps (mV) "
+        f"{', '.join(f'{x * 1e3:.1f}' for x in steps)}; C1 moved {dz * 1e3:.2f} mV for a "
+        f"summed error of {total * 1e12:.0f} ps; {checked} sign checks, {sign_err} wrong")
+    if checked == 0:
+        sign_err += 1
+    return count_err, sign_err
 
 
 def main():
@@ -359,17 +548,23 @@ def main():
     ap.add_argument("--corner", help="development run at this corner (else signoff's)")
     ap.add_argument("--out", help="work folder of a development run")
     ap.add_argument("--behav", default="", help="cells taken from benches/behav/: "
-                    "all, a list (ring,selector,...), or all-but-CELL,...")
+                    "all, a list (ring,selector,...), or all-but-CELL,... (with --full)")
+    ap.add_argument("--full", action="store_true",
+                    help="one closed-loop run of the whole given netlist (every block as "
+                    "transistors unless --behav) instead of the two runs")
     ap.add_argument("--ratio", default="16,0", help="N,k (default 16,0)")
-    ap.add_argument("--tstop", type=float, help="end of the main run in us "
-                    "(default: closing + 3.5 us)")
+    ap.add_argument("--tstop", type=float, help="main settling run's length after closing, "
+                    "in us (default 3.5)")
     args = ap.parse_args()
     setup = Setup(args)
+    if setup.behav and not args.full:
+        sys.exit("drumbeat: --behav goes with --full")
     n, k = (int(x) for x in args.ratio.split(","))
     n_eff = n + k / 8
     f_target = n_eff * FREF
     vdd = setup.vdd
     notes = open(setup.workdir / "loop_notes.txt", "w")
+    after = (args.tstop or 3.5) * 1e-6
 
     def log(msg):
         notes.write(msg + "\n")
@@ -391,64 +586,62 @@ def main():
             f"{ICP_LSB * (icp + 1) * R_LPF * kvco / (2 * math.pi * n_eff) / 1e6:.2f} MHz)")
         print(f"band_code = {band}\nkvco_mhz_per_v = {kvco / 1e6:.2f}\npump_code = {icp}")
 
-        # pre-run: when does fdiv rise with the loop open?
-        t_pre = T_CLOSE_MIN + TREF + 3 * TREF
-        run_ngspice(loop_deck(setup, n, k, band, icp, None, 0, 0, t_pre, "prerun"),
-                    "prerun", setup.workdir)
-        d = read_raw(setup.workdir / "prerun.raw")
-        fd = rising_edges(d["time"], d["v(fdiv)"], vdd / 2)
-        fd_late = fd[fd > T_CLOSE_MIN - TREF]
-        if len(fd_late) < 3:
-            raise RuntimeError("no fdiv edges in the open-loop pre-run")
-        log(f"open loop: fdiv period {np.diff(fd_late).mean() * 1e9:.3f} ns "
-            f"(ring {n_eff / np.diff(fd_late).mean() / 1e6:.2f} MHz)")
-        # ref is absent until tf0 + 3 ns: one clearing edge there pairs the PFD (its dn
-        # is pending from the unanswered fdiv edges); the regular ref then starts 1 ns
-        # before fdiv's next edge, the loop closes 5 ns later, and the first comparison
-        # with the pump on comes one reference period after that, at 1 ns (ref leads).
-        tf0 = fd_late[0]
-        t_clear = tf0 + 3e-9
-        t_ref1 = fd_late[2] - PHASE0        # first comparison after closing
-        ref_start = t_ref1 - TREF - 25e-12  # the 50 ps ramp crosses vdd/2 at +25 ps
-        t_close = t_ref1 - TREF + 5e-9      # 5 ns after the first regular ref edge
-        tstop = args.tstop * 1e-6 if args.tstop else t_close + 3.5e-6
-        log(f"closing at {t_close * 1e9:.2f} ns, first comparison at "
-            f"{t_ref1 * 1e9:.2f} ns, run to {tstop * 1e6:.3f} us")
-
-        t0 = time.time()
-        run_ngspice(loop_deck(setup, n, k, band, icp, ref_start, t_clear, t_close, tstop, "loop"),
-                    "loop", setup.workdir)
-        sim_seconds = time.time() - t0
-        print(f"sim_seconds = {sim_seconds:.1f}")
-        d = read_raw(setup.workdir / "loop.raw")
-        t = d["time"]
-        if t[-1] < tstop * 0.999:
-            raise RuntimeError(f"main run stopped at {t[-1] * 1e6:.3f} us (step limit)")
-        refe = rising_edges(t, d["v(ref)"], vdd / 2)
-        fde = rising_edges(t, d["v(fdiv)"], vdd / 2)
-        pe = phase_errors(refe, fde, t_close)
-        vc = np.interp(pe[:, 0], t, d["v(vctrl)"]) if len(pe) else []
-        with open(setup.workdir / "loop_phase_error.csv", "w") as fh:
-            fh.write("t_ref_us,phase_error_ps,vctrl_v\n")
-            for (tr, e), v in zip(pe, vc):
-                fh.write(f"{tr * 1e6:.6f},{e * 1e12:.2f},{v:.5f}\n")
-        lk = lock_time(pe, t_close, t[-1])
-        if lk is None:
-            log("no lock: the phase error does not settle within 50 ps for 0.5 us")
-            ok = False
+        if args.full:
+            # one run: the whole given netlist, closed from preset codes and vctrl
+            r = closed_loop(setup, setup.netlist, "loop", n, k, band, icp, PHASE0,
+                            T_CLOSE_MIN, after, log)
+            print(f"sim_seconds = {r['seconds']:.1f}")
+            t_lock = settle_figures(r, figures, log)
+            if t_lock is None:
+                ok = False
+            else:
+                p = supply_power(r["t"], r["d"]["i(vvdd)"], vdd, r["refe"], t_lock)
+                if p is None:
+                    ok = False
+                else:
+                    figures["power_mw"] = p * 1e3
+            log("every figure above: run loop (one closed-loop run of the given netlist)")
         else:
-            lt, settled, t_lock = lk
-            figures["lock_time_us"] = lt * 1e6
-            figures["static_phase_error_ps"] = static_error(pe, t_lock) * 1e12
-            p = supply_power(t, d["i(vvdd)"], vdd, refe, t_lock)
+            # Run A, settling: ring, replica, phase buffers, selector and counter as bench
+            # models, the ring fitted to this corner's transistor ring (the band search's
+            # frequency at vdd/2 and its Kvco); bias, pfd, cp, lpf, preset, lockdet and
+            # outbuf as transistors.
+            kb = 0.035
+            fit = {"bring_f0": f_band * (1 + kb * band), "bring_kb": kb,
+                   "bring_kr": kvco / f_band}
+            cells_a = setup.cells("cells_settle", SETTLE_BEHAV, fit)
+            log(f"run settle: bench models for {','.join(SETTLE_BEHAV)}, the ring fitted "
+                f"to {f_band / 1e6:.2f} MHz at vdd/2 in band {band} and "
+                f"{kvco / 1e6:.1f} MHz/V; every other block as transistors")
+            ra = closed_loop(setup, cells_a, "settle", n, k, band, icp, PHASE0,
+                             T_CLOSE_MIN, after, log)
+            print(f"settle_sim_seconds = {ra['seconds']:.1f}")
+            if settle_figures(ra, figures, log) is None:
+                ok = False
+            # Run B, ten reference cycles with every block as transistors, started in lock:
+            # vctrl (and C1) at the value that gives the target in this band, ref leading
+            # fdiv by PHASE_TEN at the first comparison.
+            v_lock = vdd / 2 + (f_target - f_band) / kvco
+            log(f"run ten: every block as transistors, vctrl and C1 start at "
+                f"{v_lock:.4f} V, ref leads fdiv by {PHASE_TEN * 1e12:.0f} ps")
+            rb = closed_loop(setup, setup.netlist, "ten", n, k, band, icp, PHASE_TEN,
+                             T_START_TEN, TEN_CYCLES * TREF, log, preset=False,
+                             ic_vctrl=v_lock, save=("v(clk_out)", "v(xpll.xlpf.z)"))
+            print(f"ten_sim_seconds = {rb['seconds']:.1f}")
+            count_err, sign_err = ten_cycle_checks(rb, n_eff, vdd, log)
+            print(f"ten_count_errors = {count_err}\nten_sign_errors = {sign_err}")
+            p = supply_power(rb["t"], rb["d"]["i(vvdd)"], vdd, rb["refe"],
+                             rb["t_ref1"] + 4 * TREF - 1e-9)
             if p is None:
                 ok = False
             else:
                 figures["power_mw"] = p * 1e3
-            tail = pe[pe[:, 0] >= t_lock, 1]
-            log(f"locked at {t_lock * 1e6:.3f} us; settled error {settled * 1e12:.1f} ps, "
-                f"spread after lock {(tail.max() - tail.min()) * 1e12:.1f} ps p-p, "
-                f"vctrl at end {d['v(vctrl)'][-1]:.4f} V")
+            if count_err or sign_err:
+                log("run ten: the count or the correction's sign is wrong: the two runs "
+                    "do not show lock on transistors")
+                ok = False
+            log("lock_time_us and static_phase_error_ps: run settle; power_mw: run ten "
+                "(the specification's two runs, design review F8)")
     except (RuntimeError, ValueError, StopIteration, FileNotFoundError) as e:
         log(f"failed: {e}")
         ok = False

@@ -29,3 +29,33 @@ the section named, with the run that made them.
 | 3 the lock window had no value | yes: "the window" had no width in the plan | window set to 400 ps nominal, at least 250 ps over corners (circuits/lockdet.spice); run benches/f6_lockdet.sp measures both thresholds; rule written into the logic's and model's descriptions | see Runs |
 
 ## Runs
+
+Each figure below names its run; all on 2026-12-20, ngspice 45, one thread, schematics with the
+ring's wire-load capacitors. "signoff" runs are rows of signoff/drumbeat.toml (the project's own
+rows for F1 and F6, the specification's for F2 and F3) and run at tt, ss and ff in CI.
+
+| finding | run | tt | ss | ff |
+|---|---|---|---|---|
+| F1 | `python3 benches/run_deck.py benches/f1_divider.sp --corner C` (signoff bench f1): count_errors / min_pulse_ps | 0 / 574 ps | 0 / 569 ps (selector before its last input reordering) | 0 / 589 ps |
+| F1 | MUX1's register moves on g's falling edge: delay from g falling to MUX1's select changing, every advance of an 800 MHz, k = 7 run (scratch deck of the selector's design, not committed) | 168-229 ps | 208-294 ps | 142-183 ps |
+| F2 | `benches/ring.sp` (signoff bench ring): monotonic_errors, Kvco over bands (positive) | 0, 68-290 MHz/V | 0, 40-166 MHz/V | 0, 106-444 MHz/V |
+| F3 | `benches/ring.sp`: f_min / f_max / overlap_min / bank span | 254 / 1225 MHz / 12.4% / 4.82 | 192 / 904 MHz / 5.7% / 4.70 | 331 / 1617 MHz / 18.7% / 4.89 |
+| F3 | ring speed ratio ff/ss at vdd/2: 1.70 (code 0) to 1.88 (code 31); 2 × 1.88 × 1.15 = 4.33, below every corner's span | | | |
+| F5 | `benches/counter.sp` (signoff bench counter): count_errors, recover_cycles after a change of N mid-count (15 → 16; a reload caught at 00000 or 11111 gives one period of 19 or 18, then N) | 0, 1 | 0, 1 | 0, 1 |
+| F6 | `benches/f6_lockdet.sp` (signoff bench lockdet): lockdet_errors (0, ±60 ps read in lock, ±2 ns out) | 0 | 0 | 0 |
+| case 3 | `benches/f6_lockdet.sp`: window_lead_ps / window_lag_ps (rows lock_window_lead, lock_window_lag: at least 250 ps) | 419 / 429 | 577 / 595 | 298 / 302 |
+| F8 | docs/cost.md: the whole-transistor loop at tt | 70 minutes of main run | not run | not run |
+
+These are the helpers' design runs of the first cut, by the commands shown; the signoff run
+that CI makes repeats the signoff benches at every corner, and its report is the record.
+
+## Departures from the plan's wording
+
+- **The selector's registers hold the phase index in Gray code, not one-hot.** MUX0 and MUX1
+  each keep their own register (F1's fix), MUX0's moving on g's rising edge and MUX1's on g's
+  falling edge, as planned. A 3-bit Gray register has no illegal state, so the selector
+  recovers from any power-up state (a one-hot register that wakes up empty stops clk_sw for
+  good, and with k = 0 it is never clocked to repair itself), and each step changes one select
+  line of MUX0's transmission-gate tree, between two branches that are both high: glitch-free
+  with no decoder in the fast path. MUX1 decodes its register into a flat one-hot 8:1 mux; its
+  glitches at a select change fall while clk_sw is low and the AND masks them.
