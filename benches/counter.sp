@@ -115,14 +115,14 @@ foreach fr 1000 400
     let ce = 0
     let te = 0
     let gle = 0
-    * rising edges of fdiv and tc, counted on the samples
+    * rising edges of fdiv and tc, counted on the samples (rounded: mean*length of 0/1 samples carries round-off)
     let ab = v(fdiv) gt vh
     let nn = length(ab)
     let ed = ab[1,nn-1]*(1 - ab[0,nn-2])
-    let nr = mean(ed)*length(ed)
+    let nr = floor(mean(ed)*length(ed) + 0.5)
     let ab = v(tc) gt vh
     let ed = ab[1,nn-1]*(1 - ab[0,nn-2])
-    let ntr = mean(ed)*length(ed)
+    let ntr = floor(mean(ed)*length(ed) + 0.5)
     let ce = ce + abs(nr - K)
     let te = te + abs(ntr - K)
     let km = nr

@@ -38,7 +38,55 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-RESULTS_TABLE
+Runs, all of 2026-12-20 on the schematics (ring with its wire-load capacitors), ngspice 45:
+**S** is the signoff run `signoff run signoff/drumbeat.toml` in the work tree at commit 169fdea
+(57 minutes with `-j 6`; its loop bench before the fix of its ten-cycle sign check, see below); **F** is
+`python3 benches/drumbeat.py loop --corner tt` with the script of the first commit, whose one
+run was the whole closed loop with every block as transistors (what `--full`, `make loop-full`,
+makes now; docs/cost.md). "Limit" is the specification's, or the project's own row where
+marked (own).
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band (MHz) | ≤ 400 | 254.4 | 192.6 | 330.2 | S, bench ring |
+| highest frequency, fastest band (MHz) | ≥ 800 | 1224.9 | 903.8 | 1618.1 | S, bench ring |
+| least overlap of adjacent bands (%) | ≥ 5 | 12.4 | 5.64 | 18.8 | S, bench ring |
+| lock from preset codes, to 50 ps (µs) | ≤ 3 | 0.655 | 0.955 | 0.615 | S, bench loop, run settle (ring and dividers as fitted bench models) |
+| static phase error (ps) | ±150 | 13.7 | 3.7 | 15.4 | S, bench loop, run settle |
+| power at 800 MHz (mW) | ≤ 14 at tt | 6.66 | (6.11) | (7.87) | S, bench loop, run ten (every block as transistors) |
+| ten cycles on transistors: count errors | 0 (own) | 0 | 0 | 0 | S, bench loop, run ten |
+| ten cycles: correction of the wrong sign | 0 (own) | 0 | 0 | 0 | S's waveforms, the check as it is now (see below) |
+| whole loop on transistors: lock (µs) / static error (ps) / power (mW) | ≤ 3 / ±150 / ≤ 14 | 0.635 / -9.5 / 6.66 | not run | not run | F (70 minutes) |
+| divider, ideal phases, k = 0..7 near 400 and 800 MHz: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 574 | 0 / 574 | 0 / 586 | S, bench f1 |
+| lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | S, bench lockdet |
+| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 419 / 429 | 575 / 591 | 296 / 300 | S, bench lockdet |
+| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S, bench counter (ff: the deck after its count fix, `make counter CORNER=ff`) |
+
+Power is the specification's at tt only; ss and ff are shown in brackets for the record.
+In S the ten-cycle sign check read vctrl 11 ns after each pulse, where the previous pulse's
+R-C2 relaxation (about 11 ns, C2 with the replica's input) still moved it: it reported one
+wrong sign at tt and at ff, the loop bench exited 1 there, and signoff took no figure of that
+run (S's rows loop_lock, static_phase_error, power and the two ten-cycle rows: "no value" at
+tt and ff). The check now reads the step across each pulse, and C1's voltage over the run.
+Run offline on S's saved waveforms of run ten (vctrl standing in for C1's node, which S did
+not save), it finds every step of the right sign at all three corners: at tt, steps of 21.1,
+4.0, -5.8 ... -16.2 mV for errors of 192, 76, -20 ... -297 ps. The figures in the table are
+those S's loop bench printed. In S the counter deck also printed a count of 8.9e-16 at ff (a
+sum of samples with round-off; now rounded), so its two rows failed there; the deck as it is
+now gives 0 / 0 at ff. The CI run of this commit makes all of these again.
+
+Not built yet, and so not measured: the phases bench (phase spacing under mismatch), the
+divider bench with the ring and phase buffers as transistors, the pump bench (reference spur,
+static error under mismatch), the phase-domain model (lock and relock over every ratio, phase
+margin, bandwidth, jitter, fractional spur, agreement with the transistors), the logic and its
+flow, the drawn ring. signoff/pending lists each, with its reason.
+
+![lock transient](docs/lock_transient.png)
+![tuning curves](docs/tuning_curves.png)
+
+The lock transient is run F's (phase error per reference cycle and vctrl); the tuning curves
+are bench ring's at tt (`python3 benches/run_deck.py benches/ring.sp --corner tt`, the same
+figures as S). Both are drawn by docs/plots.py.
 
 ## Commands
 
@@ -47,7 +95,8 @@ RESULTS_TABLE
   configuration in signoff/. `.ci/run` installs what the project uses, runs both and prints
   signoff/pending.
 - Run: `make run CORNER=tt` runs the loop bench at one corner and prints its figures (band
-  search, then the settling run and the ten-cycle run on transistors; about 25 minutes).
+  search, then the settling run and the ten-cycle run on transistors; 25 to 45 minutes,
+  depending on the machine's load).
 - The whole closed loop with every block as transistors: `make loop-full CORNER=tt` (about 75
   minutes; docs/cost.md).
 - One deck at one corner: `python3 benches/run_deck.py benches/ring.sp --corner tt`; the decks
