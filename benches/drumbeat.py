@@ -493,13 +493,13 @@ def ten_cycle_checks(r, n_eff, vdd, log):
     """Checks of the run started in lock.
     Count: every fdiv period is n_eff ring periods, within 1/16 of a ring period, the
     ring period taken from clk_out in that same fdiv period.
-    Correction's sign, in both paths of the filter: (a) over each reference cycle whose
-    error is over 50 ps, vctrl steps the way that shrinks it (up when fdiv lags ref),
-    read from just before the earlier of the two edges to 1.5 ns after the later one;
-    the step is the pump's charge on C2, Icp*|error|/C2, several mV, against a drift of
-    under 1 mV from the previous cycle's R-C2 relaxation; (b) over the whole run, C1's
-    voltage (xlpf.z) moves with the sign of the summed error when that sum is over
-    100 ps."""
+    Correction's sign: over each reference cycle whose error is over 50 ps, vctrl steps
+    the way that shrinks it (up when fdiv lags ref), read from just before the earlier
+    of the two edges to 1.5 ns after the later one; the step is the pump's charge on C2,
+    Icp*|error|/C2, several mV, against a drift of about 1 mV from the previous cycle's
+    R-C2 relaxation. (C1's voltage is logged, not judged: it lags the pump's charge by
+    that relaxation, about 11 ns, so over ten cycles it need not follow the summed
+    error's sign; the first CI run judged it and failed at ff on that lag.)"""
     t, d = r["t"], r["d"]
     fde = r["fde"][r["fde"] >= r["t_ref1"] - TREF / 2]
     clk = rising_edges(t, d["v(clk_out)"], vdd / 2)
@@ -528,10 +528,6 @@ def ten_cycle_checks(r, n_eff, vdd, log):
             sign_err += 1
     total = r["pe"][:, 1].sum()
     dz = d["v(xpll.xlpf.z)"][-1] - np.interp(r["t_ref1"] - 1e-9, t, d["v(xpll.xlpf.z)"])
-    if abs(total) > 100e-12:
-        checked += 1
-        if dz * total <= 0:
-            sign_err += 1
     log(f"ten cycles: fdiv periods / ring period = "
         f"{', '.join(f'{x:.3f}' for x in ratios)} (expected {n_eff:.3f}); phase errors (ps) "
         f"{', '.join(f'{x * 1e12:.0f}' for x in r['pe'][:, 1])}; vctrl steps (mV) "

@@ -55,25 +55,31 @@ marked (own).
 | static phase error (ps) | ±150 | 13.7 | 3.7 | 15.4 | S, bench loop, run settle |
 | power at 800 MHz (mW) | ≤ 14 at tt | 6.66 | (6.11) | (7.87) | S, bench loop, run ten (every block as transistors) |
 | ten cycles on transistors: count errors | 0 (own) | 0 | 0 | 0 | S, bench loop, run ten |
-| ten cycles: correction of the wrong sign | 0 (own) | 0 | 0 | 0 | S's waveforms, the check as it is now (see below) |
+| ten cycles: correction of the wrong sign | 0 (own) | 0 | 0 | 0 | C's waveforms, the check as it is now (see below) |
 | whole loop on transistors: lock (µs) / static error (ps) / power (mW) | ≤ 3 / ±150 / ≤ 14 | 0.635 / -9.5 / 6.66 | not run | not run | F (70 minutes) |
 | divider, ideal phases, k = 0..7 near 400 and 800 MHz: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 574 | 0 / 574 | 0 / 586 | S, bench f1 |
 | lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | S, bench lockdet |
 | lock window, fb leading / lagging (ps) | ≥ 250 (own) | 419 / 429 | 575 / 591 | 296 / 300 | S, bench lockdet |
-| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S, bench counter (ff: the deck after its count fix, `make counter CORNER=ff`) |
+| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S (tt, ss), C (ff), bench counter |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record.
-In S the ten-cycle sign check read vctrl 11 ns after each pulse, where the previous pulse's
-R-C2 relaxation (about 11 ns, C2 with the replica's input) still moved it: it reported one
-wrong sign at tt and at ff, the loop bench exited 1 there, and signoff took no figure of that
-run (S's rows loop_lock, static_phase_error, power and the two ten-cycle rows: "no value" at
-tt and ff). The check now reads the step across each pulse, and C1's voltage over the run.
-Run offline on S's saved waveforms of run ten (vctrl standing in for C1's node, which S did
-not save), it finds every step of the right sign at all three corners: at tt, steps of 21.1,
-4.0, -5.8 ... -16.2 mV for errors of 192, 76, -20 ... -297 ps. The figures in the table are
-those S's loop bench printed. In S the counter deck also printed a count of 8.9e-16 at ff (a
-sum of samples with round-off; now rounded), so its two rows failed there; the deck as it is
-now gives 0 / 0 at ff. The CI run of this commit makes all of these again.
+
+Two later runs. **C** is `.ci/run` on a clean clone of commit 9eb601f (2026-12-20, 2,959 s):
+every figure above came out the same, the counter's rows passed at ff (0 / 0), and the ten-cycle
+count and per-cycle sign checks passed at every corner; but its ten-cycle check also judged C1's
+voltage over the run against the summed error, and at ff C1 rose 0.60 mV for a summed error of
+-281 ps. C1 lags the pump's charge by the R-C2 relaxation (about 11 ns, C2 with the replica's
+input), so over ten cycles that test is wrong, not the loop: the loop bench exited 1 at ff and
+C ended in SIGNOFF FAIL on the ff loop rows. The next commit keeps C1's voltage in the log and
+no longer judges it. Run offline on C's saved waveforms of run ten, the check as it is now finds
+no wrong sign: 9, 10 and 7 checked cycles at tt, ss and ff (at tt, steps of 21.1, 4.0, -5.8 ...
+-16.2 mV for errors of 192, 76, -20 ... -297 ps). The full `.ci/run` of that last commit was not
+made in this session (it takes about 50 minutes); CI makes it on landing.
+
+In S, the first signoff run, the ten-cycle sign check read vctrl 11 ns after each pulse, still
+inside the previous pulse's relaxation, and reported one wrong sign at tt and at ff; and the
+counter deck printed a count of 8.9e-16 at ff (a sum of samples with round-off). Both were fixed
+before C.
 
 Not built yet, and so not measured: the phases bench (phase spacing under mismatch), the
 divider bench with the ring and phase buffers as transistors, the pump bench (reference spur,

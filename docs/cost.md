@@ -25,9 +25,10 @@ ring + replica 316 s. The transistor selector (464 devices) and counter (228) do
 | run | corner | settle (3.5 µs after closing) | ten (about 0.21 µs after closing) |
 |---|---|---|---|
 | S (signoff run, `-j 6`, nine to ten ngspice runs on eight cores), 2026-12-20 | tt / ss / ff | 1,846 s / 1,898 s / not printed | 380 s / 346 s / 563 s |
+| C (`.ci/run` on a clean clone of 9eb601f, signoff's default cores), 2026-12-20 | whole CI | | 2,959 s in all |
 
 With the band search and the pre-runs, the loop bench takes about 40-45 minutes a corner under
-that load, and the whole signoff run took 57 minutes: over the 30 minutes that CI aims at, and
+that load, and the whole signoff run took 57 minutes (S) and the whole of CI 49 minutes (C): over the 30 minutes that CI aims at, and
 within its 120. The settling run is the cost: its bench models of ring and dividers still run
 at the ring's 800 MHz time step. A behavioural divider that integrates phase at the reference's
 rate would shorten it; not done yet.

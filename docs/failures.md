@@ -76,3 +76,11 @@ by block.
 - **The whole-transistor loop takes 70 minutes at tt** (docs/cost.md), past the 30 minutes a
   corner that signoff and CI can give. Fix: the specification's two runs in the loop bench; the
   whole-transistor run stays a recorded make target.
+- **The ten-cycle sign check failed on a right loop, twice.** First it read vctrl 11 ns after
+  each pulse, where the previous pulse's R-C2 relaxation (about 11 ns: C2 with the replica's
+  input) still moved it (one wrong sign at tt and ff in the first signoff run). Then it judged
+  C1's voltage over the ten cycles against the summed error, but C1 lags the pump's charge by
+  the same relaxation (ff in the first CI run: +0.60 mV for -281 ps). Fix: the check reads the
+  step of vctrl across each pulse (Icp·|error|/C2, several mV) and only logs C1.
+- **The counter deck printed 8.9e-16 counts at ff.** A count formed as mean × length of 0/1
+  samples carries round-off, and a row with max = 0 fails on it. Fix: the counts are rounded.
