@@ -15,12 +15,15 @@ netlist that takes circuits/<cell>.spice for every cell except those named in
 Cost decides the form (design review F8, docs/cost.md): the whole-transistor closed
 loop takes well over 30 minutes a corner, so by default the bench makes the
 specification's two runs, each figure naming its run:
-  settle  the settling run: ring, replica, phase buffers, selector and counter as
-          bench models, the ring fitted to this corner's transistor ring (step 1's
-          frequency of the chosen band at vdd/2 and its Kvco); bias, pfd, cp, lpf,
-          preset, lockdet and outbuf as transistors. From preset codes and vctrl =
-          vdd/2, ref leading by 1 ns, 3.5 us after closing. Gives lock_time_us and
-          static_phase_error_ps.
+  settle  the settling run: ring, phase buffers, selector and counter as one bench
+          model, vcodiv (benches/behav/vcodiv.spice: a phase integrator whose fdiv
+          rises every N + k/8 ring periods), fitted to this corner's transistor ring
+          (step 1's tuning table of the chosen band, scaled to the ring as it runs in
+          pll_core); bias, replica, pfd, cp, lpf, preset, lockdet and outbuf as
+          transistors. No ring-rate signal is left in it, so it runs in minutes
+          (docs/cost.md); its max step stays 25 ps, as in the other runs. From preset
+          codes and vctrl = vdd/2, ref leading by 1 ns, 3.5 us after closing. Gives
+          lock_time_us and static_phase_error_ps.
   ten     ten reference cycles with every block as transistors, started in lock
           (vctrl and C1 at the value that gives the target in the chosen band, ref
           leading by 200 ps): the count (each fdiv period is N + k/8 ring periods,
@@ -31,10 +34,15 @@ specification's two runs, each figure naming its run:
 
 The steps, as the start-up logic would do them:
  1. Band search: short runs of bias + replica + ring + the four phase buffers with
-    vctrl at vdd/2; a binary search over the 5 band bits (a higher code is slower)
-    ends on the band whose frequency is nearest the target (N + k/8) * 50 MHz.
+    vctrl at vdd/2 (the ring deck); a binary search over the 5 band bits (a higher code
+    is slower) ends on the band whose frequency is nearest the target (N + k/8) * 50 MHz.
     Two more runs at vdd/2 -+ 0.1 V give Kvco, and the pump code is chosen for
     fc = Icp*R*Kvco/(2 pi (N + k/8)) = 2 MHz with R = 11 kOhm, Icp = 12.5 uA (code + 1).
+    Four more give the band's tuning table from vdd/2 - 0.3 V to vdd/2 + 0.3 V. One
+    open-loop run of pll_core, every block as transistors, vctrl starting on the filter
+    where the table puts the target, measures the ring in place (clk_out); the table is
+    scaled by the ratio (ring_core_offset_pct), and gives vctrl at the target (run
+    ten's start).
  2. For each closed-loop run, an open-loop pre-run of pll_core (pump off, no ref) to
     learn when fdiv rises. The main run is the same up to the first ref edge, so the
     reference can be placed from it: ref stays low until one clearing edge 3 ns after
@@ -49,12 +57,14 @@ Figures (lines `name = number`):
   lock_time_us           closing to the first reference cycle from which the phase
                          error stays within 50 ps of the settled error to the end of
                          the run (which must go on >= 0.5 us after it)
-  static_phase_error_ps  mean of (fdiv rising - ref rising) once locked:
-                         positive = fdiv lags ref
+  static_phase_error_ps  the settled error: mean of (fdiv rising - ref rising) over
+                         the run's last 0.25 us, which starts at least 0.25 us after
+                         the lock instant; positive = fdiv lags ref
   power_mw               mean of -i(vdd) * vdd over whole reference cycles in lock
                          (the pll_core supply only; stimuli have their own sources)
   settle_sim_seconds, ten_sim_seconds (or sim_seconds with --full), ten_count_errors,
-  ten_sign_errors, band_code, kvco_mhz_per_v, pump_code: for the record.
+  ten_sign_errors, band_code, kvco_mhz_per_v, pump_code, ring_core_offset_pct (the ring
+  in pll_core against the ring deck, at the same vctrl): for the record.
 A figure that could not be measured is printed as a failing value (lock_time_us =
 999, static_phase_error_ps = 99999, power_mw = 999) and the script exits non-zero;
 so does any ngspice error. Each run's phase-error trace goes to <run>_phase_error.csv
@@ -87,7 +97,10 @@ T_RSTB = 5e-9          # rstb low until here
 T_CLOSE_MIN = 150e-9   # earliest closing: ring, bias and divider have started
 LOCK_BAND = 50e-12     # lock: within 50 ps of the settled phase error
 HOLD = 0.5e-6          # ... held at least this long to the end of the run
-SETTLE_BEHAV = ["ring", "replica", "phasebuf", "selector", "counter"]  # run settle's models
+SETTLE_BEHAV = ["ring", "phasebuf", "selector", "counter"]  # run settle: one bench model, vcodiv
+SETTLE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)  # vctrl - vdd/2 of the tuning table (V)
+TMAX_SETTLE = TMAX     # run settle's max step: 100 ps moved the static error by 7 ps at tt
+T_CORE = 120e-9        # in-core ring run: length; fdiv measured over its second half
 PHASE_TEN = 200e-12    # run ten: ref leads fdiv by this much at its first comparison
 T_START_TEN = 80e-9    # run ten: earliest closing (vctrl starts in lock; bias and ring start)
 TEN_CYCLES = 10.6      # run ten: reference cycles after closing
@@ -143,12 +156,6 @@ def lock_time(pe, t_close, t_end, band=LOCK_BAND, hold=HOLD, settle_window=0.25e
     if t_end - t_lock < hold:
         return None
     return t_lock - t_close, settled, t_lock
-
-
-def static_error(pe, t_lock):
-    """Mean ref-to-fdiv offset (s) over the cycles from the lock instant on."""
-    e = pe[pe[:, 0] >= t_lock, 1]
-    return e.mean() if len(e) else None
 
 
 def supply_power(t, i_vdd, vdd, ref_edges, t_from):
@@ -282,9 +289,55 @@ class Setup:
         path.write_text("\n".join(parts) + "\n")
         return str(path)
 
-    def includes(self, netlist=None):
+    def includes(self, netlist=None, core=None):
         return (f".include {self.header}\n.include {netlist or self.netlist}\n"
-                f".include {ROOT / 'circuits' / 'pll_core.spice'}\n")
+                f".include {core or ROOT / 'circuits' / 'pll_core.spice'}\n")
+
+    def settle_core(self, table_v, table_f, n_eff):
+        """Write pll_core_settle.spice: circuits/pll_core.spice with the instances of
+        ring, phasebuf, selector and counter replaced by the bench model vcodiv
+        (benches/behav/vcodiv.spice), its table f_ring(vctrl) / (N + k/8) filled in.
+        Every other block stays the transistor cell of the netlist."""
+        core = (ROOT / "circuits" / "pll_core.spice").read_text()
+        out, dropped = [], []
+        lines = core.splitlines()
+        i = 0
+        while i < len(lines):
+            line = lines[i]
+            inst = [line]
+            while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+                i += 1
+                inst.append(lines[i])
+            i += 1
+            words = " ".join(x.lstrip("+") for x in inst).split()
+            if words and words[0].lower().startswith("x") and words[-1].lower() in SETTLE_BEHAV:
+                dropped.append(words[-1].lower())
+                continue
+            if words and words[0].lower() == ".ends":
+                out.append("* run settle: ring, phase buffers, selector and counter as one bench "
+                           "model (vcodiv)")
+                out.append("xvcodiv vdd vss vctrl fdiv ph0 vcodiv")
+            out.extend(inst)
+        if sorted(set(dropped)) != sorted(SETTLE_BEHAV) or len(dropped) != 7:
+            raise RuntimeError(f"pll_core: expected ring, 4 phasebuf, selector and counter "
+                               f"instances to replace, found {dropped}")
+        model = (ROOT / "benches" / "behav" / "vcodiv.spice").read_text()
+        # the end segments carried on to 0 V and vdd, floored at 1% of the lowest
+        tv, tf = list(table_v), [f / n_eff for f in table_f]
+        floor = 0.01 * tf[0]
+        lo = max(tf[0] - (tf[1] - tf[0]) / (tv[1] - tv[0]) * tv[0], floor)
+        hi = tf[-1] + (tf[-1] - tf[-2]) / (tv[-1] - tv[-2]) * (self.vdd - tv[-1])
+        pairs = [(0.0, lo)] + list(zip(tv, tf)) + [(self.vdd, hi)]
+        fields = {"@TABLE@": ", ".join(f"{v:.5f}, {f:.6e}" for v, f in pairs),
+                  "@VDD@": f"{self.vdd}"}
+        for key, val in fields.items():
+            if key not in model:
+                raise RuntimeError(f"benches/behav/vcodiv.spice has no field {key}")
+            model = model.replace(key, val)
+        path = self.workdir / "pll_core_settle.spice"
+        path.write_text("* generated by benches/drumbeat.py (run settle): pll_core with the "
+                        "bench model vcodiv\n" + model + "\n" + "\n".join(out) + "\n")
+        return str(path)
 
 
 def code_sources(prefix, value, nbits, vdd_expr="{vdd}"):
@@ -356,6 +409,40 @@ def band_search(setup, f_target, log):
     return code, f(code)
 
 
+def tuning_table(setup, band, known, log):
+    """The chosen band's tuning curve from the ring deck: (vctrl, f) at vdd/2 + each of
+    SETTLE_OFFSETS; `known` = {offset: f} already measured."""
+    vs, fs = [], []
+    for off in SETTLE_OFFSETS:
+        f = known.get(off)
+        if f is None:
+            f = ring_frequency(setup, band, off)
+        vs.append(setup.vdd / 2 + off)
+        fs.append(f)
+    if any(b <= a for a, b in zip(fs, fs[1:])):
+        raise RuntimeError(f"band {band}: the tuning curve does not rise with vctrl: "
+                           f"{[round(f / 1e6, 2) for f in fs]} MHz")
+    log(f"band {band} tuning (ring deck): " + ", ".join(
+        f"{v:.3f} V {f / 1e6:.2f}" for v, f in zip(vs, fs)) + " MHz")
+    return np.array(vs), np.array(fs)
+
+
+def core_frequency(setup, n, k, band, icp, vctrl):
+    """The ring's frequency inside pll_core (every block as transistors, loop open, pump
+    and preset off, vctrl and C1 starting at `vctrl` on the filter, as in run ten), from
+    clk_out over the run's second half."""
+    run_ngspice(loop_deck(setup, setup.netlist, n, k, band, icp, None, 0, 0, T_CORE, "core",
+                          preset=False, save=("v(clk_out)",), ic_vctrl=vctrl),
+                "core", setup.workdir)
+    d = read_raw(setup.workdir / "core.raw")
+    if d["time"][-1] < T_CORE * 0.999:
+        raise RuntimeError("in-core ring run stopped before its end (step limit)")
+    f = frequency(rising_edges(d["time"], d["v(clk_out)"], setup.vdd / 2), T_CORE / 2)
+    if f is None:
+        raise RuntimeError("in-core ring run: clk_out does not toggle")
+    return f
+
+
 def pump_code(kvco, n_eff):
     """Pump code for fc = Icp*R*Kvco/(2 pi N) = FC, Icp = ICP_LSB*(code + 1)."""
     icp = 2 * math.pi * FC * n_eff / (R_LPF * kvco)
@@ -364,13 +451,15 @@ def pump_code(kvco, n_eff):
 
 # ---------------------------------------------------------------- steps 2 and 3: the loop
 def loop_deck(setup, netlist, n, k, band, icp, ref_start, t_clear, t_close, tstop, name,
-              preset=True, ic_vctrl=None, save=()):
+              preset=True, ic_vctrl=None, save=(), core=None, tmax=TMAX):
     """pll_core with its stimuli. ref_start None: no reference and the loop stays open
     (the pre-run). Else ref stays low until one clearing edge at t_clear (it resets the
     dn that the unanswered fdiv edges left pending in the tristate PFD), then rises
     every 20 ns from ref_start (two sources in series; their pulses never overlap).
     preset: preset_en holds vctrl at vdd/2 until t_close; else preset_en stays low and
-    ic_vctrl sets vctrl and the filter's C1 at time 0 (a run started in lock)."""
+    ic_vctrl sets vctrl and the filter's C1 at time 0 (a run started in lock).
+    core: a pll_core file other than circuits/pll_core.spice (run settle's); tmax: the
+    max time step."""
     v = "{vdd}"
     pre_on = (f"vpre preset_en 0 pwl(0 {v} {t_close:.6e} {v} {t_close + 100e-12:.6e} 0)\n"
               if preset else "vpre preset_en 0 0\n")
@@ -385,9 +474,12 @@ def loop_deck(setup, netlist, n, k, band, icp, ref_start, t_clear, t_close, tsto
             f"vcpen cp_en 0 pwl(0 0 {t_close:.6e} 0 {t_close + 100e-12:.6e} {v})\n"
     ic = "" if ic_vctrl is None else \
         f".ic v(vctrl)={ic_vctrl:.5f} v(xpll.xlpf.z)={ic_vctrl:.5f}\n"
+    # a deterministic start: without it a symmetric ring leaves its balanced point on
+    # numerical noise, and the pre-run's fdiv timing would not hold in the main run
+    kick = "" if core is not None else ".ic v(xpll.o0p)={vdd} v(xpll.o0n)={vdd/2}\n"
     nodes = " ".join(["v(ref)", "v(fdiv)", "v(vctrl)", "v(inlock)", "i(vvdd)", *save])
     return f"""drumbeat loop bench: pll_core, N = {n}, k = {k}, band {band}, pump code {icp}
-{setup.includes(netlist)}
+{setup.includes(netlist, core)}
 * pll_core's supply alone: power is measured on vvdd; stimuli have their own sources
 vvdd vdd 0 {v}
 ven en 0 {v}
@@ -399,16 +491,13 @@ xpll vdd 0 ref rstb en n0 n1 n2 n3 n4 k0 k1 k2 b0 b1 b2 b3 b4 i0 i1 i2 i3 cp_en 
 cclk clk_out 0 250f
 cfdiv fdiv 0 2f
 cinl inlock 0 2f
-* a deterministic start: without it a symmetric ring leaves its balanced point on
-* numerical noise, and the pre-run's fdiv timing would not hold in the main run
-.ic v(xpll.o0p)={{vdd}} v(xpll.o0n)={{vdd/2}}
-{ic}.options method=trap
+{kick}{ic}.options method=trap
 .save {nodes}
 .control
 set num_threads=1
 set filetype=binary
-stop after {int(20 * tstop / TMAX)}
-tran {TMAX} {tstop:.6e} 0 {TMAX}
+stop after {int(20 * tstop / tmax)}
+tran {tmax} {tstop:.6e} 0 {tmax}
 write {name}.raw {nodes}
 .endc
 .end
@@ -416,14 +505,15 @@ write {name}.raw {nodes}
 
 
 def closed_loop(setup, netlist, name, n, k, band, icp, phase0, t_min, run_after_close,
-                log, preset=True, ic_vctrl=None, save=()):
+                log, preset=True, ic_vctrl=None, save=(), core=None, tmax=TMAX):
     """Pre-run (loop open) to learn when fdiv rises, then the main run with the loop
     closed and ref leading fdiv by phase0 at the first comparison. Returns the main
     run's waveforms and edges."""
     vdd = setup.vdd
     t_pre = t_min + 4 * TREF
     run_ngspice(loop_deck(setup, netlist, n, k, band, icp, None, 0, 0, t_pre, name + "_pre",
-                          preset=preset, ic_vctrl=ic_vctrl), name + "_pre", setup.workdir)
+                          preset=preset, ic_vctrl=ic_vctrl, core=core, tmax=tmax),
+                name + "_pre", setup.workdir)
     d = read_raw(setup.workdir / f"{name}_pre.raw")
     fd = rising_edges(d["time"], d["v(fdiv)"], vdd / 2)
     fd_late = fd[fd > t_min - TREF]
@@ -446,7 +536,8 @@ def closed_loop(setup, netlist, name, n, k, band, icp, phase0, t_min, run_after_
         f"{t_ref1 * 1e9:.2f} ns, run to {tstop * 1e6:.3f} us")
     t0 = time.time()
     run_ngspice(loop_deck(setup, netlist, n, k, band, icp, ref_start, t_clear, t_close,
-                          tstop, name, preset=preset, ic_vctrl=ic_vctrl, save=save),
+                          tstop, name, preset=preset, ic_vctrl=ic_vctrl, save=save,
+                          core=core, tmax=tmax),
                 name, setup.workdir)
     secs = time.time() - t0
     d = read_raw(setup.workdir / f"{name}.raw")
@@ -478,7 +569,7 @@ def settle_figures(r, figures, log):
         f"{settled * 1e12:.1f} ps, spread after lock {(tail.max() - tail.min()) * 1e12:.1f} ps "
         f"p-p, vctrl at end {r['d']['v(vctrl)'][-1]:.4f} V")
     figures["lock_time_us"] = lt * 1e6
-    figures["static_phase_error_ps"] = static_error(r["pe"], t_lock) * 1e12
+    figures["static_phase_error_ps"] = settled * 1e12
     return t_lock
 
 
@@ -598,26 +689,34 @@ def main():
                     figures["power_mw"] = p * 1e3
             log("every figure above: run loop (one closed-loop run of the given netlist)")
         else:
-            # Run A, settling: ring, replica, phase buffers, selector and counter as bench
-            # models, the ring fitted to this corner's transistor ring (the band search's
-            # frequency at vdd/2 and its Kvco); bias, pfd, cp, lpf, preset, lockdet and
+            # The chosen band's tuning curve from the ring deck, scaled to the ring as it
+            # runs inside pll_core (one open-loop run of pll_core, every block as
+            # transistors, vctrl starting where the table puts the target).
+            tv, tf = tuning_table(setup, band, {0.0: f_band, 0.1: f_hi, -0.1: f_lo}, log)
+            v_est = float(np.interp(f_target, tf, tv))
+            f_core = core_frequency(setup, n, k, band, icp, v_est)
+            scale = f_core / f_target
+            tf = tf * scale
+            v_lock = float(np.interp(f_target, tf, tv))
+            log(f"in-core ring: {f_core / 1e6:.2f} MHz at {v_est:.4f} V, where the ring deck "
+                f"gives {f_target / 1e6:.2f} MHz: the table is scaled by {scale:.5f}; the "
+                f"target lies at vctrl = {v_lock:.4f} V")
+            print(f"ring_core_offset_pct = {(scale - 1) * 100:.3f}")
+            # Run settle: ring, phase buffers, selector and counter as one bench model
+            # (vcodiv) with that table; bias, replica, pfd, cp, lpf, preset, lockdet and
             # outbuf as transistors.
-            kb = 0.035
-            fit = {"bring_f0": f_band * (1 + kb * band), "bring_kb": kb,
-                   "bring_kr": kvco / f_band}
-            cells_a = setup.cells("cells_settle", SETTLE_BEHAV, fit)
-            log(f"run settle: bench models for {','.join(SETTLE_BEHAV)}, the ring fitted "
-                f"to {f_band / 1e6:.2f} MHz at vdd/2 in band {band} and "
-                f"{kvco / 1e6:.1f} MHz/V; every other block as transistors")
-            ra = closed_loop(setup, cells_a, "settle", n, k, band, icp, PHASE0,
-                             T_CLOSE_MIN, after, log)
+            core_a = setup.settle_core(tv, tf, n_eff)
+            log(f"run settle: vcodiv (bench model) in place of {', '.join(SETTLE_BEHAV)}, "
+                f"fitted to the table above; every other block as transistors; max step "
+                f"{TMAX_SETTLE * 1e12:.0f} ps")
+            ra = closed_loop(setup, setup.netlist, "settle", n, k, band, icp, PHASE0,
+                             T_CLOSE_MIN, after, log, core=core_a, tmax=TMAX_SETTLE)
             print(f"settle_sim_seconds = {ra['seconds']:.1f}")
             if settle_figures(ra, figures, log) is None:
                 ok = False
             # Run B, ten reference cycles with every block as transistors, started in lock:
             # vctrl (and C1) at the value that gives the target in this band, ref leading
             # fdiv by PHASE_TEN at the first comparison.
-            v_lock = vdd / 2 + (f_target - f_band) / kvco
             log(f"run ten: every block as transistors, vctrl and C1 start at "
                 f"{v_lock:.4f} V, ref leads fdiv by {PHASE_TEN * 1e12:.0f} ps")
             rb = closed_loop(setup, setup.netlist, "ten", n, k, band, icp, PHASE_TEN,

@@ -38,48 +38,44 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Runs, all of 2026-12-20 on the schematics (ring with its wire-load capacitors), ngspice 45:
-**S** is the signoff run `signoff run signoff/drumbeat.toml` in the work tree at commit 169fdea
-(57 minutes with `-j 6`; its loop bench before the fix of its ten-cycle sign check, see below); **F** is
-`python3 benches/drumbeat.py loop --corner tt` with the script of the first commit, whose one
-run was the whole closed loop with every block as transistors (what `--full`, `make loop-full`,
-makes now; docs/cost.md). "Limit" is the specification's, or the project's own row where
-marked (own).
+Runs, all of 2026-12-20 on the schematics (ring with its wire-load capacitors), ngspice 45, one
+thread a run:
+**S2** is the signoff run `signoff run signoff/drumbeat.toml` in the work tree after commit
+8fbcd78, with the loop bench as it is now but for the static error's definition (37 minutes,
+SIGNOFF OPEN: every failure is pending); **G2** is `python3 benches/drumbeat.py loop --corner C`
+in that work tree with the definition as it is now (the settled error: the mean over the run's
+last 0.25 µs, at least 0.25 µs after the lock instant; S2 printed the mean from the lock instant
+on, -8.1, -17.2 and -17.4 ps); **F** is the same command
+with the script of the first commit, whose one run was the whole closed loop with every block as
+transistors (what `make loop-full` makes now; docs/cost.md). "Limit" is the specification's, or
+the project's own row where marked (own).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (MHz) | ≤ 400 | 254.4 | 192.6 | 330.2 | S, bench ring |
-| highest frequency, fastest band (MHz) | ≥ 800 | 1224.9 | 903.8 | 1618.1 | S, bench ring |
-| least overlap of adjacent bands (%) | ≥ 5 | 12.4 | 5.64 | 18.8 | S, bench ring |
-| lock from preset codes, to 50 ps (µs) | ≤ 3 | 0.655 | 0.955 | 0.615 | S, bench loop, run settle (ring and dividers as fitted bench models) |
-| static phase error (ps) | ±150 | 13.7 | 3.7 | 15.4 | S, bench loop, run settle |
-| power at 800 MHz (mW) | ≤ 14 at tt | 6.66 | (6.11) | (7.87) | S, bench loop, run ten (every block as transistors) |
-| ten cycles on transistors: count errors | 0 (own) | 0 | 0 | 0 | S, bench loop, run ten |
-| ten cycles: correction of the wrong sign | 0 (own) | 0 | 0 | 0 | C's waveforms, the check as it is now (see below) |
+| lowest frequency, slowest band (MHz) | ≤ 400 | 254.4 | 192.6 | 330.2 | S2, bench ring |
+| highest frequency, fastest band (MHz) | ≥ 800 | 1224.9 | 903.8 | 1618.1 | S2, bench ring |
+| least overlap of adjacent bands (%) | ≥ 5 | 12.4 | 5.64 | 18.8 | S2, bench ring |
+| lock from preset codes, to 50 ps (µs) | ≤ 3 | 0.575 | 1.155 | 0.675 | G2, bench loop, run settle (ring and dividers as one fitted bench model) |
+| static phase error (ps) | ±150 | -9.8 | -11.5 | -16.1 | G2, bench loop, run settle |
+| power at 800 MHz (mW) | ≤ 14 at tt | 6.66 | (6.12) | (7.86) | G2, bench loop, run ten (every block as transistors) |
+| ten cycles on transistors: count errors / correction of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | G2, bench loop, run ten |
+| ring in pll_core against the ring deck, same vctrl (%) | none | +0.31 | +1.22 | +0.11 | G2, bench loop (see below) |
 | whole loop on transistors: lock (µs) / static error (ps) / power (mW) | ≤ 3 / ±150 / ≤ 14 | 0.635 / -9.5 / 6.66 | not run | not run | F (70 minutes) |
-| divider, ideal phases, k = 0..7 near 400 and 800 MHz: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 574 | 0 / 574 | 0 / 586 | S, bench f1 |
-| lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | S, bench lockdet |
-| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 419 / 429 | 575 / 591 | 296 / 300 | S, bench lockdet |
-| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S (tt, ss), C (ff), bench counter |
+| divider, ideal phases, k = 0..7 near 400 and 800 MHz: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 574 | 0 / 574 | 0 / 586 | S2, bench f1 |
+| lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | S2, bench lockdet |
+| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 419 / 429 | 575 / 591 | 296 / 300 | S2, bench lockdet |
+| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S2, bench counter |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record.
 
-Two later runs. **C** is `.ci/run` on a clean clone of commit 9eb601f (2026-12-20, 2,959 s):
-every figure above came out the same, the counter's rows passed at ff (0 / 0), and the ten-cycle
-count and per-cycle sign checks passed at every corner; but its ten-cycle check also judged C1's
-voltage over the run against the summed error, and at ff C1 rose 0.60 mV for a summed error of
--281 ps. C1 lags the pump's charge by the R-C2 relaxation (about 11 ns, C2 with the replica's
-input), so over ten cycles that test is wrong, not the loop: the loop bench exited 1 at ff and
-C ended in SIGNOFF FAIL on the ff loop rows. The next commit keeps C1's voltage in the log and
-no longer judges it. Run offline on C's saved waveforms of run ten, the check as it is now finds
-no wrong sign: 9, 10 and 7 checked cycles at tt, ss and ff (at tt, steps of 21.1, 4.0, -5.8 ...
--16.2 mV for errors of 192, 76, -20 ... -297 ps). The full `.ci/run` of that last commit was not
-made in this session (it takes about 50 minutes); CI makes it on landing.
-
-In S, the first signoff run, the ten-cycle sign check read vctrl 11 ns after each pulse, still
-inside the previous pulse's relaxation, and reported one wrong sign at tt and at ff; and the
-counter deck printed a count of 8.9e-16 at ff (a sum of samples with round-off). Both were fixed
-before C.
+The loop bench's settling run puts one bench model in place of ring, phase buffers, selector and
+counter: a phase integrator of the ring's tuning table, measured on the transistor ring at that
+corner and scaled to the ring as it runs inside pll_core (benches/behav/vcodiv.spice; design
+review F8, docs/cost.md). It takes 6 to 9 minutes a corner, where the earlier ring-rate bench
+model took about 30 and timed the loop bench out in CI (docs/failures.md). The ring in pll_core
+runs faster than in the ring deck because the bottom plates of the ring's switched-off bank
+capacitors float and keep the charge of how the ring started (docs/ring_bank.md): a defect of
+the ring, open in signoff/pending with its planned fix.
 
 Not built yet, and so not measured: the phases bench (phase spacing under mismatch), the
 divider bench with the ring and phase buffers as transistors, the pump bench (reference spur,
@@ -92,7 +88,7 @@ flow, the drawn ring. signoff/pending lists each, with its reason.
 
 The lock transient is run F's (phase error per reference cycle and vctrl); the tuning curves
 are bench ring's at tt (`python3 benches/run_deck.py benches/ring.sp --corner tt`, the same
-figures as S). Both are drawn by docs/plots.py.
+figures as S2). Both are drawn by docs/plots.py.
 
 ## Commands
 
@@ -101,8 +97,8 @@ figures as S). Both are drawn by docs/plots.py.
   configuration in signoff/. `.ci/run` installs what the project uses, runs both and prints
   signoff/pending.
 - Run: `make run CORNER=tt` runs the loop bench at one corner and prints its figures (band
-  search, then the settling run and the ten-cycle run on transistors; 25 to 45 minutes,
-  depending on the machine's load).
+  search, the in-core ring run, then the settling run and the ten-cycle run on transistors;
+  15 to 25 minutes, depending on the machine's load).
 - The whole closed loop with every block as transistors: `make loop-full CORNER=tt` (about 75
   minutes; docs/cost.md).
 - One deck at one corner: `python3 benches/run_deck.py benches/ring.sp --corner tt`; the decks

@@ -22,13 +22,35 @@ ring + replica 316 s. The transistor selector (464 devices) and counter (228) do
 
 ## The loop bench's two runs
 
+Up to commit 8fbcd78 the settling run kept a ring-rate bench model: a behavioural ring with
+eight phases, behavioural phase buffers, and the selector and counter as XSPICE gates, all at
+800 MHz. It cost about 30 minutes a corner, and the loop bench 40-45:
+
 | run | corner | settle (3.5 µs after closing) | ten (about 0.21 µs after closing) |
 |---|---|---|---|
 | S (signoff run, `-j 6`, nine to ten ngspice runs on eight cores), 2026-12-20 | tt / ss / ff | 1,846 s / 1,898 s / not printed | 380 s / 346 s / 563 s |
 | C (`.ci/run` on a clean clone of 9eb601f, signoff's default cores), 2026-12-20 | whole CI | | 2,959 s in all |
 
-With the band search and the pre-runs, the loop bench takes about 40-45 minutes a corner under
-that load, and the whole signoff run took 57 minutes (S) and the whole of CI 49 minutes (C): over the 30 minutes that CI aims at, and
-within its 120. The settling run is the cost: its bench models of ring and dividers still run
-at the ring's 800 MHz time step. A behavioural divider that integrates phase at the reference's
-rate would shorten it; not done yet.
+CI on 8fbcd78 took 3,640 s and ended in SIGNOFF FAIL. Its printed part shows only pending
+rows; the rest was in its report, which CI does not print. The likely cause, not confirmed:
+the loop bench at one corner ran past its 60 minutes (`minutes = 60` in
+signoff/drumbeat.toml; S took 57 minutes at ff with less load).
+
+Since then the settling run puts one bench model, vcodiv (benches/behav/vcodiv.spice), in place
+of ring, phase buffers, selector and counter: a phase integrator of the ring's tuning table whose
+fdiv rises every N + k/8 ring periods. No 800 MHz signal is left, and bias, replica, pfd, cp,
+lpf, preset, lockdet and outbuf stay transistors. Development runs of
+`python3 benches/drumbeat.py loop --corner C --out /tmp/loop-C2` (work tree after 8fbcd78,
+2026-12-20, three corners and one helper's runs side by side, max step of run settle 100 ps):
+
+| corner | settle, 100 ps max step | ten | lock (µs) / static error (ps), run settle | ten: count / sign errors |
+|---|---|---|---|---|
+| tt | 117 s | 292 s | 0.595 / -15.2 | 0 / 0 |
+| ss | 109 s | 293 s | 1.155 / -19.6 | 0 / 0 |
+| ff | 100 s | 743 s | 0.455 / -22.4 | 0 / 0 |
+
+The same settling run at tt with a 25 ps max step (the other runs' step) took 366 s and gave
+0.575 µs and -8.1 ps: the 100 ps step moved the static error by 7 ps. The bench keeps 25 ps
+(`TMAX_SETTLE`). In the signoff run S2 (README; six to nine other ngspice runs on the eight
+cores) the settling run took 526 s, 537 s and 452 s and run ten 439 s, 401 s and 635 s at tt,
+ss and ff; the whole signoff run took 37 minutes (its spec check 2,229 s).

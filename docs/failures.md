@@ -84,3 +84,27 @@ by block.
   step of vctrl across each pulse (Icp·|error|/C2, several mV) and only logs C1.
 - **The counter deck printed 8.9e-16 counts at ff.** A count formed as mean × length of 0/1
   samples carries round-off, and a row with max = 0 fails on it. Fix: the counts are rounded.
+- **CI on 8fbcd78 failed after 3,640 s.** The printed part of its output shows only pending rows;
+  the likely cause, not confirmed, is a time-out of the loop bench at one corner: its settling
+  run still ran a ring-rate bench model (eight phases, selector and counter at 800 MHz), about
+  30 minutes a corner, and the bench took 57 minutes at ff in the signoff run before, against
+  `minutes = 60`. Fix: the settling run's ring and dividers became one phase integrator with no
+  ring-rate signal (benches/behav/vcodiv.spice), about 6 minutes a corner (docs/cost.md).
+- **XSPICE's controlled square-wave oscillator stopped the settling run.** Its next edge is a
+  breakpoint recomputed at every step from the present frequency; while vctrl moves, the edge
+  crept just ahead of the time point, and ngspice stopped on "timestep too small" at 30 ns.
+  Fix: a B-source phase integrator (a capacitor charged by f(vctrl)) and fdiv formed from
+  sin(2π phase), with no breakpoints.
+- **The settling run's ring was off the ring in pll_core.** The bench model was fitted to the
+  ring deck (bias, replica, ring, phase buffers), but the ring runs 0.1-1.2% faster inside
+  pll_core at the same vctrl, so run ten started off lock and its phase ran 0.9 ns away in ten
+  cycles at ss. Fix: one open-loop run of pll_core per corner measures the ring in place and
+  scales the ring deck's table (printed as ring_core_offset_pct).
+- **The ring's switched-off bank capacitors float (not fixed yet).** An off bit leaves its MiM
+  capacitor's bottom plate on an off nfet with no DC path: its charge depends on how the ring
+  started (a current kick against an .ic kick: 795.7 against 804.9 MHz at ss, band 1) and
+  creeps up for microseconds as the plate dips below ground and the off switch pumps it back
+  (+0.8% in 3 µs at ss). This was the cause of the offset above. Planned fix: a weak pull-up
+  gated by each bit to hold an off plate at a defined level, and the bank re-tuned, since the
+  off state's smaller capacitance widens the band steps and the overlap at ss has 0.64% of
+  margin (docs/ring_bank.md; signoff/pending: ring-bank-floating-plates).

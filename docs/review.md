@@ -17,7 +17,7 @@ the section named, with the run that made them.
 | F5 register writes land on the divider's reload | ratio bits change at the reload | counter self-starting from any loaded value (benches/counter.sp, case that changes n while running); the one-word write on ref's falling edge comes with the logic | logic not built (signoff/pending) |
 | F6 the lock detector can't see a leading feedback | sampling after ref misses fb leading | circuits/lockdet.spice measures the width of (up OR dn) against a replica of the PFD's reset delay plus the window; run benches/f6_lockdet.sp (`make f6`): fb leading and lagging by 0, ±60 ps, ±2 ns | see Runs |
 | F7 the model in the logic bench had no source | logic bench without parameters | plant cases in tests/cases/ from a committed generator, with the logic bench | logic, model not built (signoff/pending) |
-| F8 the whole-transistor loop may pass 30 minutes | cost | the loop run's time at tt, measured first: docs/cost.md | see docs/cost.md |
+| F8 the whole-transistor loop may pass 30 minutes | cost | the loop run's time at tt, measured first: docs/cost.md; it does (70 minutes), so the loop bench makes the specification's two runs (benches/drumbeat.py: settling with ring and dividers as one fitted bench model, benches/behav/vcodiv.spice; ten cycles on transistors) | see docs/cost.md |
 | F9 a wrong kit fact | nfet_01v8_lvt's limit is on width | every nfet_01v8_lvt in circuits/ has w ≥ 0.42 µm | held in the circuits |
 
 ## Second review (cases 1..3)
@@ -45,6 +45,7 @@ rows for F1 and F6, the specification's for F2 and F3) and run at tt, ss and ff 
 | F6 | `benches/f6_lockdet.sp` (signoff bench lockdet): lockdet_errors (0, ±60 ps read in lock, ±2 ns out) | 0 | 0 | 0 |
 | case 3 | `benches/f6_lockdet.sp`: window_lead_ps / window_lag_ps (rows lock_window_lead, lock_window_lag: at least 250 ps) | 419 / 429 | 577 / 595 | 298 / 302 |
 | F8 | docs/cost.md: the whole-transistor loop at tt | 70 minutes of main run | not run | not run |
+| F8 | the loop bench's two runs in signoff run S2 (README), settle / ten, under the load of six to nine other runs | 526 s / 439 s | 537 s / 401 s | 452 s / 635 s |
 
 These are the helpers' design runs of the first cut, by the commands shown; the signoff run
 that CI makes repeats the signoff benches at every corner, and its report is the record.
