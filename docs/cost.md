@@ -54,3 +54,12 @@ The same settling run at tt with a 25 ps max step (the other runs' step) took 36
 (`TMAX_SETTLE`). In the signoff run S2 (README; six to nine other ngspice runs on the eight
 cores) the settling run took 526 s, 537 s and 452 s and run ten 439 s, 401 s and 635 s at tt,
 ss and ff; the whole signoff run took 37 minutes (its spec check 2,229 s).
+
+**D**, `.ci/run` on a clean clone of f1b4c14 with an empty HOME (2026-12-20, signoff's default
+cores, nothing else running): 2,245 s in all, SIGNOFF OPEN (exit 0); the spec check 2,206 s.
+Settling run 402 s / 429 s / 380 s and run ten 465 s / 405 s / 702 s at tt / ss / ff, the loop
+bench about 30 minutes at ff with its band search, in-core ring run and pre-runs. That is still
+over the 30 minutes that CI aims at: the ten-cycle run on transistors (about 0.3 µs with its
+pre-run, at the ring's time step) and the open-loop in-core run are now the cost. Starting the
+ring deck from the same .ic state as pll_core's decks would make the in-core run unneeded
+(docs/ring_bank.md); not done while the bank's plates float.
