@@ -100,7 +100,7 @@ HOLD = 0.5e-6          # ... held at least this long to the end of the run
 SETTLE_BEHAV = ["ring", "phasebuf", "selector", "counter"]  # run settle: one bench model, vcodiv
 SETTLE_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)  # vctrl - vdd/2 of the tuning table (V)
 TMAX_SETTLE = TMAX     # run settle's max step: 100 ps moved the static error by 7 ps at tt
-T_CORE = 120e-9        # in-core ring run: length; fdiv measured over its second half
+T_CORE = 120e-9        # in-core ring run: length; clk_out measured over its second half
 PHASE_TEN = 200e-12    # run ten: ref leads fdiv by this much at its first comparison
 T_START_TEN = 80e-9    # run ten: earliest closing (vctrl starts in lock; bias and ring start)
 TEN_CYCLES = 10.6      # run ten: reference cycles after closing
@@ -693,10 +693,16 @@ def main():
             # runs inside pll_core (one open-loop run of pll_core, every block as
             # transistors, vctrl starting where the table puts the target).
             tv, tf = tuning_table(setup, band, {0.0: f_band, 0.1: f_hi, -0.1: f_lo}, log)
+            if not tf[0] < f_target < tf[-1]:
+                raise RuntimeError(f"band {band} does not reach {f_target / 1e6:.2f} MHz "
+                                   f"within vdd/2 -+ 0.3 V")
             v_est = float(np.interp(f_target, tf, tv))
             f_core = core_frequency(setup, n, k, band, icp, v_est)
             scale = f_core / f_target
             tf = tf * scale
+            if not tf[0] < f_target < tf[-1]:
+                raise RuntimeError(f"band {band} in pll_core does not reach "
+                                   f"{f_target / 1e6:.2f} MHz within vdd/2 -+ 0.3 V")
             v_lock = float(np.interp(f_target, tf, tv))
             log(f"in-core ring: {f_core / 1e6:.2f} MHz at {v_est:.4f} V, where the ring deck "
                 f"gives {f_target / 1e6:.2f} MHz: the table is scaled by {scale:.5f}; the "
