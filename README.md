@@ -67,8 +67,9 @@ the project's own row where marked (own).
 | counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S2, bench counter |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record.
-**D**, `.ci/run` on a clean clone of commit f1b4c14 (2,245 s, SIGNOFF OPEN: every failure is
-pending), printed the same figures as S2 and G2 in every row above but F's.
+**D** and **E**, `.ci/run` on clean clones of commits f1b4c14 (2,245 s) and 44cd9aa (2,491 s),
+both SIGNOFF OPEN (every failure is pending), printed the same figures as S2 and G2 in every row
+above but F's.
 
 The loop bench's settling run puts one bench model in place of ring, phase buffers, selector and
 counter: a phase integrator of the ring's tuning table, measured on the transistor ring at that

@@ -63,3 +63,8 @@ over the 30 minutes that CI aims at: the ten-cycle run on transistors (about 0.3
 pre-run, at the ring's time step) and the open-loop in-core run are now the cost. Starting the
 ring deck from the same .ic state as pll_core's decks would make the in-core run unneeded
 (docs/ring_bank.md); not done while the bank's plates float.
+
+**E**, `.ci/run` on a clean clone of 44cd9aa (the same bench, which now also fails a band whose
+table does not reach the target), 2026-12-20: 2,491 s, SIGNOFF OPEN (exit 0), the spec check
+2,448 s; settling run 425 s / 439 s / 469 s and run ten 543 s / 506 s / 768 s at tt / ss / ff;
+the same figures as D.
