@@ -260,34 +260,8 @@ class Setup:
             self.base = "\n".join(parts)
             self.header = str(self.workdir / "header.spice")
         (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
-        self.netlist = self.cells("cells", [])
-
-    def cells(self, name, behav, fit=None):
-        """Write <name>.spice: the base netlist with the cells in `behav` (and their own
-        helper subcircuits, named <cell>_*) replaced by their bench models from
-        benches/behav/; `fit` = {param: value} sets the behavioural ring's parameters."""
-        keep, drop = [], False
-        for line in self.base.splitlines():
-            m = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-            if m:
-                sub = m.group(1).lower()
-                drop = any(sub == c or sub.startswith(c + "_") for c in behav)
-            if not drop:
-                keep.append(line)
-            if re.match(r"\s*\.ends\b", line, re.I):
-                drop = False
-        parts = ["\n".join(keep)]
-        for c in behav:
-            text = (ROOT / "benches" / "behav" / f"{c}.spice").read_text()
-            for prm, val in (fit or {}).items():
-                text, nsub = re.subn(rf"^\.param\s+{prm}\s*=.*$", f".param {prm} = {val:.6g}",
-                                     text, flags=re.M)
-                if c == "ring" and nsub != 1:
-                    raise RuntimeError(f"behavioural ring has no .param {prm} to fit")
-            parts.append(f"* ---- benches/behav/{c}.spice (bench model)\n" + text)
-        path = self.workdir / f"{name}.spice"
-        path.write_text("\n".join(parts) + "\n")
-        return str(path)
+        self.netlist = str(self.workdir / "cells.spice")
+        pathlib.Path(self.netlist).write_text(self.base + "\n")
 
     def includes(self, netlist=None, core=None):
         return (f".include {self.header}\n.include {netlist or self.netlist}\n"
@@ -476,6 +450,7 @@ def loop_deck(setup, netlist, n, k, band, icp, ref_start, t_clear, t_close, tsto
         f".ic v(vctrl)={ic_vctrl:.5f} v(xpll.xlpf.z)={ic_vctrl:.5f}\n"
     # a deterministic start: without it a symmetric ring leaves its balanced point on
     # numerical noise, and the pre-run's fdiv timing would not hold in the main run
+    # (run settle's core has no ring: vcodiv starts at phase 0)
     kick = "" if core is not None else ".ic v(xpll.o0p)={vdd} v(xpll.o0n)={vdd/2}\n"
     nodes = " ".join(["v(ref)", "v(fdiv)", "v(vctrl)", "v(inlock)", "i(vvdd)", *save])
     return f"""drumbeat loop bench: pll_core, N = {n}, k = {k}, band {band}, pump code {icp}

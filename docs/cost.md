@@ -9,9 +9,9 @@ Measured first, at tt, before the loop bench took its form.
 
 The whole-transistor run passes 30 minutes a corner (the pre-run of 230 ns alone took about
 five minutes), so the loop bench in signoff makes the specification's two runs in its place
-(`benches/drumbeat.py`, its docstring): the settling run with behavioural ring, replica, phase
-buffers, selector and counter fitted to the corner's transistor ring (pfd, cp, lpf, bias, preset,
-lockdet and outbuf as transistors), and ten reference cycles with every block as transistors,
+(`benches/drumbeat.py`, its docstring): the settling run with ring, phase buffers, selector and
+counter as one bench model fitted to the corner's transistor ring (bias, replica, pfd, cp, lpf,
+preset, lockdet and outbuf as transistors; see below), and ten reference cycles with every block as transistors,
 started in lock, which show the count, the correction's sign and the power at 800 MHz. The
 whole-transistor closed loop stays a make target (`make loop-full CORNER=tt`), run by hand and
 recorded here and in the README.
