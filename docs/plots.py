@@ -5,10 +5,12 @@
 
 --loop: a phase-error trace written by benches/drumbeat.py (<run>_phase_error.csv:
 t_ref_us, phase_error_ps, vctrl_v) -> docs/lock_transient.png.
---ring: the output of benches/ring.sp (its '* code N : f0 .. f4' table, MHz at five
-vctrl points over 0.45 V .. vdd-0.45 V) -> docs/tuning_curves.png.
+--ring: the log of benches/ring.py (its '* code N : v f v f ...' table: vctrl in V and
+the ring's frequency in MHz, the window's two ends for every band and five points for some)
+-> docs/tuning_curves.png.
 Defaults: the runs named in the README (build/run/loop-full-tt/loop_phase_error.csv and
-build/run/ring-tt/run.log). Needs matplotlib.
+build/run/ring/tt/ring.log, from `python3 benches/ring.py --corner tt --out build/run/ring/tt`).
+Needs matplotlib.
 """
 import argparse
 import pathlib
@@ -37,20 +39,21 @@ def lock_transient(csv, out, title):
     fig.savefig(out)
 
 
-def tuning_curves(log, out, corner, vdd):
+def tuning_curves(log, out, corner):
     rows = re.findall(r"^\* code (\d+) : ([-\d.e+ ]+)", pathlib.Path(log).read_text(), re.M)
     if not rows:
         raise SystemExit(f"plots: no '* code N :' table in {log}")
-    v = np.linspace(0.45, vdd - 0.45, 5)
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=90)
     for code, fs in rows:
-        f = [float(x) for x in fs.split()[:5]]
-        ax.plot(v, f, lw=0.8, color=plt.cm.viridis(int(code) / 31))
+        x = [float(w) for w in fs.split()]
+        if len(x) < 4 or len(x) % 2:
+            raise SystemExit(f"plots: band {code}: expected vctrl, f pairs in {log}")
+        ax.plot(x[0::2], x[1::2], ".-", ms=3, lw=0.8, color=plt.cm.viridis(int(code) / 31))
     ax.axhspan(400, 800, color="0.9", lw=0, zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"ring tuning, 32 bands (code 0 top, 31 bottom), {corner}: "
-                 f"benches/ring.sp", fontsize=9)
+    ax.set_title(f"ring tuning, 32 bands (code 0 top, 31 bottom), {corner}, schematic: "
+                 f"benches/ring.py", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -60,12 +63,11 @@ def main():
     ap.add_argument("--loop", default=str(ROOT / "build/run/loop-full-tt/loop_phase_error.csv"))
     ap.add_argument("--loop-title", default="whole-transistor loop, tt, N = 16, k = 0 "
                     "(make loop-full)")
-    ap.add_argument("--ring", default=str(ROOT / "build/run/ring-tt/run.log"))
+    ap.add_argument("--ring", default=str(ROOT / "build/run/ring/tt/ring.log"))
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--vdd", type=float, default=1.8)
     a = ap.parse_args()
     lock_transient(a.loop, ROOT / "docs" / "lock_transient.png", a.loop_title)
-    tuning_curves(a.ring, ROOT / "docs" / "tuning_curves.png", a.corner, a.vdd)
+    tuning_curves(a.ring, ROOT / "docs" / "tuning_curves.png", a.corner)
 
 
 if __name__ == "__main__":
