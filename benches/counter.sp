@@ -1,8 +1,12 @@
 counter and outbuf bench: /N count, tc, fdiv timing, recovery, power
 * Run: python3 benches/run_deck.py benches/counter.sp --corner tt|ss|ff --out DIR
-* The counter (circuits/counter.spice) is fed by an ideal clock (PULSE, 40 ps
-* edges) at 1 GHz and 400 MHz, for N = 8, 9, 12, 15, 16, after a reset of 3.5
-* clock periods. Counted from the reset, fdiv rises on the clock edges 3 + kN
+* The counter (circuits/counter.spice) is fed by a clock at 1 GHz and 400 MHz
+* (PULSE with 200 ps edges through a kit clock buffer, sky130_fd_sc_hd__clkbuf_4,
+* and a short RC wire: design review R5), for N = 8, 9, 12, 15, 16, after a
+* reset of 3.5 clock periods. rstb and the n bits come from PWL sources with
+* 200 ps edges through kit buffers (sky130_fd_sc_hd__buf_2) and the same wire;
+* the drivers have their own supply. Clock edges are timed where the driven clock
+* crosses vdd/2 at the counter's input (measured in each run). Counted from the reset, fdiv rises on the clock edges 3 + kN
 * and tc is high in the periods that end there. Per case it checks 5 fdiv rises
 * (4 periods) and 5 tc pulses; every wrong period or missing/extra edge is one
 * count error; a tc pulse whose width is not 1 clock period (+-15%), whose
@@ -22,13 +26,16 @@ counter and outbuf bench: /N count, tc, fdiv timing, recovery, power
 * (legal, above N): startup_clocks = the clock period in which the first fdiv
 * rise of a run of 3 right periods comes, worst case (99 when none).
 * Power: counter alone from its own supply, N = 16, clk 800 MHz, two division
-* cycles. outbuf: ideal 800 MHz input with 50 ps edges (as ph0), 250 fF load.
+* cycles. outbuf: 800 MHz input through a kit clock buffer and the wire (a
+* 200 ps-edge PULSE before it), 250 fF load; its input charge is read through a
+* 0 V source between the wire and outbuf's input.
 * Edges are paired as each rise and the first fall after it (the flops may
 * start at mid-rail in the operating point, so an output can start high).
 * Every figure is printed as `name = number`; a measure that finds nothing is
 * counted as an error or printed as a failing value (99 / -1).
 .include header.spice
 .include cells.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options method=trap
 .csparam vdc={vdd}
 
@@ -44,15 +51,36 @@ counter and outbuf bench: /N count, tc, fdiv timing, recovery, power
 .param obtd=1 obper=1.25n
 
 .save v(clk) v(fdiv) v(tc) v(obin) v(obout) i(vsup) i(vsupo) i(vobin)
+* drivers (design review R5): a kit cell and a short wire (about 100 um of metal 2:
+* 100 Ohm, 10 fF at the far end), on their own supply
+.subckt drv_clk in out vdrv vss
+xb in vss vss vdrv vdrv mid sky130_fd_sc_hd__clkbuf_4
+rw mid out 100
+cw out vss 10f
+.ends drv_clk
+.subckt drv_bit in out vdrv vss
+xb in vss vss vdrv vdrv mid sky130_fd_sc_hd__buf_2
+rw mid out 100
+cw out vss 10f
+.ends drv_bit
+vdrv vdrv 0 {vdd}
+
 vsup vdd 0 {vdd}
-vclk clk 0 PULSE(0 {vdd} {per} 40p 40p {per/2-40p} {per})
-vrst rstb 0 PWL(0 {rs*vdd} {3.5*per} {rs*vdd} {3.5*per+40p} {vdd})
+vclk sclk 0 PULSE(0 {vdd} {per} 200p 200p {per/2-200p} {per})
+xdclk sclk clk vdrv 0 drv_clk
+vrst srst 0 PWL(0 {rs*vdd} {3.5*per} {rs*vdd} {3.5*per+200p} {vdd})
+xdrst srst rstb vdrv 0 drv_bit
 * n bits: b = value before the change, a = after; n0..n3 change at tsw, n4 at tsw4
-vn0 n0 0 PWL(0 {b0*vdd} {tsw} {b0*vdd} {tsw+40p} {a0*vdd})
-vn1 n1 0 PWL(0 {b1*vdd} {tsw} {b1*vdd} {tsw+40p} {a1*vdd})
-vn2 n2 0 PWL(0 {b2*vdd} {tsw} {b2*vdd} {tsw+40p} {a2*vdd})
-vn3 n3 0 PWL(0 {b3*vdd} {tsw} {b3*vdd} {tsw+40p} {a3*vdd})
-vn4 n4 0 PWL(0 {b4*vdd} {tsw4} {b4*vdd} {tsw4+40p} {a4*vdd})
+vn0 sn0 0 PWL(0 {b0*vdd} {tsw} {b0*vdd} {tsw+200p} {a0*vdd})
+xdn0 sn0 n0 vdrv 0 drv_bit
+vn1 sn1 0 PWL(0 {b1*vdd} {tsw} {b1*vdd} {tsw+200p} {a1*vdd})
+xdn1 sn1 n1 vdrv 0 drv_bit
+vn2 sn2 0 PWL(0 {b2*vdd} {tsw} {b2*vdd} {tsw+200p} {a2*vdd})
+xdn2 sn2 n2 vdrv 0 drv_bit
+vn3 sn3 0 PWL(0 {b3*vdd} {tsw} {b3*vdd} {tsw+200p} {a3*vdd})
+xdn3 sn3 n3 vdrv 0 drv_bit
+vn4 sn4 0 PWL(0 {b4*vdd} {tsw4} {b4*vdd} {tsw4+200p} {a4*vdd})
+xdn4 sn4 n4 vdrv 0 drv_bit
 xcnt vdd 0 clk n0 n1 n2 n3 n4 rstb fdiv tc counter
 .ic v(xcnt.c0)={s0*vdd} v(xcnt.c1)={s1*vdd} v(xcnt.c2)={s2*vdd} v(xcnt.c3)={s3*vdd}
 + v(xcnt.c4)={s4*vdd} v(xcnt.tcb)={stcb*vdd} v(xcnt.fdb)={sfdb*vdd} v(xcnt.illb)={sill*vdd}
@@ -62,7 +90,9 @@ ctc tc 0 10f
 
 * outbuf on its own supply; its input idles low until obtd
 vsupo vddo 0 {vdd}
-vobin obin 0 PULSE(0 {vdd} {obtd} 50p 50p {obper/2-50p} {obper})
+vobs sobin 0 PULSE(0 {vdd} {obtd} 200p 200p {obper/2-200p} {obper})
+xdob sobin obw vdrv 0 drv_clk
+vobin obw obin 0
 xob vddo 0 obin obout outbuf
 cob obout 0 250f
 
@@ -112,7 +142,16 @@ foreach fr 1000 400
     alterparam obtd = 1
     reset
     tran $&tmx $&ts 0 $&tmx
+    * clock edges at the counter's input: k T + cko (the driven clock's delay)
+    let ck1 = -1
+    meas tran ck1 when v(clk)=$&vh rise=1
+    let cko = ck1 - T
     let ce = 0
+    if ck1 lt 0
+      * no clock edge at the counter: a failing count
+      let cko = 0
+      let ce = 99
+    end
     let te = 0
     let gle = 0
     * rising edges of fdiv and tc, counted on the samples (rounded: mean*length of 0/1 samples carries round-off)
@@ -141,7 +180,7 @@ foreach fr 1000 400
       if r lt 0
         let ce = ce + 1
       else
-        let dl = r - (T*floor((r - 20e-12)/T) + 20e-12)
+        let dl = r - (T*floor((r - cko)/T) + cko)
         if $fr eq 1000
           if dl lt $dmin1
             set dmin1 = "$&dl"
@@ -216,8 +255,8 @@ foreach fr 1000 400
         let te = te + 1
       else
         let w = (f - r)/T
-        let dr = r - (T*floor((r - 20e-12)/T) + 20e-12)
-        let df = f - (T*floor((f - 20e-12)/T) + 20e-12)
+        let dr = r - (T*floor((r - cko)/T) + cko)
+        let df = f - (T*floor((f - cko)/T) + cko)
         if dr gt $tdmax
           set tdmax = "$&dr"
         end

@@ -1,94 +1,135 @@
 f1_divider: phase-switching divider (selector + counter as transistors), design review F1
 * The design review, F1, and the architecture, section "The phase-switching
-* divider". Selector and counter as transistors, fed by ideal phases ph0..ph7
-* (PULSE, 50% duty, 40 ps edges, ph(i) lagging by i T/8). Three runs, each from
-* reset (rstb low for 3 T while the phases run):
+* divider". Selector and counter as transistors, fed by ideal phases ph0..ph7:
+* PULSE sources (50% duty, 200 ps edges, ph(i) lagging by i T/8), each through
+* a kit clock buffer (sky130_fd_sc_hd__clkbuf_4) and a short RC wire (100 Ohm,
+* 10 fF), so that the selector sees a real driver's edges and duty (design
+* review R5). k, N and rstb come from PWL or DC sources through kit buffers
+* (sky130_fd_sc_hd__buf_2) and the same wire. The drivers have their own
+* supply. Three runs, each from reset (rstb low for 3 T while the phases run):
 *   T = 1.25 ns (800 MHz), N = 8,  k = 7 1 2 3 4 5 6 0
 *   T = 2.5 ns  (400 MHz), N = 8,  k = 7 1 2 3 4 5 6 0  (T/8 = 312 ps: the case
 *       where one shared pointer re-clocks itself)
 *   T = 2.5 ns  (400 MHz), N = 15, k = 7 1
-* k changes during the run (PWL); each k value is held for three division
-* cycles, which are all measured: every fdiv period (rising to rising) must be
+* k changes during the run (PWL), on the fly, in the middle of the division
+* cycle before the one it is for; each k value is held for ncy division cycles
+* (1: the count needs one, and every reference cycle repeats the same pattern),
+* which are all measured: every fdiv period (rising to rising) must be
 * (N + k/8) T within T/16. A missing fdiv edge counts as an error.
 * min_pulse_ps: the narrowest high or low pulse of clk_sw over the measured
 * cycles (k advances in each; a glitch or runt would show here).
 * Prints one comment line per case and the totals
 *   count_errors = (periods off by more than T/16 or missing, all cases)
 *   min_pulse_ps = (narrowest clk_sw pulse, all cases; 0 when not measured)
-* Cost: about 540 ring periods of ~450 devices, about 10 minutes at one corner.
+* Cost: about 190 ring periods (420 ns) of ~560 devices: 9.4 (ss), 11.5 (tt) and
+* 11.7 (ff) minutes on a shared machine (load 2-13). With three cycles a k
+* (1.1 us) it took 23.5 minutes at ss.
 * Run: python3 benches/run_deck.py benches/f1_divider.sp --corner tt --out DIR
 .include header.spice
 .include cells.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tp=1.25n tr=40p nn=8
+* drivers (design review R5): a kit cell and a short wire (about 100 um of
+* metal 2: 100 Ohm, 10 fF at the far end)
+.subckt drv_clk in out vdrv vss
+xb in vss vss vdrv vdrv mid sky130_fd_sc_hd__clkbuf_4
+rw mid out 100
+cw out vss 10f
+.ends drv_clk
+.subckt drv_bit in out vdrv vss
+xb in vss vss vdrv vdrv mid sky130_fd_sc_hd__buf_2
+rw mid out 100
+cw out vss 10f
+.ends drv_bit
+
+.param tp=1.25n tr=200p nn=8 ncy=1
 * N's bits from nn (CMOS levels)
 .param nb0={nn-2*floor(nn/2)} nb1={floor(nn/2)-2*floor(nn/4)} nb2={floor(nn/4)-2*floor(nn/8)}
 .param nb3={floor(nn/8)-2*floor(nn/16)} nb4={floor(nn/16)-2*floor(nn/32)}
 
 vdd vdd 0 {vdd}
-* ideal phases: ph(i) lags ph0 by i T/8
-vp0 ph0 0 pulse(0 {vdd} {tp+0*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp1 ph1 0 pulse(0 {vdd} {tp+1*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp2 ph2 0 pulse(0 {vdd} {tp+2*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp3 ph3 0 pulse(0 {vdd} {tp+3*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp4 ph4 0 pulse(0 {vdd} {tp+4*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp5 ph5 0 pulse(0 {vdd} {tp+5*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp6 ph6 0 pulse(0 {vdd} {tp+6*tp/8} {tr} {tr} {tp/2-tr} {tp})
-vp7 ph7 0 pulse(0 {vdd} {tp+7*tp/8} {tr} {tr} {tp/2-tr} {tp})
-* k steps through 7 1 2 3 4 5 6 0, three division cycles each, changing in the
+vdrv vdrv 0 {vdd}
+* ideal phases: ph(i) lags ph0 by i T/8, each through a clock buffer and a wire
+xdp0 sp0 ph0 vdrv 0 drv_clk
+vp0 sp0 0 pulse(0 {vdd} {tp+0*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp1 sp1 ph1 vdrv 0 drv_clk
+vp1 sp1 0 pulse(0 {vdd} {tp+1*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp2 sp2 ph2 vdrv 0 drv_clk
+vp2 sp2 0 pulse(0 {vdd} {tp+2*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp3 sp3 ph3 vdrv 0 drv_clk
+vp3 sp3 0 pulse(0 {vdd} {tp+3*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp4 sp4 ph4 vdrv 0 drv_clk
+vp4 sp4 0 pulse(0 {vdd} {tp+4*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp5 sp5 ph5 vdrv 0 drv_clk
+vp5 sp5 0 pulse(0 {vdd} {tp+5*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp6 sp6 ph6 vdrv 0 drv_clk
+vp6 sp6 0 pulse(0 {vdd} {tp+6*tp/8} {tr} {tr} {tp/2-tr} {tp})
+xdp7 sp7 ph7 vdrv 0 drv_clk
+vp7 sp7 0 pulse(0 {vdd} {tp+7*tp/8} {tr} {tr} {tp/2-tr} {tp})
+* k steps through 7 1 2 3 4 5 6 0, ncy division cycles each, changing in the
 * middle of the cycle before (the selector loads k at tc, at the cycle's end);
-* the change times assume the first fdiv edge at about (N + 2.3) T (+-3 T is safe)
-vk0 k0 0 pwl(0 {vdd*1})
-+ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)+20p} {vdd*0}
-vk1 k1 0 pwl(0 {vdd*1})
-+ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)+20p} {vdd*0}
-vk2 k2 0 pwl(0 {vdd*1})
-+ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(1*nn+0.875)-(nn+0.875)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(2*nn+1)-(nn+0.125)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(3*nn+1.25)-(nn+0.25)/2)+20p} {vdd*0}
-+ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)} {vdd*0}
-+ {tp*(nn+2.3+3*(4*nn+1.625)-(nn+0.375)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(5*nn+2.125)-(nn+0.5)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(6*nn+2.75)-(nn+0.625)/2)+20p} {vdd*1}
-+ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)} {vdd*1}
-+ {tp*(nn+2.3+3*(7*nn+3.5)-(nn+0.75)/2)+20p} {vdd*0}
-vn0 n0 0 {vdd*nb0}
-vn1 n1 0 {vdd*nb1}
-vn2 n2 0 {vdd*nb2}
-vn3 n3 0 {vdd*nb3}
-vn4 n4 0 {vdd*nb4}
-vrst rstb 0 pwl(0 0 {3*tp} 0 {3*tp+50p} {vdd})
+* the change times assume the first fdiv edge at about (N + 2.3) T (+-3 T is safe);
+* 200 ps edges into the buffers
+xdk0 sk0 k0 vdrv 0 drv_bit
+vk0 sk0 0 pwl(0 {vdd*1})
++ {tp*(nn+2.3+ncy*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(1*nn+0.875)-(nn+0.875)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(2*nn+1)-(nn+0.125)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(2*nn+1)-(nn+0.125)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(3*nn+1.25)-(nn+0.25)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(3*nn+1.25)-(nn+0.25)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(4*nn+1.625)-(nn+0.375)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(4*nn+1.625)-(nn+0.375)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(5*nn+2.125)-(nn+0.5)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(5*nn+2.125)-(nn+0.5)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(6*nn+2.75)-(nn+0.625)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(6*nn+2.75)-(nn+0.625)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(7*nn+3.5)-(nn+0.75)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(7*nn+3.5)-(nn+0.75)/2)+200p} {vdd*0}
+xdk1 sk1 k1 vdrv 0 drv_bit
+vk1 sk1 0 pwl(0 {vdd*1})
++ {tp*(nn+2.3+ncy*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(1*nn+0.875)-(nn+0.875)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(2*nn+1)-(nn+0.125)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(2*nn+1)-(nn+0.125)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(3*nn+1.25)-(nn+0.25)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(3*nn+1.25)-(nn+0.25)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(4*nn+1.625)-(nn+0.375)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(4*nn+1.625)-(nn+0.375)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(5*nn+2.125)-(nn+0.5)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(5*nn+2.125)-(nn+0.5)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(6*nn+2.75)-(nn+0.625)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(6*nn+2.75)-(nn+0.625)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(7*nn+3.5)-(nn+0.75)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(7*nn+3.5)-(nn+0.75)/2)+200p} {vdd*0}
+xdk2 sk2 k2 vdrv 0 drv_bit
+vk2 sk2 0 pwl(0 {vdd*1})
++ {tp*(nn+2.3+ncy*(1*nn+0.875)-(nn+0.875)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(1*nn+0.875)-(nn+0.875)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(2*nn+1)-(nn+0.125)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(2*nn+1)-(nn+0.125)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(3*nn+1.25)-(nn+0.25)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(3*nn+1.25)-(nn+0.25)/2)+200p} {vdd*0}
++ {tp*(nn+2.3+ncy*(4*nn+1.625)-(nn+0.375)/2)} {vdd*0}
++ {tp*(nn+2.3+ncy*(4*nn+1.625)-(nn+0.375)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(5*nn+2.125)-(nn+0.5)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(5*nn+2.125)-(nn+0.5)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(6*nn+2.75)-(nn+0.625)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(6*nn+2.75)-(nn+0.625)/2)+200p} {vdd*1}
++ {tp*(nn+2.3+ncy*(7*nn+3.5)-(nn+0.75)/2)} {vdd*1}
++ {tp*(nn+2.3+ncy*(7*nn+3.5)-(nn+0.75)/2)+200p} {vdd*0}
+xdn0 sn0 n0 vdrv 0 drv_bit
+vn0 sn0 0 {vdd*nb0}
+xdn1 sn1 n1 vdrv 0 drv_bit
+vn1 sn1 0 {vdd*nb1}
+xdn2 sn2 n2 vdrv 0 drv_bit
+vn2 sn2 0 {vdd*nb2}
+xdn3 sn3 n3 vdrv 0 drv_bit
+vn3 sn3 0 {vdd*nb3}
+xdn4 sn4 n4 vdrv 0 drv_bit
+vn4 sn4 0 {vdd*nb4}
+xdr srst rstb vdrv 0 drv_bit
+vrst srst 0 pwl(0 0 {3*tp} 0 {3*tp+200p} {vdd})
 
 xsel vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 k0 k1 k2 tc rstb clk_sw selector
 xcnt vdd 0 clk_sw n0 n1 n2 n3 n4 rstb fdiv tc counter
@@ -101,6 +142,8 @@ set num_threads=1
 set nerr = 0
 set minpw = 1e6
 compose ks values 7 1 2 3 4 5 6 0
+* division cycles a k value (sets .param ncy, which places the k changes)
+let ncy = 1
 * runs: period, N, number of k segments
 compose tpl values 1.25e-9 2.5e-9 2.5e-9
 compose nl values 8 8 15
@@ -112,20 +155,21 @@ while i < length(tpl)
   let nseg = sl[i]
   alterparam tp = $&tpv
   alterparam nn = $&nv
+  alterparam ncy = $&ncy
   reset
   save fdiv clk_sw vdd
-  * expected end: first fdiv edge + 3 cycles per segment, plus margin
+  * expected end: first fdiv edge + ncy cycles per segment, plus margin
   let tstop = nv + 5
   let m = 0
   while m < nseg
-    let tstop = tstop + 3*(nv + ks[m]/8)
+    let tstop = tstop + ncy*(nv + ks[m]/8)
     let m = m + 1
   end
   let tstop = tstop*tpv
   let tst = tpv/32
   tran $&tst $&tstop uic
   let vh = 0.5*v(vdd)[0]
-  let nfr = 3*nseg + 1
+  let nfr = ncy*nseg + 1
   let fr = vector(nfr)
   let j = 0
   while j < nfr
@@ -140,10 +184,10 @@ while i < length(tpl)
     let kv = ks[m]
     let pexp = (nv + kv/8)*tpv
     let cerr = 0
-    let per = vector(3)
+    let per = vector(ncy)
     let j = 0
-    while j < 3
-      let a = 3*m + j
+    while j < ncy
+      let a = ncy*m + j
       let per[j] = 0
       if fr[a] < 0
         let cerr = cerr + 1
@@ -159,12 +203,12 @@ while i < length(tpl)
       end
       let j = j + 1
     end
-    * narrowest clk_sw pulse over the segment's three division cycles
+    * narrowest clk_sw pulse over the segment's division cycles
     let cmin = 0
-    let t0 = fr[3*m]
+    let t0 = fr[ncy*m]
     if t0 > 0
       let cmin = 1
-      let ncr = 6*nv
+      let ncr = 2*ncy*nv
       let tprev = -1
       meas tran tprev when v(clk_sw)=$&vh cross=1 td=$&t0
       let jc = 2
@@ -188,11 +232,8 @@ while i < length(tpl)
       end
     end
     let cminps = cmin*1e12
-    let p0 = per[0]
-    let p1 = per[1]
-    let p2 = per[2]
     let pexpt = pexp/tpv
-    echo "* case T=$&tpv N=$&nv k=$&kv: periods/T = $&p0 $&p1 $&p2 (expected $&pexpt); count_errors = $&cerr, min_pulse_ps = $&cminps"
+    echo "* case T=$&tpv N=$&nv k=$&kv: periods/T = $&per (expected $&pexpt); count_errors = $&cerr, min_pulse_ps = $&cminps"
     let tmp = $nerr + cerr
     set nerr = "$&tmp"
     let tmp = $minpw

@@ -1,48 +1,64 @@
 * selector: glitch-free phase selector of the phase-switching divider.
-* The architecture, section "The phase-switching divider"; the design review, F1;
-* the 2013 source paper ("121.15 MHz frequency synthesizers using a multi-phase
-* DLL-based phase selector and a fractional-N PLL", section II and figure 3).
+* The architecture, section "The phase-switching divider"; the design review,
+* F1 and R3; the 2013 source paper ("121.15 MHz frequency synthesizers using a
+* multi-phase DLL-based phase selector and a fractional-N PLL", section II and
+* figure 3).
 *
 * ph0..ph7 lag in order by T/8. MUX0 passes ph(p) as clk_sw; the look-ahead MUX1
 * passes ph(p+1). g = clk_sw AND MUX1 AND advance.
 * - MUX0's register (3 flops) loads MUX1's register on g's RISING edge, i.e. when
 *   ph(p+1) has risen while ph(p) is still high (overlap 3T/8): clk_sw moves to
 *   ph(p+1) while both are high, so no edge is made or lost; that period grows
-*   by T/8.
-* - MUX1's own register (3 flops) steps to its own successor on g's FALLING edge,
-*   while clk_sw is low, so the glitch MUX1 then makes is masked by the AND.
-*   The two registers never share a pointer (design review F1): after any g
-*   pulse, MUX1 = MUX0 + 1.
+*   by T/8 (design review F1: the two registers never share a pointer).
+* - MUX1's register (3 flops) loads gray(MUX0 + 1), computed from MUX0's
+*   register, on EVERY falling edge of clk_sw (design review R3). clk_sw is low
+*   then, so the glitch MUX1 may make is masked by the AND. In steady state it
+*   reloads the value it holds; after an advance it steps to the new MUX0 + 1.
+*   So MUX1 = MUX0 + 1 from the first falling edge of clk_sw on, whatever pair
+*   of states the registers woke up in: no pair survives a ring period. (The
+*   first cut stepped MUX1 to its own successor on g's falling edge; with MUX1
+*   four phases ahead, y1 = !y0, g never fired and the pair lasted for good:
+*   every k divided by N.)
 * - advance = (sequencer count != 0). The sequencer is a 3-bit down counter
 *   clocked on clk_sw's FALLING edge: where tc = 1 it loads k (k2 k1 k0),
 *   otherwise it counts down to 0 and stays. advance is therefore high for the
 *   first k clk_sw periods after tc, and each division cycle is (N + k/8) T.
 *
-* State coding: both registers hold the phase index in 3-bit GRAY code and drive
-* a binary tree of transmission-gate 2:1 multiplexers directly (no decoder).
-* Chosen over the one-hot registers the plan names (same function): every one of
-* the 8 codes is a valid single phase, so there is no empty or multi-hot
-* power-up state to repair (a one-hot register that is never clocked, k = 0,
-* could never repair itself, and an empty MUX0 stops clk_sw for good); and a
-* step p -> p+1 changes exactly one select bit, so exactly one tree switch
-* moves, between two subtrees that carry ph(p) and ph(p+1), both high. A
+* State coding: both registers hold the phase index in 3-bit GRAY code. MUX0's
+* drives a binary tree of transmission-gate 2:1 multiplexers directly (no
+* decoder): a step p -> p+1 changes exactly one select bit, so exactly one tree
+* switch moves, between two subtrees that carry ph(p) and ph(p+1), both high. A
 * transmission-gate tree holds its output while a switch moves (no static-1
-* hazard as in an AND-OR mux).
-* Power-up: any pair of register states is legal; the first g pulse sets MUX0 to
-* MUX1's phase (both high at that moment) and its fall sets MUX1 = MUX0 + 1.
-* The sequencer's 8 states all count down to 0 and are reloaded at tc. So the
-* pattern is right from the second reference cycle on, without rstb.
+* hazard as in an AND-OR mux). Every one of the 8 codes is a valid single phase,
+* so there is no empty or multi-hot power-up state.
+* Power-up without rstb: the first falling edge of clk_sw sets MUX1 = MUX0 + 1;
+* the sequencer's 8 states all count down to 0 and are reloaded at tc. So the
+* pattern is right from the second reference cycle on.
 * rstb = 0 (asynchronous): MUX0 = ph0, MUX1 = ph1, sequencer empty (advance = 0).
 *
 * Flip-flops: static transmission-gate master-slave with asynchronous reset or
-* set (NAND/NOR in the loops): the MUX registers may go unclocked for a long
-* time (k = 0), so no dynamic storage.
+* set (NAND/NOR in the loops): MUX0's register may go unclocked for a long time
+* (k = 0), so no dynamic storage.
 * Devices: 1.8 V core fets, L = 0.15 um throughout (speed at ss).
-* Critical path (budget 370 ps at ss, 800 MHz): ph(p+1) -> MUX1's flat TG ->
-* NAND3 (gb) -> slave TG of MUX0's flop -> inverter -> select line -> tree
-* switch: 251-296 ps at ss, 188-226 tt, 145-179 ff (ideal phases, 40 ps edges).
-* g falling -> MUX1's select: 208-294 ps at ss (budget 500 ps).
-* Power at 800 MHz tt (N = 8, k = 3): 0.28 mW. 464 transistors.
+* Critical path (budget 3T/8 - 100 ps = 370 ps at ss, 800 MHz): ph(p+1) ->
+* MUX1's flat TG (y1) -> NAND3 (gb falls) -> slave TG p half of MUX0's flop ->
+* skewed inverter -> select line (both lines of the changed bit) -> tree switch;
+* advance must reach the NAND3 before y1 (it leads ph(p+1) by 64-103 ps at the
+* first advance of a period, the latest). With the transistor ring and phase
+* buffers driving (benches/divider.py, ss, 805 MHz): y1 ~50 ps, gb 115-155 ps,
+* select lines swapped 250-319 ps, the worst on bit 0 (four tree muxes); ph(p)
+* falls about 510 ps after ph(p+1) rises. The first cut took 409 ps there (its
+* 251-296 ps came from 40 ps ideal edges).
+* MUX0's outputs see only the tree and one minimum inverter each (the successor
+* logic's copy, R3).
+* MUX1's path: clk_sw falling -> ckq -> flop -> m; after an advance m must be in
+* MUX0's master before g can rise (y0 rising, about 160 ps after MUX0's phase
+* rises again, T/2 after it fell): 263 ps after clk_sw fell, 35 ps before that
+* phase rises, at ss, 805 MHz; the decoder and flat TG then move y1 to ph(p+2)
+* before y0 rises.
+* 468 transistors (the first cut had 464). Power at 800 MHz, tt, N = 8, k = 3,
+* from driven ideal phases: 0.30 mW (the first cut: 0.28 mW; scratch run of the
+* f1 deck's stimulus with the selector on its own supply).
 
 * ---------------------------------------------------------------- helpers
 * inverter; default: small n, 2x p for balanced edges
@@ -76,16 +92,6 @@ XMPB y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
 .ends selector_nor2
-
-* NOR3: series p stack of three (sequencer only, not timing critical)
-.subckt selector_nor3 vdd vss a b c y wn=0.42 wp=1.5
-XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMPC y c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-XMNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-.ends selector_nor3
 
 * AOI22: y = !(a1 a2 + b1 b2)
 .subckt selector_aoi22 vdd vss a1 a2 b1 b2 y wn=0.64 wp=1.0
@@ -154,6 +160,36 @@ XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave keeper TG, on wh
 XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave keeper TG, p half
 Xqb vdd vss q qb selector_inv wn=0.84 wp=1.68
 .ends selector_dffr
+
+* MUX0's flop: selector_dffr with a second slave that stores the complement, so
+* that q and qb (the tree's two select lines) are each one TG and one inverter
+* from the clock (with qb one inverter after q, bit 0's heavier qb line swapped
+* 60-65 ps after q). The output inverters are skewed high (trip point about
+* 1 V): c falling through the slave TG's p half, which gb opens first, already
+* switches them, so a select line that rises does not wait for g and the n half
+* (design failures: the first dual-slave try, with balanced inverters, gained
+* only 23 ps). The master's output inverter (af) feeds slave 2, sized like b's
+* NAND2. 30 transistors.
+.subckt selector_dffr2 vdd vss d ck ckb rb r q qb
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master input TG, on while ck = 0, minimum
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master input TG, p half
+Xmb vdd vss a rb b selector_nand2 wn=1.26 wp=1.26
+Xmf vdd vss b af selector_inv wn=0.84 wp=1.68
+XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master keeper TG, on while ck = 1, minimum
+XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master keeper TG, p half
+XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ slave 1 TG (c = !d), n half: completes c's fall, off the critical path
+XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ slave 1 TG, p half: opens first (gb), critical path
+Xsq vdd vss c q selector_inv wn=0.84 wp=3.0
+Xsf vdd vss q rb cf selector_nand2 wn=0.42 wp=0.42
+XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave 1 keeper TG, on while ck = 0, minimum
+XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave 1 keeper TG, p half
+XTSN2 af ck c2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ slave 2 TG (c2 = d), n half, as slave 1
+XTSP2 af ckb c2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ slave 2 TG, p half, as slave 1
+Xsqb vdd vss c2 qb selector_inv wn=0.84 wp=3.0
+Xsf2 vdd vss qb r cf2 selector_nor2 wn=0.42 wp=0.84
+XTKN2 cf2 ckb c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave 2 keeper TG, minimum
+XTKP2 cf2 ck c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave 2 keeper TG, p half
+.ends selector_dffr2
 
 * Same flop with async set (q = 1 while rb = 0; r = !rb)
 .subckt selector_dffs vdd vss d ck ckb r q qb
@@ -237,32 +273,49 @@ Xt1 vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m0 m0b m1 m1b m2 m2b y1 selector_mux
 * more inverters clk_sw would arrive with y1 and delay g. y1 sits next to the
 * output (late input); y0 sits at the bottom of the stack, where its load on
 * the tree output does not depend on advance (with y0 in the middle, clk_sw's
-* rise was 14 ps later while advance = 1; now 4 ps). gb clocks only MUX0's 3 flops (~12 fF) and two
-* inverters: g (MUX0's ck) and gd. MUX1's register is clocked from gd:
-* gd = !g rises at g's FALLING edge, gq = !gd.
-Xg1 vdd vss y1 adv y0 gb selector_nand3 wn=2.2 wp=1.5
+* rise was 14 ps later while advance = 1; now 4 ps). gb clocks only MUX0's 3
+* flops (~25 fF) and one inverter: g, MUX0's ck.
+* NAND3: n stack 3.0 um (y1 -> gb is the first part of the advance path), p
+* 1.0 um (gb's rise only ends g; smaller drains on gb)
+Xg1 vdd vss y1 adv y0 gb selector_nand3 wn=3.0 wp=1.0
 Xg2 vdd vss gb g selector_inv wn=0.84 wp=1.68
-Xg3 vdd vss g gd selector_inv wn=0.64 wp=1.26
-Xg4 vdd vss gd gq selector_inv wn=0.64 wp=1.26
 
-* MUX0 register: rising edge of g, loads MUX1's state
-Xa0 vdd vss m0 g gb rb a0 a0b selector_dffr
-Xa1 vdd vss m1 g gb rb a1 a1b selector_dffr
-Xa2 vdd vss m2 g gb rb a2 a2b selector_dffr
+* MUX0 register: rising edge of g, loads MUX1's state (a = m); dual-slave flops,
+* so that each select line swaps one TG and one inverter after the clock
+Xa0 vdd vss m0 g gb rb r a0 a0b selector_dffr2
+Xa1 vdd vss m1 g gb rb r a1 a1b selector_dffr2
+Xa2 vdd vss m2 g gb rb r a2 a2b selector_dffr2
 
-* MUX1 register: falling edge of g (ck = gd), loads gray(m + 1); reset = 001.
-* gray successor: P = m2^m1^m0; n0 = !(m2^m1); n1 = m1^(P m0); n2 = m2^(P !m0)
-Xm0 vdd vss n0 gd gq r m0 m0b selector_dffs
-Xm1 vdd vss n1 gd gq rb m1 m1b selector_dffr
-Xm2 vdd vss n2 gd gq rb m2 m2b selector_dffr
-Xx1 vdd vss m2 m1 x21 selector_xor2
-Xn0 vdd vss x21 n0 selector_inv wn=0.42 wp=0.84
-Xxp vdd vss x21 m0 par selector_xor2
-Xpb vdd vss par parb selector_inv wn=0.42 wp=0.84
-Xt1a vdd vss parb m0b t1 selector_nor2
-Xt2a vdd vss parb m0 t2 selector_nor2
-Xx2 vdd vss m1 t1 n1 selector_xor2
-Xx3 vdd vss m2 t2 n2 selector_xor2
+* MUX1 register (design review R3): falling edge of clk_sw (ck = ckq = !clk_sw,
+* shared with the sequencer), loads gray(a + 1) from MUX0's register; reset
+* MUX1 = 001 (m0: set flop; m1, m2: reset flops). After an advance it must step
+* before MUX0's new phase rises again (about T/2 after clk_sw fell): else y1
+* passes that phase once more and g may rise before MUX0's flops hold the new
+* code. So the flops store m itself (m_i = q, one inverter after the slave) and
+* ckq/ckqb are sized for the six flops they clock (first try: q = !m, m one
+* more inverter on, and the sequencer's 0.64/1.26 um clock inverters: MUX1
+* stepped 396 ps after clk_sw fell, 55 ps after MUX0's phase rose, at ss, 805 MHz).
+* The successor reads copies of a (one minimum inverter on each q, then one
+* more), so MUX0's select lines, the critical path, carry one small gate each.
+* gray successor of (a2 a1 a0): n0 = !(a2 ^ a1);
+*   n1 = a2 ? X : Y, n2 = a2 ? Y : X, with X = a1 !a0, Y = a1 + a0
+* (000 001 011 010 110 111 101 100 -> 001 011 010 110 111 101 100 000);
+* AOI22s of Xb = !X and Yb = !Y give n1 and n2 true, one AOI22 before the flops.
+* All minimum size: a changes on g's rise, about T/2 before the flops sample.
+Xca0 vdd vss a0 sa0b selector_inv wn=0.42 wp=0.42
+Xca1 vdd vss a1 sa1b selector_inv wn=0.42 wp=0.42
+Xca2 vdd vss a2 sa2b selector_inv wn=0.42 wp=0.42
+Xcb0 vdd vss sa0b sa0 selector_inv wn=0.42 wp=0.84
+Xcb1 vdd vss sa1b sa1 selector_inv wn=0.42 wp=0.84
+Xcb2 vdd vss sa2b sa2 selector_inv wn=0.42 wp=0.84
+Xsx vdd vss sa1 sa0b sxb selector_nand2 wn=0.42 wp=0.42
+Xsy vdd vss sa1 sa0 syb selector_nor2 wn=0.42 wp=0.84
+Xn0 vdd vss sa2 sa1b sa2b sa1 n0 selector_aoi22 wn=0.42 wp=0.64
+Xn1 vdd vss sa2 sxb sa2b syb n1 selector_aoi22 wn=0.42 wp=0.64
+Xn2 vdd vss sa2 syb sa2b sxb n2 selector_aoi22 wn=0.42 wp=0.64
+Xm0 vdd vss n0 ckq ckqb r m0 m0b selector_dffs
+Xm1 vdd vss n1 ckq ckqb rb m1 m1b selector_dffr
+Xm2 vdd vss n2 ckq ckqb rb m2 m2b selector_dffr
 
 * k-sequencer: 3-bit down counter c, clocked on clk_sw's falling edge, loads k
 * where tc = 1, otherwise counts down and stops at 0. advance = (c != 0).
@@ -271,14 +324,21 @@ Xx3 vdd vss m2 t2 n2 selector_xor2
 * AOI22 directly and the AOI22 drives the flop (no inverter between), so each
 * flop holds !c_i (q) and c_i is its qb; the clock is taken after the output
 * inverter (ckq = !clk_sw), which gives tc two more gate delays.
-* Changes of advance fall while clk_sw is low (masked in g).
-Xq1 vdd vss clk_sw ckq selector_inv wn=0.64 wp=1.26
-Xq2 vdd vss ckq ckqb selector_inv wn=0.64 wp=1.26
+* Changes of advance fall while clk_sw is low (masked in g). ckq and ckqb also
+* clock MUX1's register: six flops, ~17 um of gates each, so 1.26/2.52 um.
+Xq1 vdd vss clk_sw ckq selector_inv wn=1.26 wp=2.52
+Xq2 vdd vss ckq ckqb selector_inv wn=1.26 wp=2.52
 Xc0 vdd vss d0b ckq ckqb r c0b c0 selector_dffs
 Xc1 vdd vss d1b ckq ckqb r c1b c1 selector_dffs
 Xc2 vdd vss d2b ckq ckqb r c2b c2 selector_dffs
-Xz vdd vss c0 c1 c2 z selector_nor3
-Xadv vdd vss z adv selector_inv wn=0.64 wp=1.26
+* advance = NAND3 of the flops' q outputs (!c_i): one gate after the flops. At
+* the first advance of a division period advance rises after the load at tc and
+* must lead ph(p+1) into g's NAND3; through qb, a NOR3 and an inverter it came
+* 80-140 ps after ph(p+1) with k = 1, 2 (one bit set: one NOR3 pull-down), and
+* that advance took 369 ps at ss, 800 MHz (budget 370). Now it leads ph(p+1)
+* by 64-103 ps. z = !advance for the decrement logic.
+Xadv vdd vss c0b c1b c2b adv selector_nand3 wn=0.84 wp=1.26
+Xz vdd vss adv z selector_inv wn=0.42 wp=0.84
 * decrement enabled by advance: e0 = adv !c0; e1 = adv !(c1^c0);
 * e2 = adv (c2 ^ !(c1|c0))
 Xe0 vdd vss c0 z e0 selector_nor2
