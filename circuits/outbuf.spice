@@ -8,6 +8,8 @@
 * p/n = 2.8: at 250 fF the sky130 pfet needs ~2.8x the nfet's width for equal
 * edges (2.2x gave 96 ps rise against 70 ps fall), so out's duty follows ph0's.
 * L = 0.15 um everywhere (speed); bodies to the rails.
+* circuits/pll_core.spice copies stages 1 and 2 (outbuf_load) onto ph1..ph7, so that
+* every phase carries the same load (design review R4): change them together.
 .subckt outbuf vdd vss in out
 XP1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ stage 1: ~2.5 fF on ph0 together with XN1
 XN1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 1 n
@@ -18,3 +20,4 @@ XN3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 $ stage 3 n
 XP4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 $ stage 4: drives 250 fF (rise ~80 ps), ~3x its gate cap
 XN4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 $ stage 4 n (fall ~70 ps)
 .ends outbuf
+

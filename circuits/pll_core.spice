@@ -22,4 +22,34 @@ xlpf   vctrl vss lpf
 xpre   vdd vss preset_en vctrl preset
 xld    vdd vss ref up dn inlock lockdet
 xob    vdd vss ph0 clk_out outbuf
+* outbuf's first-stage load copied on ph1..ph7 (outbuf_load, below), so every phase
+* carries the same load as ph0 (design review R4)
+xol1   vdd vss ph1 outbuf_load
+xol2   vdd vss ph2 outbuf_load
+xol3   vdd vss ph3 outbuf_load
+xol4   vdd vss ph4 outbuf_load
+xol5   vdd vss ph5 outbuf_load
+xol6   vdd vss ph6 outbuf_load
+xol7   vdd vss ph7 outbuf_load
 .ends pll_core
+
+* outbuf_load: the load that outbuf puts on ph0, for each of ph1..ph7 (design review
+* R4: with outbuf on ph0 alone, ph0 carried about 3.5 fF more than the other phases,
+* 7-10 ps of spacing error through phasebuf's output inverter). A copy of outbuf's
+* stages 1 and 2 (circuits/outbuf.spice, XP1..XN2: change them together): stage 1,
+* whose output carries stage 2's gates as in outbuf, so that a1 moves as in outbuf
+* and the input capacitance, Miller charge of XP1/XN1 included, is the same. It
+* lives here, with the wiring, rather than in outbuf.spice: signoff's cell netlist
+* keeps only each listed cell's own subcircuits, and outbuf never instantiates it.
+* Stage 2's output a2 is left with its own drains only (in outbuf it drives stage 3):
+* that changes a1's edge only through stage 2's gate-drain overlap, a second-order
+* effect on the input. Checked: a phase buffer's output inverter loaded by outbuf
+* (and 250 fF) and an identical one loaded by outbuf_load cross vdd/2 within
+* 0.002 ps of each other, rise and fall, at tt, ss and ff. Power: 30 uW each at
+* 800 MHz tt (28 ss, 32 ff), 0.21 mW for the seven.
+.subckt outbuf_load vdd vss in
+XP1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ as outbuf's stage 1: the same gate and Miller load on in
+XN1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ as outbuf's stage 1 n
+XP2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 $ stage 2's gate: a1 loaded as in outbuf
+XN2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 $ stage 2's gate n
+.ends outbuf_load

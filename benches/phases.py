@@ -1,0 +1,561 @@
+#!/usr/bin/env python3
+"""drumbeat-ring's phases bench: the spacing of the eight ring phases at the selector's
+inputs, at 800 MHz (rows phase_spacing, 30 mismatch samples at tt, and
+phase_spacing_corners, tt, ss and ff without mismatch).
+
+    python3 benches/phases.py                          # in signoff (command bench)
+    python3 benches/phases.py --corner tt [--seed N]   # by hand; --seed N: mismatch sample N
+
+In signoff the environment gives SIGNOFF_HEADER (the corner's models, `.param vdd`,
+`.temp`; in a mismatch sample MC_MM_SWITCH=1 and `.option seed=N`), SIGNOFF_NETLIST
+(the twelve leaf cells), SIGNOFF_DIR (the work folder) and SIGNOFF_VDD. By hand the
+script writes the header itself (benches/run_deck.py's header(), with MC_MM_SWITCH=1 and
+`.option seed=N` for --seed N) and takes the cells from circuits/; the work folder is
+build/run/phases/<corner>[-seedN].
+
+Steps:
+ 1. Band and vctrl (benches/phases_ring.sp, one ngspice session): bias, replica, ring and
+    the four phase buffers, cut from pll_core (ring_core) inside the same frame as the
+    main run (benches/phases_frame.sp), so that a mismatch sample draws the same values
+    for these blocks in both decks and the ring starts from the same kick. A binary
+    search over the five band bits at vctrl = vdd/2 (a higher code is slower), the nearer
+    of the last code and the next, then a secant trim of vctrl inside the control window
+    0.45 V .. vdd - 0.45 V until the ring is within 0.2% of 800 MHz.
+ 2. Main run (benches/phases.sp): pll_core with every block that touches a phase, the
+    ring or the divider as transistors (phases_core leaves out pfd, cp, lpf, preset and
+    lockdet, which act only on vctrl, ref, fdiv, up and dn: vctrl is forced, ref held
+    low and the supply ideal; --whole keeps them), loop open, codes through kit buffers
+    (design review R5), the divider running at N + k/8 = 8 + 7/8, each phase loaded as
+    in pll_core (the selector's inputs, outbuf on ph0, outbuf_load on ph1..ph7: design
+    review R4). Edges of ph0..ph7 inside pll_core (the selector's inputs) and of the
+    ring's differential outputs, at vdd/2 and 0 V, linearly interpolated; max step
+    10 ps (5 ps moved no spacing by more than 0.16 ps, 20 ps by up to 0.8 ps).
+    Why k = 7 and which edges count: see main's docstring.
+Figures (lines `name = number`):
+  spacing_error_ps       worst |spacing - T/8| over the eight adjacent pairs ph0->ph1, ...,
+                         ph7->ph0, rising edges, each phase taken at the edge the divider
+                         passes (main's docstring); T the ring's mean period in the run
+  spacing_error_fall_ps  the same for falling edges (for the record; at a step MUX1 still
+                         rests on the phase MUX0 has just reached, so those falling edges
+                         carry both multiplexers' loads)
+  spacing_N_ps           each rising-edge spacing ph(N) -> ph(N+1), N = 0..7 (record)
+  spacing_ring_error_ps  worst |spacing - T/8| of the ring's own differential crossings,
+                         averaged over every period after SETTLE (the ring's share)
+  ring_periods, ring_sem_ps  the periods averaged for the ring's spacings and the largest
+                         standard error of one of them (numerical noise: well under 1 ps)
+  spacing_static_error_ps  all eight phases at once, averaged over the periods before MUX0
+                         first moves (MUX0 resting on ph0, MUX1 on ph1: k = 0's state): the
+                         selector's static loads included (record)
+  static_periods         the periods averaged for it
+  f_ring_mhz             1/T in the main run; band_code, vctrl_v: step 1's choice
+  advances               the moves of MUX0 seen in the run (7 or more)
+  sim_seconds            the main run's wall time
+Every figure is from transistors (no bench model). A figure that could not be measured
+(no oscillation, a missing edge, MUX0 not stepping through all eight phases, a ring off
+800 MHz by more than 1%, an ngspice error) makes spacing_error_ps = 999 or the script exit
+non-zero.
+"""
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
+         "lpf", "preset", "lockdet", "outbuf"]
+F_TARGET = 800e6        # the spacing is specified at 800 MHz
+TOL_SEARCH = 0.002      # step 1 trims vctrl until the ring deck is this close
+TOL_MAIN = 0.01         # the main run's ring must be within 1% of 800 MHz
+TMAX_RING = 25e-12      # step 1's time step (T/50)
+T_RING = 11e-9          # step 1's runs; frequency over three periods from T_RING_FROM
+T_RING_FROM = 5e-9
+FAIL = 999.0
+N_DIV, K_DIV = 8, 7     # the divider as in use at 8 + 7/8 (see main's docstring)
+T_RSTB = 3.8e-9         # rstb high from here (benches/phases.sp)
+SETTLE = 3e-9           # the ring and the phases settle within two periods of the kick
+TMAX = 10e-12           # main run's max step: T/125; 25 ps moved spacings by up to 3 ps
+# pll_core's blocks that touch neither a phase nor the ring nor the divider: they act on
+# vctrl (forced here), ref, fdiv, up and dn only, and the supply is ideal. The main run
+# leaves them out: ngspice's netlist expansion grows about as the square of the device
+# count (pll_core whole: 73 s of loading at a load of 5, without them 45 s).
+OFF_PATH = ("pfd", "cp", "lpf", "preset", "lockdet")
+PHASE_NETS = {f"ph{i}" for i in range(8)} | {f"o{i}{s}" for i in range(4) for s in "pn"} | \
+    {"vbp", "vbn", "clk_sw", "tc"}
+
+
+def pll_core_block():
+    """circuits/pll_core.spice split into (lines before its .subckt pll_core, the lines
+    from that .subckt to its .ends, the lines after: other subcircuits it defines)."""
+    lines = (ROOT / "circuits" / "pll_core.spice").read_text().splitlines()
+    low = [x.strip().lower() for x in lines]
+    try:
+        a = next(i for i, x in enumerate(low) if x.startswith(".subckt pll_core"))
+        b = next(i for i, x in enumerate(low) if i > a and x.startswith(".ends"))
+    except StopIteration:
+        raise RuntimeError("circuits/pll_core.spice has no .subckt pll_core ... .ends")
+    return lines[:a], lines[a:b + 1], lines[b + 1:]
+
+
+def phases_core(setup):
+    """circuits/pll_core.spice less the instances of OFF_PATH, written to the work folder.
+    Fails if a dropped instance touches a phase, the ring or the divider."""
+    head, lines, tail = pll_core_block()
+    out, dropped, i = [], [], 0
+    while i < len(lines):
+        inst = [lines[i]]
+        while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+            i += 1
+            inst.append(lines[i])
+        i += 1
+        words = " ".join(x.lstrip("+") for x in inst).split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in OFF_PATH:
+            touch = PHASE_NETS & {w.lower() for w in words[1:-1]}
+            if touch:
+                raise RuntimeError(f"pll_core: {words[0]} ({words[-1]}) touches {sorted(touch)}; "
+                                   "it can't be left out of the phases bench")
+            dropped.append(words[-1].lower())
+            continue
+        out.extend(inst)
+    if sorted(dropped) != sorted(OFF_PATH):
+        raise RuntimeError(f"pll_core: expected one instance each of {OFF_PATH}, found {dropped}")
+    path = setup.workdir / "phases_core.spice"
+    path.write_text("* generated by benches/phases.py: circuits/pll_core.spice without "
+                    + ", ".join(OFF_PATH) + "\n" + "\n".join(head + out + tail) + "\n")
+    return path
+
+
+RING_BLOCKS = ("bias", "replica", "ring", "phasebuf")
+
+
+def ring_core(setup):
+    """circuits/pll_core.spice cut after its last phase buffer, for step 1: bias, replica,
+    ring and the four phase buffers, which must be pll_core's first instances (so that
+    both decks draw a mismatch sample's values for them in the same order), and 15 fF on
+    each phase for the selector's inputs and outbuf's first stage."""
+    head, lines, tail = pll_core_block()
+    out, i, kept, done = [], 0, [], False
+    while i < len(lines):
+        inst = [lines[i]]
+        while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+            i += 1
+            inst.append(lines[i])
+        i += 1
+        words = " ".join(x.lstrip("+") for x in inst).split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            if words[-1].lower() in RING_BLOCKS and not done:
+                kept.append(words[-1].lower())
+                out.extend(inst)
+            else:
+                done = True
+                if words[-1].lower() in RING_BLOCKS:
+                    raise RuntimeError(f"pll_core: {words[0]} ({words[-1]}) comes after "
+                                       "another block; step 1 needs bias, replica, ring and "
+                                       "the phase buffers first")
+            continue
+        if words and words[0].lower() == ".ends":
+            out += [f"cph{k} ph{k} vss 15f" for k in range(8)]
+        out.extend(inst)
+    if sorted(kept) != sorted(["bias", "replica", "ring"] + ["phasebuf"] * 4):
+        raise RuntimeError(f"pll_core: expected bias, replica, ring and four phasebuf "
+                           f"first, found {kept}")
+    path = setup.workdir / "phases_ring_core.spice"
+    path.write_text("* generated by benches/phases.py: circuits/pll_core.spice cut after its "
+                    "phase buffers, 15 fF on each phase\n" + "\n".join(head + out + tail) + "\n")
+    return path
+
+
+def write_frame(setup, band, vctrl, whole):
+    """benches/phases_frame.sp filled in: the same drivers for both decks."""
+    text = (ROOT / "benches" / "phases_frame.sp").read_text()
+    for key, val in {"VCTRL": f"{vctrl:.5f}", "CODES": drivers(band, whole)}.items():
+        if f"@{key}@" not in text:
+            raise RuntimeError(f"benches/phases_frame.sp has no field @{key}@")
+        text = text.replace(f"@{key}@", val)
+    path = setup.workdir / "phases_frame.spice"
+    path.write_text(text)
+    return path
+
+
+def read_raw(path):
+    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
+    data = pathlib.Path(path).read_bytes()
+    k = data.index(b"Binary:\n")
+    head = data[:k].decode(errors="replace").splitlines()
+    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+    iv = head.index("Variables:")
+    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
+    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
+    npts = len(arr) // nvar
+    arr = arr[:npts * nvar].reshape(npts, nvar)
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+def crossings(t, v, th, rising=True):
+    """Times where v crosses th (upwards or downwards), linearly interpolated."""
+    if not rising:
+        v = -v
+        th = -th
+    i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+class Setup:
+    """Models, cells and work folder: signoff's, or written here for a run by hand."""
+
+    def __init__(self, a):
+        if a.corner is None and "SIGNOFF_HEADER" in os.environ:
+            self.workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.netlist.read_text()  # signoff checks that the cell netlist is read
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.seed = os.environ.get("SIGNOFF_SEED") or None
+        else:
+            import tomllib
+            from run_deck import header
+            corner = a.corner or "tt"
+            limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
+            corners = {c["name"]: c for c in limits["corner"]}
+            if corner not in corners:
+                sys.exit(f"phases: no corner {corner} in the limits file")
+            self.corner, self.seed = corner, a.seed
+            self.vdd = float(corners[corner]["vdd"])
+            name = corner + (f"-seed{a.seed}" if a.seed is not None else "")
+            self.workdir = pathlib.Path(a.out or ROOT / "build" / "run" / "phases" / name).resolve()
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            hdr = header(corners[corner])
+            if a.seed is not None:
+                # one mismatch sample: the kit's switch on, ngspice's seed fixed
+                hdr = hdr.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+                hdr = hdr.replace(".option seed=1", f".option seed={a.seed}")
+                if "MC_MM_SWITCH=1" not in hdr or f"seed={a.seed}" not in hdr:
+                    sys.exit("phases: could not write the mismatch header")
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(hdr)
+            self.netlist = self.workdir / "cells.spice"
+            files = {c: ROOT / "circuits" / f"{c}.spice" for c in CELLS}
+            for item in a.try_cell or []:
+                cell, _, path = item.partition("=")
+                if cell not in files or not pathlib.Path(path).exists():
+                    sys.exit(f"phases: --try-cell {item}: no such cell or file")
+                files[cell] = pathlib.Path(path)
+            self.netlist.write_text("\n".join(f.read_text() for f in files.values()) + "\n")
+        (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        self.stdcells = self.workdir / "stdcells.spice"
+        self.stdcells.write_text(
+            f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+
+
+def run_ngspice(setup, template, name, fields, allow=None):
+    """Fill benches/<template> and run it in the work folder; raise on an error (other
+    than lines matching `allow`, which the deck expects)."""
+    text = (ROOT / "benches" / template).read_text()
+    for key, val in fields.items():
+        if f"@{key}@" not in text:
+            raise RuntimeError(f"benches/{template} has no field @{key}@")
+        text = text.replace(f"@{key}@", str(val))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise RuntimeError(f"benches/{template}: fields left unfilled: {left}")
+    deck = setup.workdir / f"{name}.sp"
+    deck.write_text(text)
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.workdir, capture_output=True,
+                       text=True, errors="replace")
+    log = r.stdout + r.stderr
+    (setup.workdir / f"{name}.log").write_text(log)
+    checked = log if allow is None else re.sub(allow, "", log, flags=re.M)
+    bad = re.search(r"^\s*(Error|error)\b.*$|Timestep too small.*$|could not find.*$|"
+                    r"singular matrix.*$", checked, re.M | re.I)
+    if r.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {name}.sp (exit {r.returncode}): "
+                           f"{bad.group(0) if bad else log[-500:]}")
+    return log
+
+
+def find_band_and_vctrl(setup, log, whole):
+    """Step 1 (benches/phases_ring.sp, one ngspice session): the band and vctrl that put
+    the ring deck within TOL_SEARCH of 800 MHz. Returns (band, vctrl, f)."""
+    frame = write_frame(setup, 0, setup.vdd / 2, whole)
+    text = run_ngspice(setup, "phases_ring.sp", "ring",
+                       {"HEADER": setup.header, "NETLIST": setup.netlist,
+                        "CORE": ring_core(setup), "STDCELLS": setup.stdcells,
+                        "FRAME": frame, "TOL": TOL_SEARCH,
+                        "TMAX": TMAX_RING, "TSTOP": T_RING, "TFROM": T_RING_FROM},
+                       # a slow band gives fewer than four edges after TFROM: read as 0 Hz
+                       allow=r"^Error: measure +t[ab] +when\(WHEN\) : out of interval$")
+    for m in re.finditer(r"^phases_point = (\S+) band (\S+) vctrl (\S+) f (\S+)", text, re.M):
+        f = float(m[4])
+        log(f"ring deck: band {int(float(m[2])):2d}, vctrl {float(m[3]):.4f} V: " +
+            (f"{f / 1e6:8.2f} MHz" if f > 0 else "fewer than four edges (under about 400 MHz)"))
+    got = {k: float(v) for k, v in re.findall(r"^phases_(band|vctrl|fdeck) = (\S+)", text, re.M)}
+    if len(got) != 3:
+        raise RuntimeError("the band search printed no result")
+    band, vctrl, f = int(round(got["band"])), got["vctrl"], got["fdeck"]
+    if abs(f / F_TARGET - 1) > TOL_SEARCH:
+        raise RuntimeError(f"band {band}: vctrl within 0.45 V .. vdd - 0.45 V does not bring "
+                           f"the ring within {TOL_SEARCH:.1%} of 800 MHz (last {f / 1e6:.2f} "
+                           f"MHz at {vctrl:.4f} V)")
+    return band, vctrl, f
+
+
+def drivers(band, whole):
+    """Sources for pll_core's code and control pins. Each pin that the core uses enters
+    through a kit buffer and a short wire (bitdrv; ref through clkdrv, held low); with the
+    reduced core the pins that only the left-out blocks take (ref, i0..i3, cp_en,
+    preset_en) are held by plain sources."""
+    pins = [(f"n{b}", (N_DIV >> b) & 1) for b in range(5)] + \
+        [(f"k{b}", (K_DIV >> b) & 1) for b in range(3)] + \
+        [(f"b{b}", (band >> b) & 1) for b in range(5)] + [("en", 1)]
+    unused = [(f"i{b}", 0) for b in range(4)] + [("cp_en", 0), ("preset_en", 0)]
+    text = ""
+    for name, val in pins + (unused if whole else []):
+        text += f"v{name}s {name}s 0 {'{vdd}' if val else 0}\nxd{name} vdrv {name}s {name} bitdrv\n"
+    if whole:
+        text += "vrefs refs 0 0\nxdref vdrv refs ref clkdrv\n"
+    else:
+        text += "* not taken by the reduced core\nvref ref 0 0\n" + "".join(
+            f"v{name} {name} 0 0\n" for name, _ in unused)
+    return text
+
+
+GRAY_TO_PHASE = {0: 0, 1: 1, 3: 2, 2: 3, 6: 4, 7: 5, 5: 6, 4: 7}  # selector's (a2 a1 a0)
+
+
+def ring_edges(d, vdd, rising):
+    """Reference times of ph0..ph7 in the ring itself: the differential crossing of stage i
+    (o_ip - o_in through 0) upwards for ph(i) and downwards for ph(i + 4); `rising` False
+    swaps the two, for the phases' falling edges."""
+    out = []
+    for half in (rising, not rising):
+        for i in range(4):
+            out.append(crossings(d["time"], d[f"v(xpll.o{i}p)"] - d[f"v(xpll.o{i}n)"], 0.0,
+                                 half))
+    return out
+
+
+def ring_spacings(ref, t_from):
+    """Mean spacing of the ring's own crossings ph(i) -> ph(i+1) over every period from
+    t_from (array of 8) and the mean period."""
+    e0 = ref[0][ref[0] >= t_from]
+    rows = []
+    for a, b in zip(e0[:-1], e0[1:]):
+        seq = [a]
+        for i in range(1, 8):
+            nxt = ref[i][ref[i] > seq[-1]]
+            if len(nxt) == 0 or nxt[0] >= b:
+                raise RuntimeError(f"ring stage crossing {i} missing after {a * 1e9:.3f} ns")
+            seq.append(nxt[0])
+        seq.append(b)
+        rows.append(np.diff(seq))
+    rows = np.array(rows).reshape(-1, 8)
+    if len(rows) < 8:
+        raise RuntimeError(f"only {len(rows)} ring periods after {t_from * 1e9:.1f} ns")
+    return rows.mean(axis=0), rows.sum(axis=1).mean(), rows
+
+
+def delays(ph_edges, ref):
+    """Delay from the ring's crossing to the phase's edge, for each edge of the phase."""
+    e = ph_edges[ph_edges > ref[0]]
+    j = np.searchsorted(ref, e) - 1
+    return e, e - ref[j]
+
+
+def static_spacings(edges, t_from, t_to):
+    """Mean spacing ph(i) -> ph(i+1) at the selector's inputs over every period of ph0
+    between t_from and t_to, all phases at once (MUX0 resting on one phase)."""
+    e0 = edges[0][(edges[0] >= t_from) & (edges[0] <= t_to)]
+    rows = []
+    for a, b in zip(e0[:-1], e0[1:]):
+        seq = [a]
+        for i in range(1, 8):
+            nxt = edges[i][edges[i] > seq[-1]]
+            if len(nxt) == 0 or nxt[0] >= b:
+                raise RuntimeError(f"phase {i} has no edge between ph{i - 1}'s and ph0's next "
+                                   f"({a * 1e9:.3f} ns)")
+            seq.append(nxt[0])
+        seq.append(b)
+        rows.append(np.diff(seq))
+    return np.array(rows).reshape(-1, 8)
+
+
+def main():
+    """Main run at N + k/8 = 8 + 7/8 (benches/phases.sp). Why k = 7: the selector's
+    transmission-gate tree and flat MUX1 load the phases they pass (the selected phase
+    drives three levels of the tree and the AND's input), so each phase's delay depends on
+    the selector's state: at tt, 20 ps between the phase MUX0 passes and a phase no gate
+    passes. With k = 0 the state never moves, and the spacing of all edges at once would
+    carry that static pattern, which no edge of clk_sw ever sees: every edge that the
+    divider passes comes from the phase MUX0 is on at that moment. So the figure takes,
+    for each phase, the edge that the divider uses in a run where MUX0 steps through all
+    eight: after reset the counter reaches tc, the sequencer loads k = 7, and MUX0 steps
+    ph0 -> ph1 -> ... -> ph7 in seven consecutive clk_sw periods. N = 8 (a legal ratio)
+    brings tc soonest; the phases' loads do not depend on N.
+    Each used edge's delay D(p) from the ring's own crossing of that phase (the ring's
+    differential outputs) gives the spacing as the divider sees it:
+        spacing(p -> p+1) = R(p -> p+1) + D(p+1) - D(p),
+    R the ring's own spacing averaged over every period after SETTLE; the eight add up to
+    T, the mean period of the same run. D(0) is ph0's last used edge before MUX0 leaves it,
+    D(1..7) each phase's first used edge after MUX0 reaches it."""
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", help="run by hand at this corner (else signoff's)")
+    ap.add_argument("--seed", type=int, help="mismatch sample with this seed (by hand)")
+    ap.add_argument("--out", help="work folder of a run by hand")
+    ap.add_argument("--band", type=int, help="skip step 1: this band (with --vctrl)")
+    ap.add_argument("--vctrl", type=float, help="skip step 1: this vctrl (with --band)")
+    ap.add_argument("--tmax", type=float, default=TMAX, help="main run's max step (s)")
+    ap.add_argument("--try-cell", action="append", metavar="CELL=FILE",
+                    help="by hand only: take CELL from FILE instead of circuits/ (design trials)")
+    ap.add_argument("--whole", action="store_true",
+                    help="include pll_core whole (pfd, cp, lpf, preset, lockdet too)")
+    a = ap.parse_args()
+    setup = Setup(a)
+    vdd = setup.vdd
+    notes = open(setup.workdir / "phases_notes.txt", "w")
+
+    def log(msg):
+        notes.write(msg + "\n")
+        notes.flush()
+        print("# " + msg)
+
+    ok = True
+    figs = {"spacing_error_ps": FAIL, "spacing_error_fall_ps": FAIL}
+    t_all = time.time()
+    try:
+        log(f"corner {setup.corner}, vdd {vdd}, mismatch seed {setup.seed or 'none'}")
+        if a.band is not None and a.vctrl is not None:
+            band, vctrl, f_deck = a.band, a.vctrl, F_TARGET
+        else:
+            band, vctrl, f_deck = find_band_and_vctrl(setup, log, a.whole)
+        log(f"step 1: band {band}, vctrl {vctrl:.4f} V")
+        print(f"band_code = {band}\nvctrl_v = {vctrl:.4f}")
+        frame = write_frame(setup, band, vctrl, a.whole)
+        save = " ".join([f"v(xpll.ph{i})" for i in range(8)] +
+                        [f"v(xpll.o{i}{s})" for i in range(4) for s in "pn"] +
+                        ["v(xpll.clk_sw)", "v(xpll.tc)"] +
+                        [f"v(xpll.xsel.a{i})" for i in range(3)])
+        core = ROOT / "circuits" / "pll_core.spice" if a.whole else phases_core(setup)
+        # reset, then about N - 2 periods to tc, seven advancing periods, and margin
+        tstop = T_RSTB + (N_DIV + 13) / f_deck
+        t0 = time.time()
+        run_ngspice(setup, "phases.sp", "phases",
+                    {"HEADER": setup.header, "NETLIST": setup.netlist, "CORE": core,
+                     "STDCELLS": setup.stdcells, "FRAME": frame, "SAVE": save, "STEPS": int(20 * tstop / a.tmax),
+                     "TMAX": a.tmax, "TSTOP": f"{tstop:.4e}"})
+        secs = time.time() - t0
+        print(f"sim_seconds = {secs:.1f}")
+        d = read_raw(setup.workdir / "phases.raw")
+        t = d["time"]
+        if t[-1] < tstop * 0.999:
+            raise RuntimeError(f"main run stopped at {t[-1] * 1e9:.2f} ns (step limit)")
+        figs.update(measure(d, vdd, log))
+    except (RuntimeError, ValueError, KeyError, FileNotFoundError, IndexError) as e:
+        log(f"failed: {e}")
+        ok = False
+    for key in ("spacing_error_ps", "spacing_error_fall_ps"):
+        if figs[key] >= FAIL:
+            ok = False
+    f_main = figs.get("f_ring_mhz")
+    if f_main is not None and abs(f_main * 1e6 / F_TARGET - 1) > TOL_MAIN:
+        log(f"the ring runs at {f_main:.2f} MHz in pll_core, over {TOL_MAIN:.0%} from "
+            "800 MHz: the figures are not at the specified frequency")
+        ok = False
+    for key, val in figs.items():
+        if key not in ("spacing_error_ps", "spacing_error_fall_ps"):
+            print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
+    print(f"spacing_error_ps = {figs['spacing_error_ps']:.3f}")
+    print(f"spacing_error_fall_ps = {figs['spacing_error_fall_ps']:.3f}")
+    log(f"whole bench {time.time() - t_all:.1f} s")
+    sys.exit(0 if ok else 1)
+
+
+def measure(d, vdd, log):
+    """The figures of one main run (see main's docstring)."""
+    t = d["time"]
+    out = {}
+    # MUX0's state over the run, from its register (Gray code a2 a1 a0)
+    bits = [d[f"v(xpll.xsel.a{i})"] > vdd / 2 for i in range(3)]
+    code = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+    mux0 = np.array([GRAY_TO_PHASE[int(c)] for c in code])
+
+    def mux0_at(times):
+        return mux0[np.clip(np.searchsorted(t, times) - 1, 0, len(t) - 1)]
+
+    moves = np.nonzero(np.diff(mux0) != 0)[0]
+    steps = [(t[i + 1], mux0[i], mux0[i + 1]) for i in moves if t[i] > T_RSTB]
+    seq = [s[1] for s in steps[:1]] + [s[2] for s in steps]
+    log("MUX0 after reset: " + " -> ".join(f"ph{p}" for p in seq) +
+        (f" (moves at {', '.join(f'{s[0] * 1e9:.2f}' for s in steps)} ns)" if steps else ""))
+    if len(steps) < 7 or any((q - p) % 8 != 1 for p, q in zip(seq, seq[1:8])):
+        raise RuntimeError(f"MUX0 did not step through all eight phases one at a time "
+                           f"({len(steps)} moves): the divider did not run as at k = 7")
+    p0 = seq[0]
+    order = [(p0 + j) % 8 for j in range(8)]
+    t_first, t_last = steps[0][0], steps[6][0]
+    out["advances"] = len(steps)
+    for rising, key in ((True, "spacing_error_ps"), (False, "spacing_error_fall_ps")):
+        kind = "rising" if rising else "falling"
+        ref = ring_edges(d, vdd, rising)
+        r_mean, T, r_rows = ring_spacings(ref, SETTLE)
+        edges = [crossings(t, d[f"v(xpll.ph{i})"], vdd / 2, rising) for i in range(8)]
+        dly = {}
+        for j, p in enumerate(order):
+            e, dl = delays(edges[p], ref[p])
+            used = (mux0_at(e) == p) & (e > SETTLE)
+            if j == 0:
+                pick = np.nonzero(used & (e < t_first))[0]
+                if len(pick) == 0:
+                    raise RuntimeError(f"ph{p}: no {kind} edge used before MUX0 left it")
+                dly[p] = dl[pick[-1]]
+            else:
+                t_in = steps[j - 1][0]
+                pick = np.nonzero(used & (e > t_in))[0]
+                if len(pick) == 0:
+                    raise RuntimeError(f"ph{p}: no {kind} edge used after MUX0 reached it")
+                dly[p] = dl[pick[0]]
+        sp = np.array([r_mean[i] + dly[(i + 1) % 8] - dly[i] for i in range(8)])
+        dep = sp - T / 8
+        out[key] = float(np.max(np.abs(dep)) * 1e12)
+        r_dep = r_mean - T / 8
+        r_sem = r_rows.std(axis=0, ddof=1).max() / np.sqrt(len(r_rows))
+        log(f"{kind} edges: T = {T * 1e12:.2f} ps ({1 / T / 1e6:.2f} MHz) over "
+            f"{len(r_rows)} ring periods; spacing as the divider sees it - T/8 (ps): "
+            + ", ".join(f"{x * 1e12:+.2f}" for x in dep)
+            + "; the ring's own - T/8: " + ", ".join(f"{x * 1e12:+.2f}" for x in r_dep)
+            + f" (standard error up to {r_sem * 1e12:.3f} ps); delay ring -> phase at "
+            "the used edge (ps): " + ", ".join(f"ph{p} {dly[p] * 1e12:.2f}" for p in range(8)))
+        if rising:
+            for i in range(8):
+                out[f"spacing_{i}_ps"] = float(sp[i] * 1e12)
+            out["spacing_ring_error_ps"] = float(np.max(np.abs(r_dep)) * 1e12)
+            out["ring_periods"] = len(r_rows)
+            out["ring_sem_ps"] = float(r_sem * 1e12)
+            out["f_ring_mhz"] = float(1 / T / 1e6)
+            # the static pattern with MUX0 resting on ph0 (k = 0's state), for the record
+            st = static_spacings(edges, SETTLE, t_first - T)
+            if len(st) < 4:
+                raise RuntimeError(f"only {len(st)} periods before MUX0 first moves")
+            s_dep = st.mean(axis=0) - st.sum(axis=1).mean() / 8
+            out["spacing_static_error_ps"] = float(np.max(np.abs(s_dep)) * 1e12)
+            out["static_periods"] = len(st)
+            log(f"static state (MUX0 on ph{p0}, MUX1 on ph{(p0 + 1) % 8}, {len(st)} periods): "
+                "spacing - T/8 (ps): " + ", ".join(f"{x * 1e12:+.2f}" for x in s_dep))
+            # the clk_sw periods while MUX0 steps: T + T/8 each, for the record
+            cs = crossings(t, d["v(xpll.clk_sw)"], vdd / 2)
+            cs = cs[(cs > t_first - 2 * T) & (cs < t_last + 2 * T)]
+            log("clk_sw periods around the steps - T (ps): " +
+                ", ".join(f"{(x - T) * 1e12:+.1f}" for x in np.diff(cs)))
+    return out
+
+
+if __name__ == "__main__":
+    main()
