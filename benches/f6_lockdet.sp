@@ -3,36 +3,75 @@
 * where inlock flips (bisection, both signs). drumbeat-ring.
 * Run: python3 benches/run_deck.py benches/f6_lockdet.sp --corner tt
 * off > 0: fb lags ref (up wider); off < 0: fb leads (dn wider).
+* Drivers (design review R5): ref and fb are PULSE sources with 300 ps edges
+* through kit clock buffers (sky130_fd_sc_hd__clkbuf_4) and a short wire; rstb,
+* the pump's code bits and its en through kit buffers (sky130_fd_sc_hd__buf_2);
+* the drivers have their own supply. Loads as in pll_core: ref drives the pfd and
+* lockdet, and up, upb, dn, dnb drive the pump's switches (the cp instantiated,
+* code 7, its out held at vdd/2, its reference an ideal 10 uA sink standing in for
+* the bias block) and lockdet (up, dn). Offsets are set at the sources and read
+* at the pfd's pins: the two driven inputs differ by the pins' skew (ref carries
+* lockdet too), measured at zero offset and added to the thresholds, so that
+* window_lead_ps and window_lag_ps are offsets at the pins.
 * inlock is read after the third reference cycle's falling edge, and must agree
 * with the second's (a flip-flop that did not settle reads as an error).
 * A failed simulation or measure prints a failing value (errors 99, window 0).
 * Figures: lockdet_errors (0 and +-60 ps must read 1, +-2 ns must read 0),
 * window_lead_ps, window_lag_ps (the thresholds), pfd_min_width_ps (the PFD's
 * reset delay seen at up and dn at zero error), pfd_dz_gain_* (the change of
-* up - dn width per ps of error at +-10 ps: 1 = no dead zone), p_lockdet_uw,
-* p_pfd_uw (at zero error).
+* up - dn width per ps of error at the pins, +-10 ps at the sources: 1 = no dead
+* zone), p_lockdet_uw,
+* p_pfd_uw (at zero error), pin_skew_ps (fb - ref at the pins, zero offset).
 .include header.spice
 .include cells.spice
+* the pump, when the bench's cells do not list it (a listed cp comes first in
+* cells.spice, and this copy is then ignored with a redefinition warning)
+.include $ROOT/circuits/cp.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param off=0
+* drivers: a kit cell and a short wire (about 100 um of metal 2: 100 Ohm, 10 fF
+* at the far end), on their own supply
+.subckt drv_clk in out vdrv vss
+xb in vss vss vdrv vdrv mid sky130_fd_sc_hd__clkbuf_4
+rw mid out 100
+cw out vss 10f
+.ends drv_clk
+.subckt drv_bit in out vdrv vss
+xb in vss vss vdrv vdrv mid sky130_fd_sc_hd__buf_2
+rw mid out 100
+cw out vss 10f
+.ends drv_bit
+vdrv vdrv 0 {vdd}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vddp vddp 0 {vdd}
-vrst rstb 0 pwl(0 0 1n 0 1.05n {vdd})
-vref ref 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+vddc vddc 0 {vdd}
+vrst srst 0 pwl(0 0 1n 0 1.3n {vdd})
+xdrst srst rstb vdrv 0 drv_bit
+vref sref 0 pulse(0 {vdd} 5n 300p 300p 9.7n 20n)
+xdref sref ref vdrv 0 drv_clk
 * 0.1234 ps added to the offset keeps fb's breakpoints off ref's (else the
 * simulator can stall on two nearly equal breakpoints): negligible.
-vfb fb 0 pulse(0 {vdd} {5n+off+0.1234p} 50p 50p 9.95n 20n)
+vfb sfb 0 pulse(0 {vdd} {5n+off+0.1234p} 300p 300p 9.7n 20n)
+xdfb sfb fb vdrv 0 drv_clk
 xpfd vddp 0 ref fb rstb up upb dn dnb pfd
-* the pump's switch gates load the PFD outputs (about 20 fF each, cp.spice)
-cu up 0 20f
-cub upb 0 20f
-cd dn 0 20f
-cdb dnb 0 20f
+* the pump: its switch gates load up, upb, dn, dnb (code 7, enabled)
+vc1 sc1 0 {vdd}
+vc0 sc0 0 0
+xdi0 sc1 i0 vdrv 0 drv_bit
+xdi1 sc1 i1 vdrv 0 drv_bit
+xdi2 sc1 i2 vdrv 0 drv_bit
+xdi3 sc0 i3 vdrv 0 drv_bit
+xden sc1 cpen vdrv 0 drv_bit
+iib ib 0 10u
+vout out 0 {vdd/2}
+xcp vddc 0 up upb dn dnb i0 i1 i2 i3 ib cpen out cp
 xld vddl 0 ref up dn inlock lockdet
 .control
 set num_threads=1
 set errs = 0
 set bad = 0
+set skewv = 0
 let vd = @vdd[dc]
 let vh = vd/2
 set vhv = "$&vh"
@@ -40,14 +79,15 @@ set vhv = "$&vh"
 foreach o 0 60e-12 -60e-12 2e-9 -2e-9
   alterparam off=$o
   reset
-  tran 5p 60n 0 5p
+  tran 5p 60n 0 25p
   let il3 = -1
   let il2 = -1
   meas tran il3 find v(inlock) at=59n
   meas tran il2 find v(inlock) at=39n
   let r3 = il3 gt $vhv
   let r2 = il2 gt $vhv
-  if il3 lt 0
+  * -1 is left by a failed measure (a low output may read a few uV below 0 V)
+  if il3 lt -0.5
     set bad = 1
   end
   if r3 ne r2
@@ -78,22 +118,39 @@ foreach o 0 60e-12 -60e-12 2e-9 -2e-9
     let pp = -ip*vd*1e6
     echo "p_lockdet_uw = $&pl"
     echo "p_pfd_uw = $&pp"
+    * the pins' skew: fb - ref where the driven inputs cross vdd/2
+    let tr = 0
+    let tf = 0
+    meas tran tr when v(ref)=$vhv rise=2
+    meas tran tf when v(fb)=$vhv rise=2
+    let skew = tf - tr
+    if tr = 0
+      set bad = 1
+    end
+    if tf = 0
+      set bad = 1
+    end
+    set skewv = "$&skew"
+    let skps = skew*1e12
+    echo "pin_skew_ps = $&skps"
   end
 end
 if $bad gt 0
   set errs = 99
 end
 echo "lockdet_errors = $errs"
-* ---- dead zone: up - dn width against error at +-10 ps
+* ---- dead zone: up - dn width against error at +-10 ps at the source (the gain
+* per ps of error at the pins; max step 10 ps here, 25 ps elsewhere: the thresholds
+* moved by under 0.1 ps from a 5 ps step)
 foreach o 10e-12 -10e-12
   alterparam off=$o
   reset
-  tran 5p 60n 0 2p
+  tran 5p 60n 0 10p
   let wu = 0
   let wd = 0
   meas tran wu trig v(up) val=$vhv rise=3 targ v(up) val=$vhv fall=3
   meas tran wd trig v(dn) val=$vhv rise=3 targ v(dn) val=$vhv fall=3
-  let g = (wu - wd)/$o
+  let g = (wu - wd)/($o + $skewv)
   if wu = 0
     let g = -1
   end
@@ -103,8 +160,9 @@ foreach o 10e-12 -10e-12
     echo "pfd_dz_gain_lead = $&g"
   end
 end
-* ---- thresholds: bisection on |offset| in 0 .. 1 ns, each sign (2 ps
-* resolution; the second cycle's inlock). Loop state is kept in variables.
+* ---- thresholds: bisection on |offset| at the source in 0 .. 1 ns, each sign
+* (2 ps resolution; the second cycle's inlock), then moved to the pins by the
+* skew. Loop state is kept in variables.
 foreach sgn 1 -1
   set lo = 0
   set hi = 1e-9
@@ -115,10 +173,10 @@ foreach sgn 1 -1
     set omv = "$&om"
     alterparam off=$omv
     reset
-    tran 5p 42n 0 5p
+    tran 5p 42n 0 25p
     let il2 = -1
     meas tran il2 find v(inlock) at=39n
-    if il2 lt 0
+    if il2 lt -0.5
       set bad = 1
     end
     if il2 gt $vhv
@@ -127,7 +185,8 @@ foreach sgn 1 -1
       set hi = "$midv"
     end
   end
-  let thr = ($lo + $hi)/2*1e12
+  * at the pins: fb's pin offset is the source's plus the skew
+  let thr = (($lo + $hi)/2 + $sgn*$skewv)*1e12
   if $lo eq 0
     let thr = 0
   end

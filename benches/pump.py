@@ -1,0 +1,674 @@
+#!/usr/bin/env python3
+"""drumbeat-ring's pump bench: static phase error and reference spur.
+
+    python3 benches/pump.py                          # in signoff (command bench)
+    python3 benches/pump.py --corner tt [--seed N] [--out DIR]
+
+In signoff the environment gives SIGNOFF_HEADER (the corner's models, `.param vdd`,
+`.temp`; in a mismatch sample MC_MM_SWITCH=1 and `.option seed=N`), SIGNOFF_NETLIST
+(the bench's leaf cells: bias replica ring phasebuf pfd cp lpf), SIGNOFF_DIR (the work
+folder), SIGNOFF_CORNER, SIGNOFF_VDD and, in a mismatch sample, SIGNOFF_SEED. Outside
+signoff (--corner) the script writes the header itself (benches/run_deck.py's header();
+with --seed N: MC_MM_SWITCH=1 and `.option seed=N`) and takes the cells from circuits/.
+preset and lockdet, which load vctrl and the PFD's up and dn in pll_core, are taken from
+circuits/ when the netlist does not hold them. The kit's standard cells that drive the
+bench (sky130_fd_sc_hd__clkbuf_4 for ref and fb, sky130_fd_sc_hd__buf_2 for every code
+and control bit, each through a short RC wire; design review R5) are copied from the kit
+into the work folder.
+
+Two ngspice sessions, each one process driven through its input pipe (ngspice -p):
+each search below is one session, never one process per point; the pump session loads
+while the ring session runs (two processes for those few seconds).
+
+ ring   bias, replica, ring and the four phase buffers as transistors (each phase loaded
+        by 10 fF for the selector and outbuf, which this bench does not hold), vctrl
+        forced, band bits and en through kit buffers. Each run starts from the same
+        current kick; the frequency is read from ph0's rising edges after 5 ns, over
+        6 (search) or 10 periods of the target (a run with too few edges, a band far
+        below the target, is made again four times as long). Band
+        search as the start-up logic does it: at vctrl = vdd/2, the largest code whose
+        ring is still at or above the target, then that code or the next, whichever is
+        nearer (a higher code is slower). In that band, vctrl for the target by the
+        secant from vdd/2 and a run 0.1 V toward the target (more runs only when the
+        target lies far from both); Kvco = df/dvctrl from the last two runs, which lie
+        within about 0.1 V of the lock vctrl. Pump code as the loop bench chooses it:
+        Icp = 12.5 uA (code + 1) nearest 2 pi fc N / (R Kvco), fc = 2 MHz, R = 11 kOhm.
+        Targets: 800 MHz (N = 16) and 400 MHz (N = 8).
+ pump   bias, pfd, cp, lpf and the replica (its vctrl input is the pump's load beside
+        the filter) as transistors, with preset (off) on vctrl and lockdet on ref, up
+        and dn, as in pll_core; the pump code from the ring session. An ideal switch
+        holds vctrl (and so C1, through R, at the operating point) at the start voltage
+        until 0.5 ns, then opens; en and cp_en are high from the start, so the operating
+        point holds bias and pump settled; the PFD leaves reset at 1 ns; ref rises
+        every 20 ns from 6 ns, and fb's offset is set per reference cycle. The charge of
+        a cycle is the integral of the current from the pump's out into vctrl over
+        [ref - 5 ns, ref + 15 ns] (trapezoid on the simulator's own time points, the
+        trapezoidal integrator's own charge); the offset is read at the PFD's pins (fb
+        crossing vdd/2 minus ref crossing vdd/2), so the drivers' skew is not counted.
+        trap, reltol 1e-4, 100 ps max step (reltol 1e-3 moved a cycle's charge by up to
+        0.5 fC, 5 ps of offset).
+
+Figures (lines `name = number`):
+  static_phase_error_ps  the offset fb - ref at the PFD's pins (positive = fb lags ref,
+                         the loop bench's sign) at which detector and pump deliver no net
+                         charge in a reference cycle, no trim, at the pump code and vctrl
+                         where the loop locks for 800 MHz. One run of three reference
+                         cycles, fb at -40, 0 and +40 ps at the source; the zero of the
+                         segment that brackets it (the charge is linear in the offset on
+                         each side of zero, its slope the up or the dn current: the PFD
+                         has no dead zone). A zero outside the three points is measured
+                         again around its estimate, up to five runs; beyond +-4 ns it is
+                         a failing value.
+  ref_spur_dbc           (nominal runs) the reference spur, the largest over m = 1..3 and
+                         over the 800 and 400 MHz ends of 20 log10(Kvco V_m / (2 m fref))
+                         (narrowband FM), V_m the peak amplitude of vctrl's ripple at
+                         m fref in a run held in lock: vctrl and C1 started at the lock
+                         vctrl, fb at the zero-charge offset in every cycle, one cycle to
+                         settle, then four reference cycles with the straight-line drift
+                         removed, DFT on the simulator's points; Kvco the ring's, in Hz/V.
+                         The held run's residual charge is printed as an offset: 1 ps of
+                         it (about 0.05-0.1 fC, the simulator's resolution here) makes
+                         about 20-40 uV of V_1, so spurs near -80 dBc are at the
+                         measurement's floor.
+  static_phase_error_window_ps  (nominal runs, for the record) the worst (largest
+                         magnitude, sign kept) zero-charge offset at the 800 MHz pump code
+                         over vctrl = 0.45 V, vdd/2, vdd - 0.45 V and the lock vctrl.
+  also for the record: band_<f>, pump_code_<f>, vctrl_lock_<f>_v, kvco_<f>_mhz_per_v,
+  icp_<f>_ua (the slope of charge against offset: the pump's current as the filter
+  sees it), static_phase_error_lock_<f>_ps, residual_offset_<f>_ps, ripple_<f>_m<m>_uv,
+  spur_<f>_m<m>_dbc for f = 800 and 400; static_error_800_at_<mV>mv_ps; sim_seconds.
+A mismatch sample (SIGNOFF_SEED, or --seed) prints only the static error and its
+record lines for 800 MHz: its own ring (with the sample's mismatch) gives band, lock
+vctrl, Kvco and pump code, as the loop would find them; no 400 MHz end, no spur.
+A figure that could not be measured is printed as a failing value (static 99999 ps,
+spur 0 dBc) and the script exits non-zero; so does any ngspice error.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["bias", "replica", "ring", "phasebuf", "pfd", "cp", "lpf"]
+LOADS = ["preset", "lockdet"]       # pll_core's other loads on vctrl and on up/dn
+KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
+FREF = 50e6
+TREF = 1 / FREF
+R_LPF = 11e3            # loop filter resistor (architecture, Loop and budgets)
+FC = 2e6                # loop bandwidth target
+ICP_LSB = 12.5e-6       # Icp = 12.5 uA (code + 1)
+TARGETS = ((800e6, 16), (400e6, 8))
+WINDOW_EDGE = 0.45      # control window: 0.45 V .. vdd - 0.45 V
+# ring runs: trap, 25 ps max step (T/50 at 800 MHz); frequency from ph0's rising edges
+RING_SKIP = 5e-9        # start-up skipped; then this many periods of the target:
+RING_PERIODS_SEARCH = 6 # band search (the choice needs about 0.5%)
+RING_PERIODS = 10       # lock vctrl and Kvco
+RING_TMAX = 25e-12
+# pump runs
+T_HOLD = 0.5e-9         # vctrl held by the switch until here
+T_RSTB = 1e-9           # PFD released from reset
+T_REF0 = 6e-9           # first ref edge at the source
+T_PRE = 5e-9            # a cycle's charge is taken over [ref - T_PRE, ref + TREF - T_PRE]
+MAX_OFFSET = 4e-9       # a zero-charge offset beyond +-4 ns is printed as failing
+ITERATIONS = 5          # runs to bracket the zero-charge offset
+EDGE = 300e-12          # source ramps (0 to vdd), few hundred ps
+PUMP_TMAX = 100e-12
+PUMP_RELTOL = 1e-4      # 1e-3 moved the charge per cycle by up to 0.5 fC (5 ps)
+OFFSET_STEP = 40e-12    # fb at -, 0 and + this at the source in three reference cycles
+SPUR_CYCLES = 4
+FAIL_STATIC = 99999.0
+FAIL_SPUR = 0.0
+
+
+# ---------------------------------------------------------------- small helpers
+def read_raw(path):
+    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
+    data = pathlib.Path(path).read_bytes()
+    k = data.index(b"Binary:\n")
+    head = data[:k].decode(errors="replace").splitlines()
+    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+    iv = head.index("Variables:")
+    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
+    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
+    npts = len(arr) // nvar
+    arr = arr[:npts * nvar].reshape(npts, nvar)
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+def crossings(t, v, th, rising=True):
+    """Times where v crosses th (upwards or downwards), interpolated linearly."""
+    if rising:
+        i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    else:
+        i = np.nonzero((v[:-1] > th) & (v[1:] <= th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def integral(t, y, a, b):
+    """Trapezoid integral of y over [a, b] on the simulator's own points."""
+    tg = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
+    yg = np.interp(tg, t, y)
+    return float(np.sum((yg[1:] + yg[:-1]) / 2 * np.diff(tg)))
+
+
+def kit_cells(workdir):
+    """Copy the driving standard cells' subcircuits from the kit into the work folder."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    src = pathlib.Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = src.read_text()
+    out = [f"* copied from {src}"]
+    for name in KIT_CELLS:
+        m = re.search(r"^\.subckt " + re.escape(name) + r" .*?^\.ends", text, re.M | re.S)
+        if not m:
+            raise RuntimeError(f"no {name} in {src}")
+        out.append(m.group(0))
+    path = workdir / "stdcells.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+class Spice:
+    """One ngspice process driven through its input pipe (ngspice -p deck)."""
+
+    def __init__(self, deck, workdir, log):
+        self.workdir = workdir
+        self.log = log
+        self.p = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=workdir,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                  errors="replace")
+        self.transcript = open(workdir / (pathlib.Path(deck).stem + ".log"), "w")
+        # sent now, answered with the first command: ngspice loads the deck meanwhile
+        self.pending = []
+        self.send("set num_threads=1\nset filetype=binary")
+
+    def send(self, text):
+        self.p.stdin.write(text + "\necho @@done@@\n")
+        self.p.stdin.flush()
+        self.pending.append(text)
+
+    def answer(self):
+        out = []
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                raise RuntimeError("ngspice ended: " + " | ".join(out[-5:]))
+            self.transcript.write(line)
+            if line.strip() == "@@done@@":
+                break
+            out.append(line.rstrip())
+        self.transcript.flush()
+        self.pending.pop(0)
+        bad = [l for l in out if re.search(r"^\s*(Error|error)\b|[Tt]imestep too small|"
+                                           r"could not find|singular matrix", l)]
+        if bad:
+            raise RuntimeError("ngspice: " + bad[0])
+        return out
+
+    def cmd(self, text):
+        """Send command lines; return ngspice's answer. Raises on an error line."""
+        while self.pending:
+            self.answer()
+        self.send(text)
+        return self.answer()
+
+    def tran(self, tmax, tstop, raw, nodes):
+        self.cmd(f"tran {tmax:.4g} {tstop:.6e} 0 {tmax:.4g}")
+        self.cmd(f"write {raw} {' '.join(nodes)}")
+        d = read_raw(self.workdir / raw)
+        if d["time"][-1] < tstop * 0.999:
+            raise RuntimeError(f"{raw}: the run stopped at {d['time'][-1] * 1e9:.2f} ns")
+        return d
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.flush()
+            self.p.wait(timeout=60)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.p.kill()
+        self.transcript.close()
+
+
+# ---------------------------------------------------------------- set-up
+class Setup:
+    def __init__(self, args):
+        if args.corner is None and "SIGNOFF_HEADER" in os.environ:
+            self.workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            seed = os.environ.get("SIGNOFF_SEED", "")
+            self.seed = int(seed) if seed.strip() else None
+        else:
+            import tomllib
+            sys.path.insert(0, str(ROOT / "benches"))
+            from run_deck import header
+            corner = args.corner or "tt"
+            limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
+            corners = {c["name"]: c for c in limits["corner"]}
+            if corner not in corners:
+                sys.exit(f"pump: no corner {corner} in the limits file")
+            self.corner = corner
+            self.vdd = float(corners[corner]["vdd"])
+            self.seed = args.seed
+            name = f"{corner}" + (f"-seed{args.seed}" if args.seed is not None else "")
+            self.workdir = pathlib.Path(args.out or ROOT / "build" / "run" / "pump" /
+                                        name).resolve()
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            hdr = header(corners[corner])
+            if args.seed is not None:
+                hdr = hdr.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+                hdr = hdr.replace(".option seed=1", f".option seed={args.seed}")
+                if ".param MC_MM_SWITCH=1" not in hdr or f"seed={args.seed}" not in hdr:
+                    sys.exit("pump: could not set the mismatch switch and seed in the header")
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(hdr)
+            netlist = "\n".join((ROOT / "circuits" / f"{c}.spice").read_text() for c in CELLS)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
+        for c in LOADS:
+            if not re.search(rf"^\s*\.subckt\s+{c}\s", netlist, re.M | re.I):
+                netlist += "\n" + (ROOT / "circuits" / f"{c}.spice").read_text()
+        self.netlist = self.workdir / "cells.spice"
+        self.netlist.write_text(netlist + "\n")
+        self.stdcells = kit_cells(self.workdir)
+
+    def includes(self):
+        return (f".include {self.header}\n.include {self.netlist}\n"
+                f".include {self.stdcells}\n")
+
+
+# drivers (design review R5): a kit cell and a short wire (about 100 um of metal 2:
+# 100 Ohm, 10 fF at the far end), on the drivers' own supply vddd
+BITDRV = """* a code or control bit: kit buffer and wire
+.subckt bitdrv vddd in out
+xb in 0 0 vddd vddd d sky130_fd_sc_hd__buf_2
+rw d out 100
+cw out 0 10f
+.ends bitdrv
+* a clock: kit clock buffer and the same wire
+.subckt clkdrv vddd in out
+xb in 0 0 vddd vddd d sky130_fd_sc_hd__clkbuf_4
+rw d out 100
+cw out 0 10f
+.ends clkdrv
+"""
+
+
+# ---------------------------------------------------------------- ring session
+def ring_deck(setup):
+    return f"""drumbeat pump bench: the ring's gain (bias, replica, ring, phase buffers)
+{setup.includes()}{BITDRV}
+vvdd vdd 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+* vctrl forced; the band bits and en through kit buffers
+vvc vctrl 0 dc {{vdd/2}}
+ven ens 0 dc {{vdd}}
+xden vddd ens en bitdrv
+""" + "".join(f"vb{b} b{b}s 0 dc 0\nxdb{b} vddd b{b}s b{b} bitdrv\n" for b in range(5)) + \
+        """* the pump's mirror diode for ib_cp (the bias sees its load)
+xmcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+xbias vdd 0 en ib_cp ib_rep bias
+xrep  vdd 0 vctrl ib_rep vbp vbn replica
+xring vdd 0 vbp vbn b0 b1 b2 b3 b4 o0p o0n o1p o1n o2p o2n o3p o3n ring
+xpb0  vdd 0 o0p o0n ph0 ph4 phasebuf
+xpb1  vdd 0 o1p o1n ph1 ph5 phasebuf
+xpb2  vdd 0 o2p o2n ph2 ph6 phasebuf
+xpb3  vdd 0 o3p o3n ph3 ph7 phasebuf
+* the selector's inputs and outbuf's first stage (not in this bench): 10 fF a phase
+""" + "".join(f"cph{i} ph{i} 0 10f\n" for i in range(8)) + \
+        """* a 100 ps kick so that the symmetric ring leaves its balanced point at once
+ikick o0p 0 pulse(0 50u 1n 10p 10p 100p 1)
+.options method=trap
+.save v(ph0)
+.end
+"""
+
+
+class Ring:
+    def __init__(self, setup, log):
+        self.setup = setup
+        self.log = log
+        deck = setup.workdir / "pump_ring.sp"
+        deck.write_text(ring_deck(setup))
+        self.sp = Spice(deck, setup.workdir, log)
+        self.seen = {}
+        self.runs = 0
+
+    def freq(self, band, vc, periods=RING_PERIODS):
+        key = (band, round(vc, 5), periods)
+        tstop = RING_SKIP + periods / self.f_target
+        if key in self.seen:
+            return self.seen[key]
+        v = self.setup.vdd
+        self.sp.cmd("\n".join(f"alter vb{b} dc = {v if (band >> b) & 1 else 0}"
+                              for b in range(5)) + f"\nalter vvc dc = {vc:.5f}")
+        # a band far below the target (the search's first steps) gets a run four
+        # times as long when the first shows too few edges
+        for stretch in (1, 4):
+            t_end = RING_SKIP + stretch * (tstop - RING_SKIP)
+            d = self.sp.tran(RING_TMAX, t_end, "ring.raw", ["v(ph0)"])
+            self.runs += 1
+            e = crossings(d["time"], d["v(ph0)"], v / 2)
+            e = e[e >= RING_SKIP]
+            if len(e) >= periods // 2:
+                break
+        else:
+            raise RuntimeError(f"ring: no oscillation at band {band}, vctrl {vc:.3f} V")
+        f = (len(e) - 1) / (e[-1] - e[0])
+        self.seen[key] = f
+        self.log(f"ring band {band:2d} vctrl {vc:.4f} V: {f / 1e6:8.2f} MHz")
+        return f
+
+    def lock(self, f_target, n):
+        """Band, lock vctrl, Kvco and pump code for f_target (see the docstring)."""
+        vmid = self.setup.vdd / 2
+        self.f_target = f_target
+        self.seen = {}
+        code = 0
+        ns = RING_PERIODS_SEARCH
+        for bit in (16, 8, 4, 2, 1):
+            if self.freq(code | bit, vmid, ns) >= f_target:
+                code |= bit
+        if code < 31 and abs(self.freq(code + 1, vmid, ns) - f_target) < \
+                abs(self.freq(code, vmid, ns) - f_target):
+            code += 1
+        band = code
+        # secant on vctrl: from vdd/2, a step of 0.1 V toward the target, then twice more
+        lo, hi = WINDOW_EDGE, self.setup.vdd - WINDOW_EDGE
+        f0 = self.freq(band, vmid)
+        v1 = vmid + (0.1 if f0 < f_target else -0.1)
+        pts = [(vmid, f0), (v1, self.freq(band, v1))]
+        for _ in range(3):
+            (va, fa), (vb, fb) = pts[-2], pts[-1]
+            if fb == fa:
+                raise RuntimeError(f"band {band}: no tuning between {va:.3f} and {vb:.3f} V")
+            v_est = vb + (f_target - fb) * (vb - va) / (fb - fa)
+            if not lo - 0.05 <= v_est <= hi + 0.05:
+                raise RuntimeError(f"band {band} does not reach {f_target / 1e6:.1f} MHz "
+                                   f"in the control window (estimate {v_est:.3f} V)")
+            if abs(v_est - vb) < 0.1 and abs(v_est - va) < 0.12 and abs(vb - va) > 0.05:
+                break
+            # next point: 0.05 V on the far side of the estimate from the last point
+            vn = v_est + (0.05 if v_est > vb else -0.05)
+            pts.append((vn, self.freq(band, vn)))
+        (va, fa), (vb, fb) = pts[-2], pts[-1]
+        kvco = (fb - fa) / (vb - va)
+        if not kvco > 0:
+            raise RuntimeError(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V is not positive")
+        v_lock = vb + (f_target - fb) / kvco
+        if not lo <= v_lock <= hi:
+            raise RuntimeError(f"band {band} reaches {f_target / 1e6:.1f} MHz at vctrl "
+                               f"{v_lock:.3f} V, outside the control window")
+        icp = 2 * math.pi * FC * n / (R_LPF * kvco)
+        pcode = max(0, min(15, round(icp / ICP_LSB) - 1))
+        self.log(f"{f_target / 1e6:.0f} MHz: band {band}, lock vctrl {v_lock:.4f} V, Kvco "
+                 f"{kvco / 1e6:.1f} MHz/V (runs at {va:.3f} and {vb:.3f} V), pump code "
+                 f"{pcode} (Icp {ICP_LSB * (pcode + 1) * 1e6:.1f} uA)")
+        return band, v_lock, kvco, pcode
+
+    def close(self):
+        self.sp.close()
+
+
+# ---------------------------------------------------------------- pump session
+def pump_deck(setup):
+    v = setup.vdd
+    return f"""drumbeat pump bench: pfd, cp, lpf, bias and the replica's vctrl input
+{setup.includes()}{BITDRV}
+vvdd vdd 0 {{vdd}}
+* the drivers on their own supply
+vddd vddd 0 {{vdd}}
+* ref and fb: PWL sources with {EDGE * 1e12:.0f} ps ramps (fb rewritten for each run), kit
+* clock buffers and wires; ref also drives lockdet, as in pll_core
+vrefs refs 0 pwl(0 0 1 0)
+vfbs fbs 0 pwl(0 0 1 0)
+xdref vddd refs ref clkdrv
+xdfb vddd fbs fb clkdrv
+* code bits, en, cp_en, rstb, preset_en through kit buffers; en and cp_en high from the
+* start (the operating point holds bias and pump settled), rstb released at {T_RSTB * 1e9:g} ns
+""" + "".join(f"vi{b} i{b}s 0 dc 0\nxdi{b} vddd i{b}s i{b} bitdrv\n" for b in range(4)) + \
+        f"""ven ens 0 dc {{vdd}}
+xden vddd ens en bitdrv
+vcpen cpens 0 dc {{vdd}}
+xdcp vddd cpens cp_en bitdrv
+vrst rsts 0 pwl(0 0 {T_RSTB:.4e} 0 {T_RSTB + EDGE:.4e} {{vdd}})
+xdrst vddd rsts rstb bitdrv
+vpre pres 0 dc 0
+xdpre vddd pres preset_en bitdrv
+* the blocks, wired as in pll_core; vam reads the pump's current into vctrl
+xbias vdd 0 en ib_cp ib_rep bias
+xrep  vdd 0 vctrl ib_rep vbp vbn replica
+xpfd  vdd 0 ref fb rstb up upb dn dnb pfd
+xcp   vdd 0 up upb dn dnb i0 i1 i2 i3 ib_cp cp_en out cp
+vam out vctrl 0
+xlpf  vctrl 0 lpf
+xpre  vdd 0 preset_en vctrl preset
+xld   vdd 0 ref up dn inlock lockdet
+cinl inlock 0 2f
+* start: an ideal switch holds vctrl (and so C1, through R, at the operating point) at
+* vstart until {T_HOLD * 1e9:g} ns, then opens (1e15 Ohm)
+vstart vst 0 dc {v / 2:.4f}
+vhold hold 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 50e-12:.4e} 0)
+shold vctrl vst hold 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+.options method=trap reltol={PUMP_RELTOL:g}
+.save v(ref) v(fb) i(vam) v(vctrl)
+.end
+"""
+
+
+class Pump:
+    def __init__(self, setup, log):
+        self.setup = setup
+        self.log = log
+        deck = setup.workdir / "pump_pump.sp"
+        deck.write_text(pump_deck(setup))
+        self.sp = Spice(deck, setup.workdir, log)
+        v = setup.vdd
+        # ref: fixed, 12 reference cycles of PWL (more than any run needs); sent without
+        # waiting, so that ngspice loads the deck while the ring session runs
+        pts = [0.0, 0.0]
+        for k in range(12):
+            t = T_REF0 + k * TREF
+            pts += [t, 0.0, t + EDGE, v, t + TREF / 2, v, t + TREF / 2 + EDGE, 0.0]
+        self.sp.send("alter @vrefs[pwl] = [ " + " ".join(f"{x:.6e}" for x in pts) + " ]")
+        self.code = None
+        self.runs = 0
+
+    def set_code(self, code):
+        v = self.setup.vdd
+        self.sp.cmd("\n".join(f"alter vi{b} dc = {v if (code >> b) & 1 else 0}"
+                              for b in range(4)))
+        self.code = code
+
+    def run(self, vstart, offsets, tag):
+        """One transient: fb offset (at the source) per reference cycle; returns the
+        waveforms and, per cycle, (pin offset, charge into vctrl)."""
+        v = self.setup.vdd
+        pts = [0.0, 0.0]
+        for k, off in enumerate(offsets):
+            t = T_REF0 + k * TREF + off
+            pts += [t, 0.0, t + EDGE, v, t + TREF / 2, v, t + TREF / 2 + EDGE, 0.0]
+        self.sp.cmd("alter @vfbs[pwl] = [ " + " ".join(f"{x:.6e}" for x in pts) + " ]\n"
+                    f"alter vstart dc = {vstart:.5f}")
+        tstop = T_REF0 + (len(offsets) - 1) * TREF + TREF - T_PRE
+        d = self.sp.tran(PUMP_TMAX, tstop, f"pump_{tag}.raw",
+                         ["v(ref)", "v(fb)", "i(vam)", "v(vctrl)"])
+        self.runs += 1
+        t = d["time"]
+        er = crossings(t, d["v(ref)"], v / 2)
+        ef = crossings(t, d["v(fb)"], v / 2)
+        cyc = []
+        for k in range(len(offsets)):
+            t0 = T_REF0 + k * TREF
+            a, b = t0 - T_PRE, t0 + TREF - T_PRE
+            r = er[(er > a) & (er < b)]
+            f = ef[(ef > a) & (ef < b)]
+            if len(r) != 1 or len(f) != 1:
+                raise RuntimeError(f"pump run {tag}: cycle {k} has {len(r)} ref and {len(f)} "
+                                   f"fb edges")
+            q = integral(t, d["i(vam)"], a, b)
+            cyc.append((f[0] - r[0], q))
+        return d, cyc
+
+    def zero_offset(self, vstart, tag):
+        """Zero-charge offset at vstart: fb at c - OFFSET_STEP, c and c + OFFSET_STEP (at
+        the source) in three reference cycles, c = 0 first; the zero of the segment that
+        brackets it, or of the outer segment on its side (both points then lie on the
+        same straight part: the slope is I_up on one side of zero offset and I_dn on
+        the other). A zero outside the three points is measured again with c moved
+        there, up to ITERATIONS runs in all."""
+        c = 0.0
+        for it in range(ITERATIONS):
+            _, cyc = self.run(vstart, [c - OFFSET_STEP, c, c + OFFSET_STEP], f"{tag}_{it}")
+            (o1, q1), (o0, q0), (o2, q2) = cyc
+            if not (o1 < o0 < o2 and q1 < q0 < q2):
+                raise RuntimeError(f"pump at {vstart:.3f} V: charge does not rise with the "
+                                   f"offset: " + ", ".join(f"{q * 1e15:+.3f} fC at "
+                                                           f"{o * 1e12:+.2f} ps" for o, q in cyc))
+            (oa, qa), (ob, qb) = ((o0, q0), (o2, q2)) if q0 < 0 else ((o1, q1), (o0, q0))
+            slope = (qb - qa) / (ob - oa)
+            z = oa - qa / slope
+            skew = o0 - c     # the pins' own skew
+            self.log(f"code {self.code}, vctrl {vstart:.4f} V: charge " +
+                     ", ".join(f"{q * 1e15:+.3f} fC at {o * 1e12:+.2f} ps" for o, q in cyc) +
+                     f" (pins); slope {slope * 1e6:.2f} uA; zero at {z * 1e12:+.2f} ps")
+            if o1 <= z <= o2:
+                return z, slope, skew
+            c = z - skew
+            if abs(c) > MAX_OFFSET:
+                raise RuntimeError(f"pump at {vstart:.3f} V: no zero-charge offset within "
+                                   f"+-{MAX_OFFSET * 1e9:g} ns (estimate {z * 1e12:.0f} ps)")
+        raise RuntimeError(f"pump at {vstart:.3f} V: the zero-charge offset was not "
+                           f"bracketed in {ITERATIONS} runs")
+
+    def held(self, vstart, z_pin, skew, slope, tag):
+        """A run held in lock: fb at the zero-charge offset every cycle. Returns the
+        residual offset and the ripple's peak amplitudes at m fref, m = 1..3."""
+        off = z_pin - skew
+        d, cyc = self.run(vstart, [off] * (SPUR_CYCLES + 1), tag)
+        q_res = np.mean([q for _, q in cyc[1:]])
+        resid = -q_res / slope
+        t, vc = d["time"], d["v(vctrl)"]
+        a = T_REF0 - T_PRE + TREF
+        b = a + SPUR_CYCLES * TREF
+        tg = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
+        vg = np.interp(tg, t, vc)
+        # drift removed: least-squares line over the window (trapezoid weights)
+        w = np.zeros_like(tg)
+        w[1:] += np.diff(tg) / 2
+        w[:-1] += np.diff(tg) / 2
+        x = tg - (a + b) / 2
+        A = np.vstack([np.ones_like(x), x]).T
+        coef = np.linalg.solve(A.T @ (A * w[:, None]), A.T @ (w * vg))
+        r = vg - A @ coef
+        amps = []
+        for m in (1, 2, 3):
+            c = r * np.exp(-2j * math.pi * m * FREF * (tg - a))
+            x_m = np.sum((c[1:] + c[:-1]) / 2 * np.diff(tg)) * 2 / (b - a)
+            amps.append(abs(x_m))
+        self.log(f"held run at {vstart:.4f} V, fb at {z_pin * 1e12:+.2f} ps (pins): residual "
+                 f"charge {q_res * 1e15:+.4f} fC a cycle ({resid * 1e12:+.2f} ps), drift "
+                 f"{coef[1] * 1e3 * 1e-6:+.4f} mV/us, ripple p-p {np.ptp(r) * 1e3:.3f} mV, "
+                 f"V_m = " + ", ".join(f"{x * 1e6:.1f}" for x in amps) + " uV")
+        return resid, amps
+
+    def close(self):
+        self.sp.close()
+
+
+# ---------------------------------------------------------------- main
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", help="development run at this corner (else signoff's)")
+    ap.add_argument("--seed", type=int, help="mismatch sample with this seed")
+    ap.add_argument("--out", help="work folder of a development run")
+    args = ap.parse_args()
+    t_start = time.time()
+    setup = Setup(args)
+    notes = open(setup.workdir / "pump_notes.txt", "w")
+
+    def log(msg):
+        notes.write(f"[{time.time() - t_start:6.1f} s] {msg}\n")
+        notes.flush()
+        print("# " + msg, flush=True)
+
+    sample = setup.seed is not None
+    vdd = setup.vdd
+    fig = {"static_phase_error_ps": FAIL_STATIC}
+    if not sample:
+        fig["ref_spur_dbc"] = FAIL_SPUR
+    ok = True
+    ring = pump = None
+    try:
+        log(f"corner {setup.corner}, vdd {vdd}, "
+            + (f"mismatch sample, seed {setup.seed}" if sample else "nominal (no mismatch)"))
+        # the ring: band, lock vctrl, Kvco and pump code at each end
+        pump = Pump(setup, log)     # ngspice loads it while the ring runs
+        ring = Ring(setup, log)
+        ends = {}
+        for f_t, n in (TARGETS[:1] if sample else TARGETS):
+            ends[f_t] = ring.lock(f_t, n)
+        ring.close()
+        ring = None
+        spurs = []
+        for f_t, n in (TARGETS[:1] if sample else TARGETS):
+            band, v_lock, kvco, code = ends[f_t]
+            tag = f"{f_t / 1e6:.0f}"
+            pump.set_code(code)
+            z, slope, skew = pump.zero_offset(v_lock, f"lock_{tag}")
+            print(f"band_{tag} = {band}\npump_code_{tag} = {code}\n"
+                  f"vctrl_lock_{tag}_v = {v_lock:.4f}\n"
+                  f"kvco_{tag}_mhz_per_v = {kvco / 1e6:.2f}\n"
+                  f"icp_{tag}_ua = {slope * 1e6:.2f}\n"
+                  f"static_phase_error_lock_{tag}_ps = {z * 1e12:.2f}")
+            if f_t == 800e6:
+                fig["static_phase_error_ps"] = z * 1e12
+            if sample:
+                continue
+            resid, amps = pump.held(v_lock, z, skew, slope, f"held_{tag}")
+            print(f"residual_offset_{tag}_ps = {resid * 1e12:.3f}")
+            for m, vm in enumerate(amps, 1):
+                sp = 20 * math.log10(max(kvco * vm / (2 * m * FREF), 1e-30))
+                spurs.append((sp, m, tag))
+                print(f"ripple_{tag}_m{m}_uv = {vm * 1e6:.2f}\nspur_{tag}_m{m}_dbc = {sp:.2f}")
+            if f_t == 800e6:
+                # the 800 MHz pump code over the control window (for the record)
+                zs = {v_lock: z}
+                for vc in (WINDOW_EDGE, vdd / 2, vdd - WINDOW_EDGE):
+                    zs[vc], _, _ = pump.zero_offset(vc, f"window_{vc:.3f}")
+                    print(f"static_error_800_at_{round(vc * 1000)}mv_ps = {zs[vc] * 1e12:.2f}")
+                worst = max(zs.values(), key=abs)
+                print(f"static_phase_error_window_ps = {worst * 1e12:.2f}")
+        if not sample:
+            sp, m, tag = max(spurs)
+            log(f"largest spur: {sp:.2f} dBc at m = {m}, the {tag} MHz end")
+            fig["ref_spur_dbc"] = sp
+        log(f"static_phase_error_ps: at the 800 MHz lock vctrl {ends[800e6][1]:.4f} V and "
+            f"pump code {ends[800e6][3]}" + (", this sample's own ring and pump" if sample
+                                            else ""))
+    except Exception as e:      # any failure: the figures stay at their failing values
+        log(f"failed: {type(e).__name__}: {e}")
+        ok = False
+    finally:
+        for sess in (ring, pump):
+            if sess is not None:
+                sess.close()
+    print(f"sim_seconds = {time.time() - t_start:.1f}")
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()
