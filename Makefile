@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all build test run loop-full review f1 f2f3 f6 counter cp-match loop-behav plots clean
+.PHONY: all build test run loop-full review f1 f2f3 f6 counter cp-match divider phases pump loop-behav plots clean
 
 all: build
 
@@ -21,8 +21,9 @@ test:
 	  echo "--- $(SIGNOFF) run $$cfg"; $(SIGNOFF) run "$$cfg" || status=1; \
 	done; exit $$status
 
-# The README's run command: the loop bench at one corner (its two runs: settling with the
-# ring and dividers as fitted bench models, and ten cycles with every block as transistors).
+# The README's run command: the loop bench at one corner (its runs: settling with the ring
+# and dividers as one fitted bench model, and ten cycles at 16 + 0 and at 15 + 7/8 with every
+# block as transistors).
 run:
 	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --out build/run/loop-$(CORNER)
 
@@ -35,13 +36,21 @@ loop-full:
 f1:
 	$(PYTHON) benches/run_deck.py benches/f1_divider.sp --corner $(CORNER)
 f2f3:
-	$(PYTHON) benches/run_deck.py benches/ring.sp --corner $(CORNER)
+	$(PYTHON) benches/ring.py --corner $(CORNER)
 f6:
 	$(PYTHON) benches/run_deck.py benches/f6_lockdet.sp --corner $(CORNER)
 counter:
 	$(PYTHON) benches/run_deck.py benches/counter.sp --corner $(CORNER)
 cp-match:
 	$(PYTHON) benches/run_deck.py benches/cp_match.sp --corner $(CORNER)
+
+# The block benches of signoff/drumbeat.toml at one corner (SEED=N: one mismatch sample).
+divider:
+	$(PYTHON) benches/divider.py --corner $(CORNER)
+phases:
+	$(PYTHON) benches/phases.py --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+pump:
+	$(PYTHON) benches/pump.py --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 loop-behav:
 	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --full --behav all --out build/run/loop-behav-$(CORNER)
 
