@@ -108,3 +108,147 @@ by block.
   gated by each bit to hold an off plate at a defined level, and the bank re-tuned, since the
   off state's smaller capacitance widens the band steps and the overlap at ss has 0.64% of
   margin (docs/ring_bank.md; signoff/pending: ring-bank-floating-plates).
+
+## Corners and the review's repairs (ring, selector, phases, divider, pump, loop bench)
+
+### ring (design review R1)
+- **The floating plates, fixed.** Each off plate is now held at the ring node's level by a
+  small PMOS (0.42 x 0.15 um, gate on the bit), which neither conducts nor loads the node at the
+  ring's frequency: the ring gives the same frequency from two different starts within 0.05%
+  at tt, ss and ff (row ring_start_agreement).
+- **Holding the off plates made the ring 7% faster at ss and the overlap fell to 5.4%.** With
+  the plates held at the node's level the off switches' junctions are reverse biased by about
+  1.4 V and no longer conduct below ground, so the node lost capacitance (ss, fastest band's top
+  904 -> 972 MHz) and the first bank step grew against it: overlap of bands 0/1 at ss 5.42%
+  (design target 6%). Fix: the bank re-tuned (bit 0 11.8 fF, bits 1-4 binary on 12.2 fF).
+- **The bank was sub-binary, its first step the largest.** The kit's MiM model adds 0.15 um to
+  each drawn side (2 fF/um² on (w + 0.15)(l + 0.15)), so sides in ratio sqrt(2) gave bits of 1,
+  1.93, 3.78, 7.42, 14.7 times bit 0. Fix: the drawn sides carry the edge term (bits 1-4 binary
+  at tt), and bit 0 3% under the unit, which evens the overlaps of bands 0/1 and 1/2.
+- **The ring bench loaded the ring with 10 fF stand-ins for the phase buffers.** The first-cut
+  phase buffer's input was about 3-4 fF, so the bench read the ring about 6% slow at ss. Fix:
+  the ring bench loads the ring with the four phase buffers as pll_core does, and the band code
+  enters through kit buffers and a wire (R5).
+- **The new ring bench first took 10.6 minutes at ss** (over a third of its 30-minute bound,
+  machine loaded). Cause: each reading skipped 15 ns and ran 40% longer than its periods needed,
+  on the sparse solver. Fix: KLU, runs sized from estimates that hold within 5% (a reading whose
+  estimate is off by over 8% reruns), 4 periods a reading at T/40 (reads about 0.25% low, the
+  same for both starts), and the start's settling measured at the corner and skipped plus 3 ns.
+- **A 10 ns skip left the .ic start 0.08% unsettled at ss.** The replica's vbp loop settles in
+  about 11-13 ns at ss after the start's kick (4-8 ns at tt and ff). Fix: the measured skip above.
+- **The deck template's comment named its own fields**, so the script filled the comment too and
+  ngspice stopped ("Error in line if"). Fix: the comment describes the fields in words.
+
+### selector and divider (design review R3, R5)
+- **The selector missed its advance-path budget once real phase buffers drove it.** In the
+  divider bench (ss, 806 MHz) ph(p+1) rising to MUX0's select lines swapped took up to 409 ps
+  with the first-cut selector and 400 ps with the R3 change alone (budget 3T/8 - 100 ps =
+  365-370 ps). Cause: the phase buffers' slower edges into MUX1's gate and the NAND3 that makes
+  g (the first cut's 251-296 ps came from 40 ps ideal edges), and the tree's second select line
+  (qb) swapping 60-65 ps after the first (q). Fix: a second slave for qb, output inverters
+  skewed high (n 0.84 / p 3.0 um) so the early p half alone switches them, slave n halves cut to
+  0.84 um, the NAND3's n stack widened to 3.0 um: 350 ps. (A second slave alone gained 23 ps:
+  it doubled the slave load on the clock lines.)
+- **The first advance of a division period with k = 1 or 2 took 369 ps at ss, 800 MHz.**
+  advance rose after the sequencer loaded k at tc, through qb, a NOR3 and an inverter, and
+  reached g's NAND3 after ph(p+1), so it, not the phase, timed g. Fix: advance = NAND3 of the
+  flops' q outputs, one gate after the flops: it now leads ph(p+1) by 64-103 ps.
+- **MUX1's register, clocked by clk_sw's fall (the R3 fix), stepped late after an advance.** At
+  ss, 805 MHz it stepped 396 ps after clk_sw fell, 94 ps after MUX0's new phase had risen again,
+  so y1 passed that phase once more. Cause: the flops stored !m (m one more inverter on) and the
+  sequencer's clock inverters, sized for three flops, now clocked six. Fix: the flops store m
+  (the successor's AOI22s take !X and !Y), and the clock inverters 1.26/2.52 um.
+- **The divider bench's first count of advances missed one.** The first advance of a division
+  period comes about 20 ps before fdiv's rising edge (ss, 800 MHz). Fix: the advance and pulse
+  windows open half a ring period early.
+- **The f1 deck took 23.5 minutes at ss** (machine loaded, after R5's drivers; bound 40). Cause:
+  three division cycles for each k where the count needs one. Fix: one cycle a k, every case
+  kept: 11.3 minutes at ss with the machine loaded.
+- **The divider bench took 32 minutes at ff** (machine at a load of 7-8; 6-9 minutes at tt and
+  ss). Cause: at ff (1.89 V, -40 °C) the phases' and the logic's edges are so fast that a 25 ps
+  maximum step costs 13-14 Newton iterations a time point and rejects one point in six
+  (pll_core, 10 ns: 8769 iterations, 92 rejected; 12.5 ps: 4230 and 13), and each case ran 200
+  ns of pll_core in one process. Fix: 12.5 ps at ff; N = 8 near 800 MHz as near 400 MHz (the
+  selector's timing follows the ring's period, not N); the 400 MHz case split into two runs that
+  go side by side; pll_core without the blocks that act only on vctrl, ref, up and dn.
+
+### phase buffers, outbuf load, phases bench (design review R4)
+- **The first-cut phase buffers spread each rising edge by 34 ps** (sigma, 30 mismatch samples,
+  tt, buffers alone on ideal 800 MHz phases). The ring's differential slope at its crossing is
+  only about 2.2 mV/ps, so every mV of input-referred offset costs 0.45 ps; the kit's mismatch
+  model multiplies nfet_01v8's threshold spread by a geometry factor of 3.6-4x at 0.42-0.5 x
+  0.15 um (45-55 mV), while nfet_01v8_lvt and the pfets carry none. Fix (partial, attempt 1):
+  the small NMOS devices lvt, the NMOS mirrors 0.84/1.68 x 0.3 um, the pair 4 x 0.3 um, the
+  pull-up mirror 1:2.5, pull-down 1:2: 13 ps sigma, at 1.56 mW for four (first cut 1.34). Not
+  enough for the row phase_spacing (signoff/pending). Larger mirrors were slower and worse
+  (18-27 ps).
+- **A 1:3 pull-up mirror pushed the phases' duty cycle to 60-63%, and at ss the selector then
+  skipped advances.** Fix: pull-up 1:2.5, pull-down 1:2: duty 53-54% at tt, ss and ff.
+- **With 2/1 um output inverters, the edges the divider passes right after each advance came
+  20 ps later than at rest** (tt, in pll_core): the selector's load on the phase MUX0 passes
+  changes with its state. Fix: output inverters 4/2 um fed by 1.26 um ones.
+- **outbuf_load, first defined in circuits/outbuf.spice, was missing from every signoff run**
+  ("unknown subckt"): signoff's cell netlist keeps only a listed cell's own subcircuits. Fix:
+  outbuf_load is defined in circuits/pll_core.spice, after pll_core.
+- **With k = 0 the spacing at the selector's inputs read 14 ps at tt without mismatch.** The
+  phase MUX0 passes drives three levels of its tree and the AND: a static pattern that no edge
+  of clk_sw sees. Fix: the bench runs at 8 + 7/8 and takes each phase at the edge the divider
+  passes while MUX0 steps through all eight.
+- **In a mismatch sample the ring ran at 734 MHz in pll_core where the band search had put it
+  at 800 MHz.** The search deck drew its own mismatch values. Fix: both decks share one frame
+  and instantiate the same devices in the same order, so one seed draws the same values.
+- **The phases bench's first main run took 345 s for 60 ns.** ngspice's netlist expansion grows
+  with the device count. Fix: the main run leaves out the blocks that touch no phase, uses KLU
+  and runs 30 ns.
+- **A 25 ps maximum step moved the spacings by up to 3 ps.** Fix: 10 ps.
+
+### pump (design review R5) and its bench
+- **The pump's static error under mismatch: 30 samples at tt gave -155..+92 ps** (sigma 51 ps).
+  Three causes: (1) every multi-finger device in the pump had ngspice's m=N but not the kit's
+  mult=N, and the kit scales mismatch by 1/sqrt(l w mult), so an N-finger device got one
+  finger's mismatch; fix: mult=N beside m=N. (2) The dump-node buffer's output impedance turned
+  the up/dn imbalance into 24 mV between the dump node and out; fix: 40 µA a side, 4-finger
+  pairs and mirrors. (3) dn's reference (4 fingers) set dn against up; fix: 16 fingers.
+  Result: -10.6..+24.3 ps over 30 samples at tt, at about 93 µA more.
+- **The charge per reference cycle depended on the time step.** With reltol 1e-3 the net charge
+  at zero offset read -0.47 to -0.95 fC for steps of 10-100 ps, against -1.02 fC at 5 ps and
+  reltol 1e-4 (up to 5 ps of static error from numerics). Fix: reltol 1e-4 with a 100 ps step,
+  the charge integrated on the simulator's own points.
+- **The first pump deck closed the pump before the bias had started** (the constant-gm bias
+  takes about 150 ns). Fix: en and cp_en high from the start.
+- **A two-point line missed the zero-charge offset by up to 4 ps** (ff, 400 MHz, code 3): the
+  slope is the up current on one side of zero and the dn current on the other. Fix: three cycles
+  (-40, 0, +40 ps) and the segment that brackets the zero; far from zero (the fault patch) the
+  three cycles are run again around the estimate.
+- **The 400 MHz band search failed ("no oscillation at band 24")**, and two ss mismatch samples
+  at band 16: runs of a fixed length held too few edges of a slow ring. Fix: runs sized in the
+  target's periods, and a run with too few edges made again four times as long.
+- **The lockdet deck took 18 minutes at tt once the pump loaded the PFD** (5 ps step on every
+  run). Fix: 25 ps for the fixed cases and the threshold bisection (thresholds moved under
+  0.1 ps), 5 ps kept for the two dead-zone runs.
+- **The lockdet deck read a valid low inlock as a failed measure at ff** (-1.25 µV against a
+  check `lt 0` meant for the -1 of a failed measure). Fix: the check is `lt -0.5`.
+
+### loop bench (design review R1, R2, R5, R7, R8)
+- **At ff every ring-rate run cost 2-3 times tt.** With a 25 ps step the ff edges need 12-16
+  Newton iterations a point and reject one point in eight. Fix: 12.5 ps at ff for the ring-rate
+  runs (about 2.2 times faster for the ring deck); tt and run settle keep 25 ps.
+- **The first comparison missed its placed phase error by the closing's kick.** The closing
+  moves vctrl by 30 mV at once, so fdiv's next edge came 77 ps early. Fix: the session stops 8
+  ns after the closing and predicts fdiv's next edge from what it sees then.
+- **15 + 7/8: the predicted fdiv edge was 100-140 ps off.** ph0's edges shift by up to 50 ps
+  while the selector switches, and the divider's cycle varies by tens of ps. Fix: straight-line
+  fits over many clk_out edges, for k > 0 only before the closing.
+- **The ring deck with the pump in it cost 30% more for nothing.** Fix: the 60 kOhm stand-in
+  for the pump's mirror diode.
+- **Device bypass (.options bypass=1) moved the ring deck's frequency by 0.3%** (ff), more than
+  the ring_deck_agreement row's 0.2%: not used.
+- **The search deck found no oscillation in the slowest band at ss.** Fix: a band with fewer
+  than four edges is run again three times as long.
+- **make loop-behav aborted silently**: with the behavioural ring the .ic kick named a node KLU
+  had no element for, and ngspice printed "tran simulation(s) aborted" with no "Error" line.
+  Fix: no kick for the behavioural ring, and the session treats "aborted", "out of memory",
+  "simulation not started" and "No job" as errors.
+- **At ss the ring deck agreement "could not be compared".** Run ten's mean vctrl lay 10 mV
+  above its start (the pump's pulses through R lift vctrl's mean by 10-30 mV). Fix: the
+  comparison interpolates the deck's table within 50 mV of a point.
