@@ -100,13 +100,15 @@ figures as S2). Both are drawn by docs/plots.py.
   configuration in signoff/. `.ci/run` installs what the project uses, runs both and prints
   signoff/pending.
 - Run: `make run CORNER=tt` runs the loop bench at one corner and prints its figures (band
-  search, the in-core ring run, then the settling run and the ten-cycle run on transistors;
-  15 to 25 minutes, depending on the machine's load).
+  search on the ring deck, then side by side the settling run and the ten-cycle runs at
+  16 + 0 and 15 + 7/8 on transistors; 10 to 20 minutes, depending on the corner and the
+  machine's load).
 - The whole closed loop with every block as transistors: `make loop-full CORNER=tt` (about 75
   minutes; docs/cost.md).
-- One deck at one corner: `python3 benches/run_deck.py benches/ring.sp --corner tt`; the decks
-  of the review table have make targets (`make f1`, `make f2f3`, `make f6`, `make counter`,
-  `make cp-match`, each with `CORNER=`).
+- One bench at one corner: `make f2f3` (ring), `make divider`, `make phases`, `make pump`
+  (`SEED=N` for one mismatch sample of the last two), `make f1`, `make f6` (lock detector),
+  `make counter`, `make cp-match`, each with `CORNER=tt|ss|ff`; or `signoff sim
+  signoff/drumbeat.toml BENCH --corner C`.
 
 ## Tools it needs
 

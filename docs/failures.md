@@ -170,7 +170,9 @@ by block.
   (pll_core, 10 ns: 8769 iterations, 92 rejected; 12.5 ps: 4230 and 13), and each case ran 200
   ns of pll_core in one process. Fix: 12.5 ps at ff; N = 8 near 800 MHz as near 400 MHz (the
   selector's timing follows the ring's period, not N); the 400 MHz case split into two runs that
-  go side by side; pll_core without the blocks that act only on vctrl, ref, up and dn.
+  go side by side: 656 s at ff, 346 s at ss, 398 s at tt (load 4-6). Leaving out the pump, lock
+  detector and preset (which touch no phase) made the operating point fail at ff ("Transient op
+  failed"), so pll_core stays whole.
 
 ### phase buffers, outbuf load, phases bench (design review R4)
 - **The first-cut phase buffers spread each rising edge by 34 ps** (sigma, 30 mismatch samples,
