@@ -173,8 +173,9 @@ TABLE_STEP = 0.1       # the tuning table: vctrl - vdd/2 on this grid, from 0.1 
                        # lower of vdd/2 and the target's vctrl to 0.1 V above the higher (run
                        # settle's vctrl goes from vdd/2 to there; 10 mV past it at tt)
 T_SEARCH, T_SEARCH_FROM = 16e-9, 6e-9  # search deck: run length, frequency from here
-T_RING, T_RING_FROM = 20e-9, 7e-9      # ring deck: the same (the .ic kick settles in
-                                       # about 6 ns to 0.05%)
+T_RING, T_RING_FROM = 28e-9, 15e-9     # ring deck: the same (after the .ic kick the
+                                       # ring and the AC-coupled phase buffers settle to
+                                       # 0.05% in 4-13 ns: the ring bench's measured skip)
 MIN_SPACING = 0.005    # a table point nearer than this (V) to another one is not added
 AGREE_SPAN = 0.05      # run ten's mean vctrl lies within this of a ring deck point (the
                        # pump's pulses through R lift the mean 10-30 mV above the start)

@@ -40,11 +40,11 @@ Figures (lines `name = number`):
                          carry both multiplexers' loads)
   spacing_N_ps           each rising-edge spacing ph(N) -> ph(N+1), N = 0..7 (record)
   spacing_ring_error_ps  worst |spacing - T/8| of the ring's own differential crossings,
-                         averaged over every period after SETTLE (the ring's share)
+                         averaged over every period after T_RSTB (the ring's share)
   ring_periods, ring_sem_ps  the periods averaged for the ring's spacings and the largest
                          standard error of one of them (numerical noise: well under 1 ps)
-  spacing_static_error_ps  all eight phases at once, averaged over the periods before MUX0
-                         first moves (MUX0 resting on ph0, MUX1 on ph1: k = 0's state): the
+  spacing_static_error_ps  all eight phases at once, averaged over the periods from rstb's
+                         rise until MUX0 first moves (MUX0 resting on ph0, MUX1 on ph1: k = 0's state): the
                          selector's static loads included (record)
   static_periods         the periods averaged for it
   f_ring_mhz             1/T in the main run; band_code, vctrl_v: step 1's choice
@@ -74,12 +74,17 @@ F_TARGET = 800e6        # the spacing is specified at 800 MHz
 TOL_SEARCH = 0.002      # step 1 trims vctrl until the ring deck is this close
 TOL_MAIN = 0.01         # the main run's ring must be within 1% of 800 MHz
 TMAX_RING = 25e-12      # step 1's time step (T/50)
-T_RING = 11e-9          # step 1's runs; frequency over three periods from T_RING_FROM
-T_RING_FROM = 5e-9
+T_RING = 11e-9          # step 1's runs; frequency over three periods from T_RING_FROM,
+T_RING_FROM = 5e-9      # read on the ring's own differential output (o0p - o0n)
 FAIL = 999.0
 N_DIV, K_DIV = 8, 7     # the divider as in use at 8 + 7/8 (see main's docstring)
-T_RSTB = 3.8e-9         # rstb high from here (benches/phases.sp)
-SETTLE = 3e-9           # the ring and the phases settle within two periods of the kick
+T_RSTB = 7.8e-9         # rstb high from here (benches/phases_frame.sp); the phase buffers'
+                        # AC-coupled inputs settle after the kick (to 0.2 ps of each other
+                        # within about 10 ns at tt, 15 ns at ss), and the first edge the
+                        # bench uses comes about 9 ns after rstb rises
+SETTLE = 3e-9           # the ring's own crossings settle within two periods of the kick; its
+                        # spacings are averaged from T_RSTB, when the buffers that load it
+                        # have settled too
 TMAX = 10e-12           # main run's max step: T/125; 25 ps moved spacings by up to 3 ps
 # pll_core's blocks that touch neither a phase nor the ring nor the divider: they act on
 # vctrl (forced here), ref, fdiv, up and dn only, and the supply is ideal. The main run
@@ -364,10 +369,16 @@ def ring_spacings(ref, t_from):
 
 
 def delays(ph_edges, ref):
-    """Delay from the ring's crossing to the phase's edge, for each edge of the phase."""
-    e = ph_edges[ph_edges > ref[0]]
-    j = np.searchsorted(ref, e) - 1
-    return e, e - ref[j]
+    """Delay from the ring's crossing to the phase's edge, for each edge of the phase: from
+    the nearest crossing, so that an edge that comes a little before its ring crossing reads a
+    small negative delay (at ff the phase buffer's feedback leads the phase: about 5 ps of
+    delay; taking the crossing before the edge read T - 3 ps for such an edge)."""
+    e = ph_edges[ph_edges > ref[0] - (ref[1] - ref[0]) / 2]
+    j = np.searchsorted(ref, e)
+    lo = np.clip(j - 1, 0, len(ref) - 1)
+    hi = np.clip(j, 0, len(ref) - 1)
+    pick = np.where(np.abs(e - ref[lo]) <= np.abs(ref[hi] - e), lo, hi)
+    return e, e - ref[pick]
 
 
 def static_spacings(edges, t_from, t_to):
@@ -403,7 +414,7 @@ def main():
     Each used edge's delay D(p) from the ring's own crossing of that phase (the ring's
     differential outputs) gives the spacing as the divider sees it:
         spacing(p -> p+1) = R(p -> p+1) + D(p+1) - D(p),
-    R the ring's own spacing averaged over every period after SETTLE; the eight add up to
+    R the ring's own spacing averaged over every period after T_RSTB; the eight add up to
     T, the mean period of the same run. D(0) is ph0's last used edge before MUX0 leaves it,
     D(1..7) each phase's first used edge after MUX0 reaches it."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -444,8 +455,10 @@ def main():
                         ["v(xpll.clk_sw)", "v(xpll.tc)"] +
                         [f"v(xpll.xsel.a{i})" for i in range(3)])
         core = ROOT / "circuits" / "pll_core.spice" if a.whole else phases_core(setup)
-        # reset, then about N - 2 periods to tc, seven advancing periods, and margin
-        tstop = T_RSTB + (N_DIV + 13) / f_deck
+        # reset, then about N - 1 periods to tc, seven advancing periods (each T + T/8),
+        # ph7's first used rising and falling edges, and about one period of margin; the
+        # edges after that were never used (before 2026-12-21: N + 13 periods)
+        tstop = T_RSTB + (N_DIV + 8) / f_deck
         t0 = time.time()
         run_ngspice(setup, "phases.sp", "phases",
                     {"HEADER": setup.header, "NETLIST": setup.netlist, "CORE": core,
@@ -505,7 +518,7 @@ def measure(d, vdd, log):
     for rising, key in ((True, "spacing_error_ps"), (False, "spacing_error_fall_ps")):
         kind = "rising" if rising else "falling"
         ref = ring_edges(d, vdd, rising)
-        r_mean, T, r_rows = ring_spacings(ref, SETTLE)
+        r_mean, T, r_rows = ring_spacings(ref, T_RSTB)
         edges = [crossings(t, d[f"v(xpll.ph{i})"], vdd / 2, rising) for i in range(8)]
         dly = {}
         for j, p in enumerate(order):
@@ -541,7 +554,7 @@ def measure(d, vdd, log):
             out["ring_sem_ps"] = float(r_sem * 1e12)
             out["f_ring_mhz"] = float(1 / T / 1e6)
             # the static pattern with MUX0 resting on ph0 (k = 0's state), for the record
-            st = static_spacings(edges, SETTLE, t_first - T)
+            st = static_spacings(edges, T_RSTB, t_first - T)
             if len(st) < 4:
                 raise RuntimeError(f"only {len(st)} periods before MUX0 first moves")
             s_dep = st.mean(axis=0) - st.sum(axis=1).mean() / 8

@@ -27,9 +27,11 @@ vvdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 * vctrl forced (loop open); the filter, where the core has it, hangs on it
 vvc vctrl 0 @VCTRL@
-* rstb low for the first 3.5 ns (about three periods: the counter's synchronous reset
-* needs clk_sw edges while the ring starts), released with a 300 ps edge
-vrstbs rstbs 0 pwl(0 0 3.5n 0 3.8n {vdd})
+* rstb low for the first 7.5 ns (the counter's synchronous reset needs clk_sw edges while
+* the ring starts, and the phase buffers' AC-coupled inputs settle from the kick within
+* about 15 ns at ss: the first edge used comes about 9 ns after rstb rises), released
+* with a 300 ps edge (benches/phases.py, T_RSTB)
+vrstbs rstbs 0 pwl(0 0 7.5n 0 7.8n {vdd})
 xdrstb vdrv rstbs rstb bitdrv
 * code bits (band b0..b4, N n0..n4, k k0..k2), en, and the pins the core leaves unused
 @CODES@

@@ -13,7 +13,10 @@ drumbeat-ring phases bench, step 1: the band and vctrl that put the ring at 800 
 * next code, then a secant trim of vctrl within the control window 0.45 V .. vdd - 0.45 V
 * until the ring is within @TOL@ of 800 MHz (at most five trims). Each point is one
 * transient of @TSTOP@ s; the frequency is taken over three periods from @TFROM@ s
-* (the ring starts within two periods). A point with fewer edges (a band slower than
+* (the ring starts within two periods), on the ring's own differential output o0p - o0n:
+* the phase buffers' AC-coupled inputs settle for longer after the kick, and a delay that
+* drifts while it is read would bias the frequency (ph0's delay moves by up to 10 ps over
+* three periods in the first 8 ns at ss). A point with fewer edges (a band slower than
 * about 400 MHz, or no oscillation) reads 0 Hz, so the search moves to faster codes.
 .include @HEADER@
 .include @NETLIST@
@@ -21,7 +24,7 @@ drumbeat-ring phases bench, step 1: the band and vctrl that put the ring at 800 
 .include @STDCELLS@
 .include @FRAME@
 .options method=trap klu
-.save v(xpll.ph0) v(vdd)
+.save v(xpll.o0p) v(xpll.o0n) v(vdd)
 .control
 set num_threads=1
 op
@@ -91,8 +94,8 @@ while stage < 6
   set fv = 0
   let ta = -1
   let tb = -1
-  meas tran ta when v(xpll.ph0)=$thr rise=1 td=@TFROM@
-  meas tran tb when v(xpll.ph0)=$thr rise=4 td=@TFROM@
+  meas tran ta when v(xpll.o0p)=v(xpll.o0n) rise=1 td=@TFROM@
+  meas tran tb when v(xpll.o0p)=v(xpll.o0n) rise=4 td=@TFROM@
   if ta > 0
     if tb > ta
       let fg = 3 / (tb - ta)

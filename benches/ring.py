@@ -27,7 +27,8 @@ for the comparison: the balanced operating point and a 50 uA, 100 ps current kic
 o0p at 1 ns. How long a start takes to settle is measured at the corner (run 0: the
 replica's vbp loop settles after the start's charge kick with about 5 ns at ss, so the
 ring is within 0.05% after about 12 ns there, 4-8 ns at tt and ff): start B's readings
-skip that time and a margin (skip_ns), start A's 8 ns more (the oscillation grows first).
+skip that time and a margin (skip_ns), start A's 16 ns more (the oscillation grows first,
+then the phase buffers' AC-coupled inputs settle).
 
 Runs (one ngspice session each, one thread):
   0. start B, band 0 at 0.45 V, PROBE_T long at a fine time step: the time after which
@@ -99,7 +100,9 @@ PROBE_TOL = 5e-4       # run 0: a period within 0.05% of it counts as settled
 SKIP_MARGIN = 3e-9     # skip = probe's settling + 3 ns (band 31 settles up to 2 ns later) ...
 SKIP_MIN = 5e-9        # ... at least 5 ns ...
 SKIP_MAX = 20e-9       # ... at most 20 ns (and 20 ns when a probe did not settle)
-SKIP_A_MORE = 8e-9     # start A skips 8 ns more than start B
+SKIP_A_MORE = 16e-9    # start A skips 16 ns more than start B: from the balanced point the
+                       # oscillation grows first, and the phase buffers' AC-coupled inputs
+                       # settle after it (8 ns left 0.2% at ff, band 31, 1.44 V)
 SETTLE_TOL = 5e-4      # run 3: a period within 0.05% of the settled one
 T_SW1 = 25e-9          # run 3: band 15 -> 16
 T_SW2 = 65e-9          # run 3: band 16 -> 15

@@ -3,88 +3,100 @@
 * output, ph(i+4) from its complement) and section Loop and budgets (phase
 * buffers about 2 mW for four at 800 MHz, spacing error <= 4 ps).
 *
-* Input: the ring's differential output, swing from about vdd down to about
-* vdd - 0.45 V (common mode about vdd - 0.25 V); works for swings 0.4-0.8 V.
-* An NMOS pair suits that high common mode. Its tail node follows the higher
-* input (about 0.65 V at tt), so a plain mirror-load output could not go below
-* ~1 V; instead the pair's two currents are mirrored out as in a symmetrical
-* OTA: node xa is pulled up by a copy of I(inp) and pulled down by a copy of
-* I(inn) (PMOS mirror, then NMOS mirror), so it swings rail to rail; node xb is
-* its mirror image. The same pair drives both sides, so the two outputs see the
-* same input crossing.
-* Each side's rise (one mirror) is faster than its fall (two mirrors); the rise
-* of one side coincides with the fall of the other, so weak cross-coupled
-* inverters after the first inverters make each edge follow the faster of the
-* two and pull the duty cycle of both outputs toward 50% (53-54% here), matched.
-* outp follows inp, outn follows inn (xa -> ia -> outp: two inversions).
+* Why this topology (attempt 2 of the phase spacing; docs/failures.md): at
+* 800 MHz the ring's differential slope at its crossing is only about
+* 2.2 mV/ps, so a comparator that reads the crossing turns each mV of its own
+* offset into about 0.45 ps; the first cut's differential pair and mirrors
+* spread each rising edge by 13-34 ps (sigma). Here no device compares the two
+* ring outputs. Each side is on its own: the ring output is AC-coupled through
+* a MiM capacitor into an inverter whose own output biases its input through
+* a poly resistor (self-biased at its trip point), and so is the second
+* inverter. A threshold mismatch of an inverter moves its bias with it, not the
+* crossing: each side switches where its ring output crosses its own mean, so
+* each phase follows the centre of its ring output's high half. This also
+* drops most of the ring's own offsets (its pair and load mismatch move the
+* differential crossing, not the centre of each single-ended wave): in the
+* scratch runs the ring's own spacing error of 8.1 ps (worst, mean of 9
+* samples) reached the phases as 2.3 ps.
+* Weak cross-coupled inverters between the two sides' second inverters keep
+* the outputs complementary and average the two sides' residual errors.
+* outp follows inp, outn follows inn (four inversions each side).
 *
-* Matching (the phases bench, 30 mismatch samples): at 800 MHz the ring's
-* differential slope at its crossing is only about 2.2 mV/ps, so each mV of
-* input-referred offset moves a phase by about 0.45 ps, and each % of current
-* error in a mirror moves xa's crossing by a % of its slew time. The kit's
-* mismatch model multiplies nfet_01v8's threshold spread by a geometry factor
-* that reaches 3.6-4x at 0.42-0.5 x 0.15 um (about 45-55 mV there), while
-* nfet_01v8_lvt and the pfets carry none: so the small NMOS devices are lvt, and
-* the pair is a wide, longer nfet_01v8. The first cut (every NMOS nfet_01v8 at
-* 0.15 um, NMOS mirrors 0.5 um wide) spread each rising edge by 34 ps (sigma,
-* phase buffers alone, ideal 800 MHz phases, tt, 30 samples); this one by 13 ps:
-* better, but still far over the 4 ps budget (see docs/failures.md).
-* Sigma of a rising edge by group (tt, 10 samples, the others without
-* mismatch): PMOS mirrors 9.4 ps, NMOS mirrors 8.7, pair 2.4, first inverters
-* 1.7, tail 1.4, keepers and output inverters 0.4. Larger mirrors are worse:
-* their gate capacitance slows d1/d2 and xa, and the longer slew costs more than
-* the better match gains (PMOS mirrors at 1.5-2 um x 0.2-0.25 um: 18-27 ps).
-* Selector load: MUX0's tree hangs three levels of gates and the AND on the phase
-* it passes, and that load grows while advance is high (the AND's stack), so a
-* weak output stage delays the edges the divider passes in an advance period
-* against those at rest: 20 ps with 2/1 um output inverters fed by 0.42 um ones,
-* 0.2 ps at tt and 9 ps at ss with the 4/2 um output inverters fed by 1.26 um
-* ones below (in pll_core with the selector as it stood then: benches/phases.py).
-*
-* Bias: no bias pin; the tail's gate is at vdd and its length sets ~60 uA at
-* tt (it works in triode with ~0.65 V across it, so it varies with corner; the
-* converter only needs enough current for its slew at 1 GHz).
-* Input load: one pair gate, W = 4 um L = 0.3 um, about 10 fF per input, what
-* the ring bench puts on each ring output for its phase buffer (a ring with these
-* buffers runs within 0.3% of the same ring with 10 fF caps; with the first
-* cut's 2 x 0.15 um pair it ran 4% faster).
-* Power at 800 MHz for four, 15 fF on each output: 1.56 mW tt, 1.15 ss, 2.40 ff
-* (first cut 1.34, 0.96, 2.17). Delay ring crossing -> rising output: 272 ps tt,
-* 410 ps ss, 170 ps ff (first cut 276, 403, 216); duty cycle 53-54% at every
-* corner (first cut 49-51%).
-* Devices: 1.8 V core fets; mirrors at L = 0.15-0.3 um for speed.
+* Sizes, from scratch sweeps of ring + four phase buffers (tt, 9 mismatch
+* samples, band 5, 0.93 V; each device group alone with the others matched):
+* the first inverter's NMOS set the rising edges (nfet_01v8 3 x 0.15 um: 1.2 ps
+* of spacing sigma alone; nfet_01v8_lvt 2 x 0.3 um here), then the second
+* inverter (1.0 ps), the third (0.6), output inverters and keepers (under 0.4);
+* the ring through the buffers 1.2 ps. Wider first and second inverters
+* helped (2.65 -> 1.72 ps of spacing sigma, ring and buffers together);
+* longer ones (l = 0.3 for the whole first inverter) were worse (slower edges).
+* Feedback resistors: 45 kOhm on the first inverter, 20 kOhm on the second:
+* after the .ic kick the two sides settle to 0.2 ps of each other within about
+* 13 ns at tt and 16 ns at ss (the phases bench holds reset until 7.5 ns, so
+* its first used edge comes after that). With 100 kOhm they still differed by
+* 0.8 ps at 17 ns (tt); with 30/15 kOhm they settled in about 11 ns at ss, but
+* the ring ran 3% faster (the feedback lowers the load the ring sees below the
+* coupling path's capacitance) and the four took about 0.15 mW more.
+* Input load: the coupling MiM in series with the first inverter's gate, with
+* the feedback, plus 6.1 fF of MiM to vss; unlike the first cut's pair gate
+* (about 10 fF) it depends on frequency and corner. With 14.6 fF of MiM (the
+* ring + buffers at tt, band 5, 0.93 V then ran as with the first cut: 808.7
+* against 804.4 MHz) the ring bench's fastest band's top at ss fell from 940 to
+* 868 MHz (tt 1236 -> 1193, ff 1583 -> 1576) and the slowest band's bottom rose
+* (tt 267 -> 283, ss 203 -> 209, ff 346 -> 374): the bank's span fell from 4.63
+* to 4.16-4.21. Without any, the ring at that point ran 8% faster (872.8 MHz),
+* which would take the ff bottom to about 385 MHz; 6.1 fF shares the span
+* between the ss top (which the drawn ring will need) and the ff bottom
+* (benches/ring.py; figures in docs/ring_bank.md).
+* Power for four at 800 MHz, 15 fF and outbuf_load on each output (scratch:
+* ring + buffers, band 6, 0.9495 V at tt): 2.52 mW tt, 2.02 ss, 3.81 ff; the
+* first cut 1.61 mW tt in the same deck. The first inverters idle near their
+* trip point and conduct through part of each cycle. Delay ring crossing ->
+* rising phase at 800 MHz in pll_core (benches/phases.py): 69.5-69.7 ps tt,
+* 116-127 ps ss (with the selector's changing load), 5.3-5.9 ps ff (the
+* feedback leads the phase; a falling edge can come a few ps before its ring
+* crossing at ff). Duty (scratch deck, 800 MHz): 49.9% tt, 50.7-50.8% ss,
+* 49.4% ff (first cut 53-54%).
+* Phase spacing (benches/phases.py, 800 MHz, in pll_core): 0.25 ps tt, 5.12 ss
+* (the selector's loads), 0.58 ff without mismatch; 30 mismatch samples at tt
+* (seeds 1..30): worst 6.25 ps, mean 3.67, sd 1.28 (first cut: worst 68.5,
+* mean 35.9).
+* Devices: 1.8 V core fets; nfet_01v8_lvt for every NMOS (no geometry factor in
+* its threshold spread, unlike nfet_01v8 at small sizes), pfet_01v8 for PMOS.
 .subckt phasebuf vdd vss inp inn outp outn
-* input pair and tail
-XM1 d1 inp t vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 $ input pair: 1.2 um2 for ~4 mV of threshold spread (2.5 ps); ~10 fF on the ring
-XM2 d2 inn t vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 $ input pair, matched to XM1
-XMT t vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 $ tail, gate at vdd: long L sets ~60 uA at tt
-* PMOS diode loads and their copies (1:2.5 to the outputs, 1:1 to the NMOS mirrors)
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ diode load of I(inp): small, so d1 stays fast
-XM4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ diode load of I(inn)
-XM5 xa d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ pull-up of xa = 2.5 I(inp): a fast rise of xa, less slew time for mismatch to act on (3x: duty 60-63%)
-XM6 xb d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ pull-up of xb = 2.5 I(inn)
-XM7 e1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ copy of I(inn) into the NMOS mirror of xa
-XM8 e2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ copy of I(inp) into the NMOS mirror of xb
-XM9 e1 e1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 $ NMOS diode of I(inn): lvt, 0.25 um2 (11 mV; nfet_01v8 0.5 x 0.15 had ~45 mV)
-XM10 xa e1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.3 $ pull-down of xa = 2 I(inn): near the pull-up, so the duty stays 53-54% at every corner
-XM11 e2 e2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 $ NMOS diode of I(inp), as XM9
-XM12 xb e2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.3 $ pull-down of xb = 2 I(inp)
-* first inverters (xa/xb are current-driven: 1.26 um keeps their load moderate
-* while ia/ib drive the output inverters fast)
-XIAP ia xa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ first inverter: drives the 4/2 um output inverter
-XIAN ia xa vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 $ first inverter: lvt (12 mV; nfet_01v8 0.42 x 0.15 had ~55 mV); fast fall of ia
-XIBP ib xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ first inverter, matched to side a
-XIBN ib xb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 $ first inverter, lvt
-* weak cross-coupled pair: each edge follows the faster side
-XKAP ib ia vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper ia -> ib, a third of the first inverter
-XKAN ib ia vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 $ keeper, weak n (lvt, as the first inverter)
-XKBP ia ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper ib -> ia
-XKBN ia ib vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 $ keeper, weak n
-* output inverters: ~15 fF each (selector's two trees, outbuf or its copy, wire),
-* plus the tree's path and the AND on the phase MUX0 passes: strong, so that load
-* moves the edge little
-XOAP outp ia vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ output driver: 2x the first cut against the selector's changing load
-XOAN outp ia vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ output driver (lvt: 10 mV)
-XOBP outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ output driver, matched
-XOBN outn ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ output driver, matched
+* --- side a: inp -> outp
+XCa inp xa sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ coupling, about 133 fF: several times the first inverter's gate, so the ring's swing reaches xa with little loss
+XRa ya xa vss sky130_fd_pr__res_high_po w=0.35 l=45 $ self-bias of the first inverter, about 45 kOhm (see above)
+XP1a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 $ first inverter: wide, short; its trip point is its bias, so only its gain and edge shape matter
+XN1a ya xa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3 $ first inverter n: lvt (nfet_01v8 3 x 0.15 alone gave 1.2 ps of spacing sigma), l = 0.3 for area and less crowbar current
+XDa ya ua sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ coupling into the second inverter, about 64 fF
+XSa za ua vss sky130_fd_pr__res_high_po w=0.35 l=20 $ self-bias of the second inverter, about 20 kOhm
+XP2a za ua vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ second inverter: at its own trip point, so its mismatch is divided by the first's gain
+XN2a za ua vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 $ second inverter n
+XP3a wa za vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 $ third inverter: drives the 4/2 output inverter
+XN3a wa za vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ third inverter n
+XP4a outp wa vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ output driver: against the selector's changing load (as the first cut's)
+XN4a outp wa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ output driver n
+XLA inp vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6.1 fF of load: the ring's span shared between the ss top and the ff bottom (see above)
+* --- side b: inn -> outn, matched to side a
+XCb inn xb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ coupling, as XCa
+XRb yb xb vss sky130_fd_pr__res_high_po w=0.35 l=45 $ self-bias, as XRa
+XP1b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 $ first inverter, as XP1a
+XN1b yb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3 $ first inverter n, as XN1a
+XDb yb ub sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ coupling, as XDa
+XSb zb ub vss sky130_fd_pr__res_high_po w=0.35 l=20 $ self-bias, as XSa
+XP2b zb ub vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ second inverter, as XP2a
+XN2b zb ub vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 $ second inverter n, as XN2a
+XP3b wb zb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 $ third inverter, as XP3a
+XN3b wb zb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ third inverter n, as XN3a
+XP4b outn wb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ output driver, as XP4a
+XN4b outn wb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ output driver n, as XN4a
+XLB inn vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ load, as XLA
+* --- weak cross-coupled pair on the second inverters' outputs: complementary
+* outputs, each edge a mean of the two sides (here rather than on the third
+* inverters' outputs: 2.51 against 2.65 ps of spacing sigma)
+XKAP zb za vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper za -> zb, a tenth of the second inverter
+XKAN zb za vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 $ keeper, weak n
+XKBP za zb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper zb -> za
+XKBN za zb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 $ keeper, weak n
 .ends phasebuf

@@ -182,8 +182,46 @@ by block.
   0.15 um (45-55 mV), while nfet_01v8_lvt and the pfets carry none. Fix (partial, attempt 1):
   the small NMOS devices lvt, the NMOS mirrors 0.84/1.68 x 0.3 um, the pair 4 x 0.3 um, the
   pull-up mirror 1:2.5, pull-down 1:2: 13 ps sigma, at 1.56 mW for four (first cut 1.34). Not
-  enough for the row phase_spacing (signoff/pending). Larger mirrors were slower and worse
-  (18-27 ps).
+  enough for the row phase_spacing: 30 samples in pll_core still reached 68.5 ps (limit 10).
+  Larger mirrors were slower and worse (18-27 ps).
+- **Offset-like errors dominated both the ring and the buffer** (attempt 2's analysis): taking
+  each phase at the centre of its high half instead of its differential crossing turned the
+  ring's own worst spacing of 8.2 ps (mean of 10 samples) into 1.5, and the first-cut buffer's
+  35.5 into 8.8. So the buffer was redesigned to follow each ring output's centre, not to
+  compare the two outputs (a comparator's offset costs 0.45 ps/mV).
+- **Attempt 2a: one AC-coupled, self-biased inverter per side spread the edges by 6.9 ps**
+  (sigma, buffers alone). The self-bias puts the first inverter at its own trip point, but the
+  second inverter's trip point then differs from that bias by its own and the first's mismatch,
+  divided only by the first inverter's small gain at 800 MHz. Fix: the second inverter
+  AC-coupled and self-biased too, the first one wide and short: 2.1 ps, and 2.65 ps of spacing
+  sigma with ring and buffers together (22 ps for the first cut in the same deck).
+- **With 100 kOhm of self-bias the two sides still differed by 5 ps 12.8 ns after the .ic
+  kick**: the start leaves the coupling capacitors charged differently, and they settle with RC.
+  Fix: 45 and 20 kOhm (settled to 0.2 ps in about 13 ns at tt, 16 ns at ss), and the phases
+  bench holds rstb low until 7.5 ns. Lower resistors made the ring 10-17% faster and cost more.
+- **The first inverter's nfet_01v8 (3 x 0.15 um) alone gave 1.2 ps of spacing sigma**
+  (geometry factor at small sizes). Fix: nfet_01v8_lvt 2 x 0.3 um.
+- **The new buffer's input load depends on frequency and corner.** With 14.6 fF of MiM load on
+  each input the ring's top at ss fell to 868 MHz and its bottom at ff rose to 374 MHz (bank
+  span 4.16-4.21 against the 4.29 the design wants). Fix (partial): 6.1 fF, which shares the
+  span between the ss top and the ff bottom (f_min at ff 380.8 MHz, 4.8% under 400; f_max at ss
+  925.7 MHz); the span is not restored.
+- **The ring bench's start A read the ring before the phase buffers had settled**
+  (start_difference_pct 0.202% at ff, band 31; own limit 0.2): from the balanced point the
+  oscillation grows first, then the coupling capacitors settle. Fix: start A skips 16 ns more.
+  The loop bench's ring deck reads from 15 ns for the same reason (was 7).
+- **Step 1 of the phases bench read the ring's frequency on ph0**, whose delay drifts by up to
+  10 ps while the new buffers settle. Fix: it reads o0p - o0n.
+- **At ff the phases bench printed a falling-edge error of 1245.5 ps**: the new buffer's
+  feedback leads the phase, so a falling edge came up to 3 ps before its ring crossing, and the
+  bench took the crossing before. Fix: the nearest ring crossing.
+- **Attempt 3 (the ring's tail 40 x 0.6 um instead of 20 x 0.3, the replica in ratio) gained
+  nothing** (worst spacing 3.71 ps against 3.59, mean of 9 samples): the ring's residual is its
+  pair and load offsets. Not adopted. With attempt 2 the row is met: worst 6.25 ps over 30
+  samples at tt, at 0.9 mW more for the four buffers.
+- **The phases bench did not get cheaper**: a mismatch sample takes 109-186 s (the main run's
+  steps are pinned at its 10 ps maximum; 15-20 ps moved a spacing by 1-2 ps). 30 samples cost
+  about 75 CPU-minutes of CI.
 - **A 1:3 pull-up mirror pushed the phases' duty cycle to 60-63%, and at ss the selector then
   skipped advances.** Fix: pull-up 1:2.5, pull-down 1:2: duty 53-54% at tt, ss and ff.
 - **With 2/1 um output inverters, the edges the divider passes right after each advance came

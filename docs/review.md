@@ -37,7 +37,7 @@ that made them.
 | R1 the ring's off bank plates float | an off plate had no DC path, so the ring's frequency depended on how it started and crept for microseconds | each off plate held at the node's level by a small PMOS gated by its bit (circuits/ring.spice), the bank re-tuned (docs/ring_bank.md); bench ring reads the settled ring from two starts (own row ring_start_agreement, at most 0.2%) and rows range_low, range_high, band_overlap (overlap ≥ 6% at ss and ff as the design target); bench loop prints the ring deck's agreement with pll_core at the same vctrl (own row ring_deck_agreement, at most 0.2%) and no longer scales its table | README |
 | R2 the phase switching never ran in a closed transistor loop | run ten was at 16 + 0 only | bench loop's run ten_frac at 15 + 7/8, started in lock, every block as transistors, beside run ten at 16 + 0: own rows loop_ten_frac_count, loop_ten_frac_sign (and loop_ten_count, loop_ten_sign) | README |
 | R3 the selector's dead state | MUX1 four phases ahead of MUX0 stopped g for good | MUX1's register loads gray(MUX0 + 1) on each falling edge of clk_sw (circuits/selector.spice); bench divider starts every run without reset from MUX1 = MUX0 + 4 and + 5 near 400 and 800 MHz and must divide right in the third period: own row divider_dead_state, at tt, ss and ff | README |
-| R4 outbuf loads ph0 alone | a static load difference of about 7-10 ps on ph0 | outbuf_load (outbuf's first stage and its load) on ph1..ph7 in circuits/pll_core.spice; bench phases (benches/phases.py) loads each phase as pll_core does: row phase_spacing (30 samples at tt) and own row phase_spacing_corners (tt, ss, ff without mismatch) | the corners row is met; phase_spacing under mismatch is not (signoff/pending, with its figures) |
+| R4 outbuf loads ph0 alone | a static load difference of about 7-10 ps on ph0 | outbuf_load (outbuf's first stage and its load) on ph1..ph7 in circuits/pll_core.spice; bench phases (benches/phases.py) loads each phase as pll_core does: row phase_spacing (30 samples at tt) and own row phase_spacing_corners (tt, ss, ff without mismatch) | README |
 | R5 benches fed ideal clocks and light loads | 0 Ω sources with 40-50 ps edges, light loads | every code and clock of the decks and scripts enters through a kit cell (sky130_fd_sc_hd__buf_2 or clkbuf_4) and a 100 Ω / 10 fF wire from 200 ps-edge sources; phases from the transistor ring and phase buffers in benches divider and phases; the lockdet deck's PFD loaded by the pump (benches/f6_lockdet.sp); bench loop's ref through a kit cell | each bench's deck |
 | R6 the 6% re-search rule left about 1% of tuning at ss | centre count and 6% rule | rule rewritten in rtl/README.md and model/README.md (counts at both ends of the window, 3% inside both); its tests (logic bench cases at a band's ends, the model's relock row) come with the model and the logic | not built yet (signoff/pending) |
 | R7 CI fragile, would pass 120 minutes | the loop bench at ff passed its 60 minutes on a slower machine | runs no longer than their figures need, no in-core run, runs of a corner side by side, 12.5 ps steps at ff (docs/failures.md); every bench's time per corner in docs/cost.md from the last CI run, each at most a third of its `minutes` bound | docs/cost.md |
@@ -56,3 +56,8 @@ that made them.
   that are both high: glitch-free with no decoder in the fast path. MUX1 decodes its register
   into a flat one-hot 8:1 mux; its glitches at a select change fall while clk_sw is low and the
   AND masks them.
+- **The phase buffers take about 2.5 mW for four at 800 MHz (tt), not about 2 mW.** Each side
+  is a chain of AC-coupled, self-biased inverters (circuits/phasebuf.spice) so that a phase
+  follows the centre of its ring output and the devices' offsets move a bias, not an edge: the
+  row phase_spacing needs it (docs/failures.md). The self-biased inverters draw their current
+  at their trip points; the loop's power at tt stays well inside 14 mW (README).

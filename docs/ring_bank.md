@@ -204,6 +204,55 @@ each after 3 periods, floating plates) took 376 s at tt, 364 s at ss and 382 s a
 machine at a load of 5-6. The first version of the new bench took 635 s at ss; KLU, runs sized to
 their estimates, four periods, the measured skip and T/40 brought it to the times above.
 
+### With the phase buffer of attempt 2 (2026-12-21)
+
+circuits/phasebuf.spice changed again (each ring output AC-coupled through a MiM capacitor into
+self-biased inverters, for the phase spacing under mismatch; /work/notes/spacing-failures.md).
+The ring is unchanged; its tuning moves with the buffer's input load, which now depends on
+frequency and corner (the self-bias feedback), so the bank's span shrank a little. The ring
+bench's start A now skips 16 ns more than start B (was 8): from the balanced point the
+oscillation grows first and then the buffers' AC-coupled inputs settle (with 8 ns,
+start_difference_pct read 0.202% at ff, band 31, 1.44 V).
+
+Figures, `python3 benches/ring.py --corner C` (schematic, transistors: bias, replica, ring, four
+phase buffers), 02:08-02:17 UTC, the three corners together, machine load 2-4 on 8 cores:
+
+| figure | limit / target | tt | ss | ff |
+|---|---|---|---|---|
+| f_min_mhz (slowest band's bottom) | ≤ 400 | 288.4 | 212.6 | 380.8 |
+| f_max_mhz (fastest band's top) | ≥ 800 | 1264.5 | 925.7 | 1659.7 |
+| overlap_min_pct | ≥ 5 (target 6 at ss/ff, 8 at tt) | 12.54 | 6.65 | 18.05 |
+| start_difference_pct | ≤ 0.2 (own) | 0.048 | 0.036 | 0.005 |
+| settle_drift_pct | none | 0.044 | 0.033 | 0.048 |
+| monotonic_errors | 0 | 0 | 0 | 0 |
+| kvco_min / max (MHz/V) | > 0 | 76 / 280 | 44 / 161 | 121 / 425 |
+| bank_span | ≥ 4.29 (F3) | 4.38 | 4.35 | 4.36 |
+| band_800 / kvco_800 (MHz/V) | | 6 / 199 | 1 / 150 | 12 / 239 |
+| band_400 / kvco_400 (MHz/V) | | 23 / 108 | 14 / 80 | 31 / 147 |
+| ring_power_mw (ring + replica, band_800 centre) | | 3.76 | 3.77 | 3.83 |
+| plate_settle_ns | | 14.8 | 9.3 | 13.2 |
+| skip_ns | | 6.9 | 15.4 | 8.6 |
+| bench time (s) | ≤ 600, aim 480 | 413 | 487 | 514 |
+
+Tuning of band_800 and band_400 (MHz at vctrl = 0.45, vdd/2 - dv, vdd/2, vdd/2 + dv, vdd - 0.45):
+
+| corner | band | f (MHz) |
+|---|---|---|
+| tt | 6 | 701.9, 744.2, 790.1, 833.6, 871.2 |
+| tt | 23 | 358.4, 381.4, 406.4, 430.2, 450.8 |
+| ss | 1 | 744.9, 773.7, 804.5, 834.3, 861.4 |
+| ss | 14 | 360.5, 375.6, 391.9, 407.8, 422.3 |
+| ff | 12 | 679.1, 734.6, 795.6, 853.1, 901.6 |
+| ff | 31 | 380.8, 415.5, 453.0, 488.5, 518.5 |
+
+The least overlap is between bands 1 and 2 at every corner (ss 6.65%, tt 12.54%, ff 18.05%).
+Coverage margins: the slowest band's bottom at ff is 19 MHz (4.8%) under 400 MHz (was 13.5%);
+the fastest band's top at ss is 126 MHz (15.7%) over 800 MHz (was 17.5%). The drawn ring's
+wiring will slow every band, which widens the ff margin and narrows the ss one. A first try
+with 14.6 fF of MiM on each buffer input (sized so that the ring ran as with the old buffer at
+tt, band 5, 0.93 V) gave 868 MHz at the ss top and a span of 4.16-4.21; the buffer now carries
+6.1 fF.
+
 ### Not done
 
 - The ring inside pll_core against this bench at the same vctrl: the loop bench's row
