@@ -23,7 +23,9 @@ while the ring session runs (two processes for those few seconds).
  ring   bias, replica, ring and the four phase buffers as transistors (each phase loaded
         by 10 fF for the selector and outbuf, which this bench does not hold), vctrl
         forced, band bits and en through kit buffers. Each run starts from the same
-        current kick; the frequency is read from ph0's rising edges after 5 ns, over
+        .ic kick (the ring bench's start B); the frequency is read from the rising
+        zero crossings of o0p - o0n after 15 ns (the ring bench's settling; 6 ns in
+        the band search), over
         6 (search) or 10 periods of the target (a run with too few edges, a band far
         below the target, is made again four times as long). Band
         search as the start-up logic does it: at vctrl = vdd/2, the largest code whose
@@ -105,9 +107,12 @@ FC = 2e6                # loop bandwidth target
 ICP_LSB = 12.5e-6       # Icp = 12.5 uA (code + 1)
 TARGETS = ((800e6, 16), (400e6, 8))
 WINDOW_EDGE = 0.45      # control window: 0.45 V .. vdd - 0.45 V
-# ring runs: trap, 25 ps max step (T/50 at 800 MHz); frequency from ph0's rising edges
-RING_SKIP = 5e-9        # start-up skipped; then this many periods of the target:
+# ring runs: trap, 25 ps max step (T/50 at 800 MHz); frequency from o0p - o0n
+RING_SKIP = 15e-9       # start-up skipped (the ring bench measures its start B settling
+                        # to 0.05% in 4-13 ns: 12.4 ns at ss); then this many periods:
 RING_PERIODS_SEARCH = 6 # band search (the choice needs about 0.5%)
+RING_SKIP_SEARCH = 6e-9 # the band search's runs skip less: unsettled by up to about 1.5%
+                        # (ff), far less than a band step (6-9%)
 RING_PERIODS = 10       # lock vctrl and Kvco
 RING_TMAX = 25e-12
 # pump runs
@@ -326,10 +331,12 @@ xpb2  vdd 0 o2p o2n ph2 ph6 phasebuf
 xpb3  vdd 0 o3p o3n ph3 ph7 phasebuf
 * the selector's inputs and outbuf's first stage (not in this bench): 10 fF a phase
 """ + "".join(f"cph{i} ph{i} 0 10f\n" for i in range(8)) + \
-        """* a 100 ps kick so that the symmetric ring leaves its balanced point at once
-ikick o0p 0 pulse(0 50u 1n 10p 10p 100p 1)
+        """* the .ic kick of the ring bench's start B and pll_core's decks: every stage fully
+* switched, so the ring and the phase buffers' AC-coupled inputs settle fastest
+.ic v(o0p)={vdd} v(o0n)={vdd-0.6} v(o1p)={vdd} v(o1n)={vdd-0.6}
++ v(o2p)={vdd-0.6} v(o2n)={vdd} v(o3p)={vdd-0.6} v(o3n)={vdd}
 .options method=trap
-.save v(ph0)
+.save v(o0p) v(o0n)
 .end
 """
 
@@ -346,7 +353,8 @@ class Ring:
 
     def freq(self, band, vc, periods=RING_PERIODS):
         key = (band, round(vc, 5), periods)
-        tstop = RING_SKIP + periods / self.f_target
+        skip = RING_SKIP if periods >= RING_PERIODS else RING_SKIP_SEARCH
+        tstop = skip + periods / self.f_target
         if key in self.seen:
             return self.seen[key]
         v = self.setup.vdd
@@ -355,11 +363,11 @@ class Ring:
         # a band far below the target (the search's first steps) gets a run four
         # times as long when the first shows too few edges
         for stretch in (1, 4):
-            t_end = RING_SKIP + stretch * (tstop - RING_SKIP)
-            d = self.sp.tran(RING_TMAX, t_end, "ring.raw", ["v(ph0)"])
+            t_end = skip + stretch * (tstop - skip)
+            d = self.sp.tran(RING_TMAX, t_end, "ring.raw", ["v(o0p)", "v(o0n)"])
             self.runs += 1
-            e = crossings(d["time"], d["v(ph0)"], v / 2)
-            e = e[e >= RING_SKIP]
+            e = crossings(d["time"], d["v(o0p)"] - d["v(o0n)"], 0.0)
+            e = e[e >= skip]
             if len(e) >= periods // 2:
                 break
         else:
@@ -393,6 +401,13 @@ class Ring:
             if fb == fa:
                 raise RuntimeError(f"band {band}: no tuning between {va:.3f} and {vb:.3f} V")
             v_est = vb + (f_target - fb) * (vb - va) / (fb - fa)
+            if not lo <= v_est <= hi and all(abs(x - (lo if v_est < lo else hi)) > 1e-6
+                                               for x, _ in pts):
+                # past the window on the line: the window's edge decides (the tuning
+                # curve bends, so a line through two inner points can miss it)
+                ve = lo if v_est < lo else hi
+                pts.append((ve, self.freq(band, ve)))
+                continue
             if not lo - 0.05 <= v_est <= hi + 0.05:
                 raise RuntimeError(f"band {band} does not reach {f_target / 1e6:.1f} MHz "
                                    f"in the control window (estimate {v_est:.3f} V)")

@@ -266,6 +266,14 @@ by block.
 - **The lockdet deck took 18 minutes at tt once the pump loaded the PFD** (5 ps step on every
   run). Fix: 25 ps for the fixed cases and the threshold bisection (thresholds moved under
   0.1 ps), 5 ps kept for the two dead-zone runs.
+- **With the new phase buffers the pump bench found no lock vctrl for 400 MHz at ff** (first CI
+  run of 2026-12-21: "band 31 does not reach 400.0 MHz in the control window (estimate 0.355
+  V)", so ref_spur and the pump's corner row had no value at ff). Its ring runs started from a
+  current kick and read ph0 after 5 ns, while the ring and the AC-coupled phase buffers were
+  still settling: 452-469 MHz where the ring bench reads 438-453 MHz, and a Kvco of 107 MHz/V
+  against 151. Fix: the ring bench's .ic start, o0p - o0n read after 15 ns (6 ns in the band
+  search, whose choice needs far less), and a vctrl estimate past the window is checked at the
+  window's edge before the band is given up: 453.5 MHz at 0.945 V against the ring bench's 453.0.
 - **The lockdet deck read a valid low inlock as a failed measure at ff** (-1.25 µV against a
   check `lt 0` meant for the -1 of a failed measure). Fix: the check is `lt -0.5`.
 
