@@ -38,60 +38,65 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Runs, all of 2026-12-20 on the schematics (ring with its wire-load capacitors), ngspice 45, one
-thread a run:
-**S2** is the signoff run `signoff run signoff/drumbeat.toml` in the work tree after commit
-8fbcd78, with the loop bench as it is now but for the static error's definition (37 minutes,
-SIGNOFF OPEN: every failure is pending); **G2** is `python3 benches/drumbeat.py loop --corner C`
-in that work tree with the definition as it is now (the settled error: the mean over the run's
-last 0.25 µs, at least 0.25 µs after the lock instant; S2 printed the mean from the lock instant
-on, -8.1, -17.2 and -17.4 ps); **F** is the same command
-with the script of the first commit, whose one run was the whole closed loop with every block as
-transistors (what `make loop-full` makes now; docs/cost.md). "Limit" is the specification's, or
-the project's own row where marked (own).
+Every figure below is from **CI-2**, `.ci/run` on a clean clone of commit 9b4de39 with an
+empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 3,752 s, over the 60 minutes design review R7 asks:
+signoff/pending, ci-cost): the whole sign-off `signoff run signoff/drumbeat.toml`, SIGNOFF
+OPEN (every failure is in signoff/pending). Figures come from the schematics (transistors; the ring with its estimated
+wire-load capacitors, no layout yet), except where a row says that a bench model stands in.
+"Limit" is the specification's, or the project's own row where marked (own). Rows with 30
+samples run at tt only, seeds 1..30 of the kit's mismatch model; the others at tt, ss and ff
+without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
 
-| figure | limit | tt | ss | ff | run |
+| figure | limit | tt | ss | ff | bench (how) |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (MHz) | ≤ 400 | 254.4 | 192.6 | 330.2 | S2, bench ring |
-| highest frequency, fastest band (MHz) | ≥ 800 | 1224.9 | 903.8 | 1618.1 | S2, bench ring |
-| least overlap of adjacent bands (%) | ≥ 5 | 12.4 | 5.64 | 18.8 | S2, bench ring |
-| lock from preset codes, to 50 ps (µs) | ≤ 3 | 0.575 | 1.155 | 0.675 | G2, bench loop, run settle (ring and dividers as one fitted bench model) |
-| static phase error (ps) | ±150 | -9.8 | -11.5 | -16.1 | G2, bench loop, run settle |
-| power at 800 MHz (mW) | ≤ 14 at tt | 6.66 | (6.12) | (7.86) | G2, bench loop, run ten (every block as transistors) |
-| ten cycles on transistors: count errors / correction of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | G2, bench loop, run ten |
-| ring in pll_core against the ring deck, same vctrl (%) | none | +0.31 | +1.22 | +0.11 | G2, bench loop (see below) |
-| whole loop on transistors: lock (µs) / static error (ps) / power (mW) | ≤ 3 / ±150 / ≤ 14 | 0.635 / -9.5 / 6.66 | not run | not run | F (70 minutes) |
-| divider, ideal phases, k = 0..7 near 400 and 800 MHz: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 574 | 0 / 574 | 0 / 586 | S2, bench f1 |
-| lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | S2, bench lockdet |
-| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 419 / 429 | 575 / 591 | 296 / 300 | S2, bench lockdet |
-| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | S2, bench counter |
+| lowest frequency, slowest band (MHz) | ≤ 400 | 288.4 | 212.6 | 380.8 | ring (transistors) |
+| highest frequency, fastest band (MHz) | ≥ 800 | 1264.5 | 925.7 | 1659.7 | ring |
+| least overlap of adjacent bands (%) | ≥ 5 | 12.54 | 6.65 | 18.05 | ring |
+| frequency from two starts, worst difference (%) | ≤ 0.2 (own) | 0.048 | 0.036 | 0.005 | ring (R1) |
+| ring + replica power at 800 MHz (mW) | none | 3.76 | 3.77 | 3.83 | ring |
+| phase spacing at the selector's inputs, 800 MHz, under mismatch (ps) | ≤ 10 | 6.25 (worst of 30; mean 3.67, σ 1.28) | | | phases (transistors, R4) |
+| the same without mismatch (ps) | ≤ 10 (own) | 0.25 | 5.12 | 0.58 | phases |
+| divided periods off (N + k/8), k = 0..7 near 400 and 800 MHz | 0 | 0 | 0 | 0 | divider (transistors) |
+| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 558.2 | 562.6 | 567.8 | divider |
+| runs from the selector's dead pairs not dividing right in the third period | 0 (own) | 0 | 0 | 0 | divider (R3) |
+| advance path at 800 MHz: ph(p+1) rising to MUX0's select swapped (ps) | ≤ 3T/8 - 100 ps (design) | 234.7 | 316.1 | 180.8 | divider |
+| reference spur at lock (dBc) | ≤ -35 | -77.8 | -77.7 | -69.7 | pump (transistors; near the measurement's floor of about -80 dBc) |
+| static phase error of PFD and pump, under mismatch (ps) | ±150 | -15.4 .. +26.3 (30 samples; mean 9.2, σ 9.0) | | | pump |
+| the same without mismatch (ps) | ±150 (own) | +7.2 | +5.2 | +6.4 | pump |
+| lock from preset codes, 1 ns of phase error, to 50 ps (µs) | ≤ 3 | 0.674 | 0.934 | 0.774 | loop, run settle (ring and dividers as one fitted bench model, every other block transistors) |
+| static phase error in the closed loop (ps) | ±150 | +8.1 | +9.3 | +5.6 | loop, run settle (bench model as above) |
+| power at 800 MHz (mW) | ≤ 14 at tt | 8.28 | (7.66) | (9.75) | loop, run ten (every block transistors) |
+| ten cycles at 16 + 0: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten (transistors) |
+| ten cycles at 15 + 7/8: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten_frac (transistors, R2) |
+| reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, runs ten (R8) |
+| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.006 | 0.048 | 0.006 | loop (R1) |
+| lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | lockdet (transistors, F6) |
+| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 415 / 427 | 576 / 596 | 289 / 300 | lockdet |
+| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 592 | 0 / 562 | 0 / 606 | f1 (transistors, F1) |
+| counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | counter (transistors, F5) |
 
-Power is the specification's at tt only; ss and ff are shown in brackets for the record.
-**D** and **E**, `.ci/run` on clean clones of commits f1b4c14 (2,245 s) and 44cd9aa (2,491 s),
-both SIGNOFF OPEN (every failure is pending), printed the same figures as S2 and G2 in every row
-above but F's.
+Power is the specification's at tt only; ss and ff are shown in brackets for the record. The
+whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
+first-cut loop (docs/cost.md), not on this one. The fault cp_nmos_reference_fingers (the pump's
+NMOS reference drawn with half its fingers, tests/faults/) is caught by the pump's row without
+mismatch in CI-2. Each bench's time per corner is in docs/cost.md.
 
-The loop bench's settling run puts one bench model in place of ring, phase buffers, selector and
-counter: a phase integrator of the ring's tuning table, measured on the transistor ring at that
-corner and scaled to the ring as it runs inside pll_core (benches/behav/vcodiv.spice; design
-review F8, docs/cost.md). It takes 6 to 9 minutes a corner, where the earlier ring-rate bench
-model took about 30 and timed the loop bench out in CI (docs/failures.md). The ring in pll_core
-runs faster than in the ring deck because the bottom plates of the ring's switched-off bank
-capacitors float and keep the charge of how the ring started (docs/ring_bank.md): a defect of
-the ring, open in signoff/pending with its planned fix.
+Tight points, all met: the ring's lowest frequency at ff is 4.8% under 400 MHz (the phase
+buffers' AC-coupled inputs load the ring more at low frequencies; docs/failures.md); at ss MUX1's
+register steps 75 ps before MUX0's new phase rises again (the divider bench's mux1_margin_ps_800);
+the band overlap at ss is 6.65% against 5.
 
-Not built yet, and so not measured: the phases bench (phase spacing under mismatch), the
-divider bench with the ring and phase buffers as transistors, the pump bench (reference spur,
-static error under mismatch), the phase-domain model (lock and relock over every ratio, phase
-margin, bandwidth, jitter, fractional spur, agreement with the transistors), the logic and its
-flow, the drawn ring. signoff/pending lists each, with its reason.
+Not built yet, and so not measured: the phase-domain model (lock and relock over every ratio,
+phase margin, bandwidth, jitter, fractional spur, agreement with the transistors), the logic and
+its flow, the drawn ring. signoff/pending lists each, with its reason.
 
 ![lock transient](docs/lock_transient.png)
 ![tuning curves](docs/tuning_curves.png)
 
-The lock transient is run F's (phase error per reference cycle and vctrl); the tuning curves
-are bench ring's at tt (`python3 benches/run_deck.py benches/ring.sp --corner tt`, the same
-figures as S2). Both are drawn by docs/plots.py.
+The lock transient is the loop bench's run settle at tt in CI-2 (phase error per reference
+cycle and vctrl; ring and dividers as the fitted bench model, every other block transistors);
+the tuning curves are the ring bench's table at tt in CI-2. Both are drawn by docs/plots.py
+(`--loop` the run's settle_phase_error.csv, `--ring` its ring.log).
 
 ## Commands
 

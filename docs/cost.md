@@ -1,17 +1,79 @@
-# Cost of the whole-transistor loop run (design review F8)
+# Cost of the benches (design review F8, R7)
+
+Each bench's time per corner in the last CI run, **CI-2**: `.ci/run` on a clean clone of
+commit 9b4de39 with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
+cores). Times are wall-clock seconds from signoff's start of a bench's run at that corner to
+its last output, with everything else of the sign-off running beside it: signoff keeps 8 runs
+going, and the loop and divider benches run three ngspice processes in one of them, so the
+machine carried about 14 processes on 8 cores for most of the run. "Third" is a third of the
+bench's `minutes` bound (signoff/drumbeat.toml), the bound that design review R7 asks each
+bench to stay within.
+
+| bench | bound (min) | third (s) | tt (s) | ss (s) | ff (s) | 30 samples at tt (s each) | within a third? |
+|---|---|---|---|---|---|---|---|
+| ring | 30 | 600 | 407 | 438 | 491 | | yes |
+| phases | 30 | 600 | 200 | 188 | 218 | 133-205 (mean 161; 80 CPU-minutes) | yes |
+| divider | 45 | 900 | 675 | 623 | 1,304 | | no at ff |
+| pump | 30 | 600 | 322 | 331 | 430 | 57-137 (mean 97) | yes |
+| loop | 60 | 1,200 | 1,270 | 1,346 | 1,649 | | no |
+| lockdet | 30 | 600 | 644 | 645 | 714 | | no |
+| f1 | 40 | 800 | 1,191 | 918 | 1,125 | | no |
+| counter | 30 | 600 | 884 | 837 | 725 | | no |
+
+The loop bench's runs at ff in CI-2: run settle 904 s, run ten 1,639 s and run ten_frac
+1,638 s side by side (tt 917 / 1,111 / 1,136 s, ss 1,025 / 976 / 963 s).
+
+CI-2 took 3,752 s in all (install, build, the sign-off of 3,465 s and the fault's
+reruns of 239 s). signoff starts runs in the order of the rows: the 30 phases samples
+and the ring first, then divider, pump, loop, lockdet, f1, counter and the phases bench
+without mismatch; the loop bench, the longest, starts about 25 minutes in, so it sets the end.
+
+**Not met (signoff/pending: ci-cost).** Under CI's load the loop bench at every corner, the
+divider at ff, f1, counter and lockdet take more than a third of their bounds; the loop at ff
+takes 27.5 minutes against R7's 15. Alone on the machine (load 4-6) they take about
+half that: loop 619 / 664 / 1,046 s at tt / ss / ff (2026-12-20), divider 398 / 346 / 656 s
+(2026-12-21, `python3 benches/divider.py --corner C`), f1 about 690 / 565 / 700 s and counter
+485 / 493 / 625 s (2026-12-20, load 2-13), lockdet 300-360 s a corner. The whole run took
+62.5 minutes, over the 60 that R7 asks (CI-1, on f7c2ab5 the same day, took 3,549 s but
+failed at the pump's ff run). What would bring it down, not done: fewer processes than cores
+(signoff's `-j`) so that the multi-process benches do not oversubscribe; the loop bench's runs
+ten started nearer their first fdiv edge (each now spends about 26 ns of 224 before closing);
+the counter and f1 decks split into runs that go side by side; the phases samples, 87
+CPU-minutes, in fewer ngspice loads.
+
+## What each bench runs (design review R7)
+
+- **ring**: one ngspice session; every band's two window ends and five points on some
+  bands, each reading skipped past the start's measured settling, KLU, T/40 steps; a set of
+  points from the current-kick start for the two-start row.
+- **loop**: band search and the tuning table on the ring deck (one session each), then side
+  by side run settle (ring and dividers as the fitted bench model vcodiv, 25 ps steps, ended
+  when lock and hold are shown, at most 2.74 µs) and runs ten at 16 + 0 and 15 + 7/8 (every
+  block transistors, about 0.22 µs each, 12.5 ps steps at ff where 25 ps costs three times the
+  Newton iterations); no in-core run (R1 made the ring deck agree with pll_core).
+- **divider**: band search on the ring deck, then three pll_core runs side by side (N = 8,
+  114-130 ns each; 12.5 ps steps at ff).
+- **phases**: one ring-deck session for band and vctrl, then one pll_core run of about 30 ns
+  at 10 ps steps (15-20 ps moved a spacing by 1-2 ps); 30 samples at tt.
+- **pump**: two ngspice sessions (ring and pump side); three reference cycles a zero-charge
+  search, four held cycles for the spur; a sample runs only the 800 MHz end's static error.
+- **lockdet**, **f1**, **counter**: one deck each (benches/f6_lockdet.sp, f1_divider.sp,
+  counter.sp).
+
+## The whole-transistor loop run (design review F8)
 
 Measured first, at tt, before the loop bench took its form.
 
 | run | what | simulated | wall time | result |
 |---|---|---|---|---|
 | speed probe, 2026-12-20 | the loop deck of `benches/drumbeat.py` (pll_core, every block as transistors), open loop, cut to 60 ns; SPARSE and KLU solvers side by side, with six other ngspice runs on the machine | 60 ns | 84 s (SPARSE), 76 s (KLU) of analysis, plus about 34 s of loading | about 75-85 minutes for the 3.5 µs that settling and its 0.5 µs hold need |
-| `python3 benches/drumbeat.py loop --corner tt --full` (the script of the first commit; `make loop-full` now), 2026-12-20 | band search, open-loop pre-run, then the closed loop from preset codes and vctrl = vdd/2, ref leading by 0.95 ns at the first comparison | 3.66 µs | 4,211 s of main run (70 minutes), 76 minutes in all, one thread, with four to six other runs on the machine | locked: see the README's table |
+| `python3 benches/drumbeat.py loop --corner tt --full` (the script of the first commit; `make loop-full` now), 2026-12-20 | band search, open-loop pre-run, then the closed loop from preset codes and vctrl = vdd/2, ref leading by 0.95 ns at the first comparison | 3.66 µs | 4,211 s of main run (70 minutes), 76 minutes in all, one thread, with four to six other runs on the machine | locked on the first-cut loop: 0.635 µs, -9.5 ps of static error, 6.66 mW |
 
 The whole-transistor run passes 30 minutes a corner (the pre-run of 230 ns alone took about
 five minutes), so the loop bench in signoff makes the specification's two runs in its place
 (`benches/drumbeat.py`, its docstring): the settling run with ring, phase buffers, selector and
 counter as one bench model fitted to the corner's transistor ring (bias, replica, pfd, cp, lpf,
-preset, lockdet and outbuf as transistors; see below), and ten reference cycles with every block as transistors,
+preset, lockdet and outbuf as transistors), and ten reference cycles with every block as transistors,
 started in lock, which show the count, the correction's sign and the power at 800 MHz. The
 whole-transistor closed loop stays a make target (`make loop-full CORNER=tt`), run by hand and
 recorded here and in the README.
@@ -20,51 +82,3 @@ Where the time goes (the loop helper's swap runs, 2.2 µs each, one transistor b
 otherwise behavioural loop, tt): selector 2,094 s, counter 1,039 s, pfd 355 s, cp 339 s,
 ring + replica 316 s. The transistor selector (464 devices) and counter (228) dominate.
 
-## The loop bench's two runs
-
-Up to commit 8fbcd78 the settling run kept a ring-rate bench model: a behavioural ring with
-eight phases, behavioural phase buffers, and the selector and counter as XSPICE gates, all at
-800 MHz. It cost about 30 minutes a corner, and the loop bench 40-45:
-
-| run | corner | settle (3.5 µs after closing) | ten (about 0.21 µs after closing) |
-|---|---|---|---|
-| S (signoff run, `-j 6`, nine to ten ngspice runs on eight cores), 2026-12-20 | tt / ss / ff | 1,846 s / 1,898 s / not printed | 380 s / 346 s / 563 s |
-| C (`.ci/run` on a clean clone of 9eb601f, signoff's default cores), 2026-12-20 | whole CI | | 2,959 s in all |
-
-CI on 8fbcd78 took 3,640 s and ended in SIGNOFF FAIL. Its printed part shows only pending
-rows; the rest was in its report, which CI does not print. The likely cause, not confirmed:
-the loop bench at one corner ran past its 60 minutes (`minutes = 60` in
-signoff/drumbeat.toml; S took 57 minutes at ff with less load).
-
-Since then the settling run puts one bench model, vcodiv (benches/behav/vcodiv.spice), in place
-of ring, phase buffers, selector and counter: a phase integrator of the ring's tuning table whose
-fdiv rises every N + k/8 ring periods. No 800 MHz signal is left, and bias, replica, pfd, cp,
-lpf, preset, lockdet and outbuf stay transistors. Development runs of
-`python3 benches/drumbeat.py loop --corner C --out /tmp/loop-C2` (work tree after 8fbcd78,
-2026-12-20, three corners and one helper's runs side by side, max step of run settle 100 ps):
-
-| corner | settle, 100 ps max step | ten | lock (µs) / static error (ps), run settle | ten: count / sign errors |
-|---|---|---|---|---|
-| tt | 117 s | 292 s | 0.595 / -15.2 | 0 / 0 |
-| ss | 109 s | 293 s | 1.155 / -19.6 | 0 / 0 |
-| ff | 100 s | 743 s | 0.455 / -22.4 | 0 / 0 |
-
-The same settling run at tt with a 25 ps max step (the other runs' step) took 366 s and gave
-0.575 µs and -8.1 ps: the 100 ps step moved the static error by 7 ps. The bench keeps 25 ps
-(`TMAX_SETTLE`). In the signoff run S2 (README; six to nine other ngspice runs on the eight
-cores) the settling run took 526 s, 537 s and 452 s and run ten 439 s, 401 s and 635 s at tt,
-ss and ff; the whole signoff run took 37 minutes (its spec check 2,229 s).
-
-**D**, `.ci/run` on a clean clone of f1b4c14 with an empty HOME (2026-12-20, signoff's default
-cores, nothing else running): 2,245 s in all, SIGNOFF OPEN (exit 0); the spec check 2,206 s.
-Settling run 402 s / 429 s / 380 s and run ten 465 s / 405 s / 702 s at tt / ss / ff, the loop
-bench about 30 minutes at ff with its band search, in-core ring run and pre-runs. That is still
-over the 30 minutes that CI aims at: the ten-cycle run on transistors (about 0.3 µs with its
-pre-run, at the ring's time step) and the open-loop in-core run are now the cost. Starting the
-ring deck from the same .ic state as pll_core's decks would make the in-core run unneeded
-(docs/ring_bank.md); not done while the bank's plates float.
-
-**E**, `.ci/run` on a clean clone of 44cd9aa (the same bench, which now also fails a band whose
-table does not reach the target), 2026-12-20: 2,491 s, SIGNOFF OPEN (exit 0), the spec check
-2,448 s; settling run 425 s / 439 s / 469 s and run ten 543 s / 506 s / 768 s at tt / ss / ff;
-the same figures as D.
