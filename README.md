@@ -68,7 +68,7 @@ without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
 | power at 800 MHz (mW) | ≤ 14 at tt | 8.28 | (7.66) | (9.75) | loop, run ten (every block transistors) |
 | ten cycles at 16 + 0: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten (transistors) |
 | ten cycles at 15 + 7/8: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten_frac (transistors, R2) |
-| reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, runs ten (R8) |
+| reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, run settle (R8; lockdet, pfd and pump transistors) |
 | ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.006 | 0.048 | 0.006 | loop (R1) |
 | lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | lockdet (transistors, F6) |
 | lock window, fb leading / lagging (ps) | ≥ 250 (own) | 415 / 427 | 576 / 596 | 289 / 300 | lockdet |
