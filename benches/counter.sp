@@ -33,10 +33,26 @@ counter and outbuf bench: /N count, tc, fdiv timing, recovery, power
 * start at mid-rail in the operating point, so an output can start high).
 * Every figure is printed as `name = number`; a measure that finds nothing is
 * counted as an error or printed as a failing value (99 / -1).
+* Parts (design review R7): benches/run_deck.py runs three ngspice processes side
+* by side (the part is .param part of part.spice; 0 = everything in one process),
+* each printing the figures of what it ran, and joins them (errors summed, the
+* least of a min and the most of a max, startup_clocks the most):
+*   part 1: count cases at 1 GHz, power-up cases 1, 2 and 3;
+*   part 2: count cases at 400 MHz, power, outbuf;
+*   part 3: recovery, power-up case 4.
+* Cost (2026-12-21): in parts 278 s (tt, load 6-8), 262 s (ss, load 6-8) and 308 s
+* (ff, load 7) wall, 667 / 623 / 756 CPU s; the deck before its parts and KLU took
+* 652 / 657 / 823 CPU s and 882 / 742 / 886 s wall (one process, load 6-10).
 .include header.spice
 .include cells.spice
+* which part of the bench this process runs (written by benches/run_deck.py)
+.include part.spice
+.csparam part={part}
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options method=trap
+* KLU in place of Sparse 1.3 (factor and solve about half as long): at tt, ss and
+* ff every figure the same to the printed digit (2026-12-21)
+.options klu
 .csparam vdc={vdd}
 
 * case parameters, changed per run by alterparam
@@ -115,6 +131,9 @@ set dutymax = 0
 foreach fr 1000 400
   foreach nv 8 9 12 15 16
     setplot const
+    * 1 GHz in part 1, 400 MHz in part 2
+    let dopart = (part eq 0) or ((part eq 1) and ($fr eq 1000)) or ((part eq 2) and ($fr eq 400))
+    if dopart
     let T = 1e-6/$fr
     let N = $nv
     let K = 5
@@ -303,6 +322,7 @@ foreach fr 1000 400
     let tot = $gerr + gle
     set gerr = "$&tot"
     destroy all
+    end
   end
 end
 
@@ -314,6 +334,8 @@ set rmax = 0
 * 3: 16 -> 15 at the reload at 35 ns: n0..n3 rise 0.4 ns before, n4 falls 0.3 ns after
 foreach rc 1 2 3
   setplot const
+  * part 3
+  if (part eq 0) or (part eq 3)
   let T = 1e-9
   if $rc eq 1
     let N0 = 15
@@ -403,12 +425,16 @@ foreach rc 1 2 3
     set rmax = "$&rcy"
   end
   destroy all
+  end
 end
 
 * ================================================================ power-up, no reset
 set sumax = 0
 foreach pc 1 2 3 4
   setplot const
+  * cases 1, 2 and 3 in part 1, case 4 in part 3
+  let dopart = (part eq 0) or ((part eq 1) and ($pc le 3)) or ((part eq 3) and ($pc eq 4))
+  if dopart
   let T = 1e-9
   let N1 = 12
   let cc = 1
@@ -497,6 +523,7 @@ foreach pc 1 2 3 4
     set sumax = "$&scy"
   end
   destroy all
+  end
 end
 alterparam rs = 0
 alterparam s0 = 0
@@ -509,7 +536,9 @@ alterparam sfdb = 1
 alterparam sill = 1
 
 * ================================================================ power, N = 16 at 800 MHz
+* part 2
 setplot const
+if (part eq 0) or (part eq 2)
 let T = 1.25e-9
 let N = 16
 let ts = (3 + 3*N + 2)*T
@@ -541,9 +570,12 @@ if ia lt 1
 end
 set spw = "$&pw"
 destroy all
+end
 
 * ================================================================ outbuf, 800 MHz into 250 fF
+* part 2
 setplot const
+if (part eq 0) or (part eq 2)
 let T = 1.25e-9
 let ts = 12e-9
 let tmx = 5e-12
@@ -585,21 +617,35 @@ let tdfp = tdf*1e12
 let trsp = trs*1e12
 let tflp = tfl*1e12
 
+end
+
 echo
 echo ---- figures
+* each part prints the figures of what it ran
+if part ne 3
 echo count_errors = $cerr
 echo tc_width_errors = $terr
 echo fdiv_glitch_errors = $gerr
+end
+if (part eq 0) or (part eq 3)
 echo recover_cycles = $rmax
+end
+if part ne 2
 echo startup_clocks = $sumax
+end
+if (part eq 0) or (part eq 1)
 let x = $dmin1*1e12
 echo fdiv_delay_min_ps_1ghz = $&x
 let x = $dmax1*1e12
 echo fdiv_delay_max_ps_1ghz = $&x
+end
+if (part eq 0) or (part eq 2)
 let x = $dmin*1e12
 echo fdiv_delay_min_ps_400mhz = $&x
 let x = $dmax*1e12
 echo fdiv_delay_max_ps_400mhz = $&x
+end
+if part ne 3
 let x = $tdmax*1e12
 echo tc_rise_delay_max_ps = $&x
 let x = $tfmax*1e12
@@ -608,6 +654,8 @@ let x = $dutymin*100
 echo fdiv_duty_min_pct = $&x
 let x = $dutymax*100
 echo fdiv_duty_max_pct = $&x
+end
+if (part eq 0) or (part eq 2)
 echo counter_power_mw = $spw
 echo outbuf_delay_rise_ps = $&tdrp
 echo outbuf_delay_fall_ps = $&tdfp
@@ -615,5 +663,6 @@ echo outbuf_rise_ps = $&trsp
 echo outbuf_fall_ps = $&tflp
 echo outbuf_power_mw = $&opw
 echo outbuf_cin_ff = $&cin
+end
 .endc
 .end

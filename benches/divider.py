@@ -11,27 +11,34 @@ R3 and R5; the architecture, section "The phase-switching divider".
 Ring, phase buffers, selector and counter run as transistors inside pll_core
 (circuits/pll_core.spice, included after the cell netlist), so every phase carries
 exactly pll_core's loads. pll_core runs open loop: ref held low, cp_en and preset_en
-low, vctrl forced by a source. Every code and control bit (n, k, b, i, rstb, en, ref,
-cp_en, preset_en) enters through a kit buffer (sky130_fd_sc_hd__buf_2) and a short RC
-wire, fed from a DC or PWL source with 200 ps edges (design review R5); the drivers
-have their own supply. clk_out carries 250 fF (the clock tree's root), as in the loop
+low, vctrl forced by a source. The runs leave out the blocks that act only on vctrl,
+the pump's bias current and the lock flag (cp, lpf, preset, lockdet: OFF_PATH; the
+script fails if one touches a net the figures read or load); the pfd stays as fdiv's
+load, the bias block's pump-current output meets the ring deck's 60 kOhm stand-in for
+the pump's mirror diode, and inlock a 1 GOhm pull-down (before 2026-12-21 the runs had
+pll_core whole). Every code and control bit that the runs' core takes (n, k, b, rstb,
+en, ref) enters through a kit buffer (sky130_fd_sc_hd__buf_2) and a short RC wire, fed
+from a DC or PWL source with 200 ps edges (design review R5); i0..i3, cp_en and
+preset_en, which reach only the blocks left out, are plain sources. The drivers have
+their own supply. clk_out carries 250 fF (the clock tree's root), as in the loop
 bench.
 
 Steps:
  1. Band and vctrl, for each of the two cases, found at this corner on the ring deck
     (bias, replica, ring and the four phase buffers; the same .ic kick as pll_core's
-    runs): a binary search over the five band bits at vctrl = vdd/2 (a higher code is
-    slower) for the band nearest the target, then vctrl by secant steps within the
-    control window 0.45 V .. vdd - 0.45 V. Targets: 805 MHz (so that the ring in
-    pll_core runs at or just above 800 MHz) and 400 MHz.
+    runs; one short transient a reading, the frequency from the ring's differential
+    crossings after 3 ns): at vctrl = vdd/2 (a higher code is slower) the band that a
+    binary search over the five band bits would pick as nearest the target, found by
+    bracketing the code with readings placed where 1/f, straight in the code, meets the
+    target (find_band); then vctrl within the control window 0.45 V .. vdd - 0.45 V, a
+    first step by a typical gain and then secant steps, to 0.2% of the target. Targets:
+    805 MHz (so that the ring in pll_core runs at or just above 800 MHz) and 400 MHz.
  2. Three pll_core runs side by side (three ngspice processes), N = 8 in each: run 800
     with the ring near 800 MHz and k = 7, 7, 7, 1, 2, 3, 4, 5, 6, 0 for division periods
     1..10; runs 400a (k = 7, 7, 7, 1, 2, 3) and 400b (k = 4, 4, 4, 5, 6, 0) with the ring
-    near 400 MHz. pll_core is whole (without the pump, lock detector or preset the
-    operating point fails at ff). Each run starts
-    WITHOUT reset (rstb high from t = 0), from .ic states on the selector's registers with
-    MUX1 four (400a, MUX0 at ph1) or five (800, MUX0 at ph2; 400b, MUX0 at ph3) phases
-    ahead of MUX0 (design review R3's dead pairs), the counter at count 2 and the ring
+    near 400 MHz. Each run starts WITHOUT reset (rstb high from t = 0), from .ic states
+    on the selector's registers with MUX1 four (400a, MUX0 at ph1) or five (800, MUX0
+    at ph2; 400b, MUX0 at ph3) phases ahead of MUX0 (design review R3's dead pairs), the counter at count 2 and the ring
     kicked. k changes on the fly, each change in the middle of the period before the one
     it is meant for (the sequencer loads k at tc, at the period's end), placed from the
     ring deck's frequency. N = 8 near 800 MHz too: the selector's timing follows the ring's
@@ -81,13 +88,24 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from waveforms import read_raw, crossings  # noqa: E402
+from run_deck import pll_core_less  # noqa: E402
 CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
          "lpf", "preset", "lockdet", "outbuf"]
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FREF = 50e6
 VWIN = 0.45            # control window: 0.45 V .. vdd - 0.45 V (architecture)
-T_RING = 30e-9         # ring deck run; frequency from its second half
+T_RING_FROM = 3e-9     # ring deck: frequency from the ring's differential crossings after
+                       # this (the ring starts within two periods of the kick)
+RING_SPAN = 4 / 0.75   # ring deck run: T_RING_FROM + RING_SPAN / target, so that a ring at
+                       # 0.75 x the target still shows four crossings (three periods) after
+                       # T_RING_FROM; a slower one reads 0 Hz (slower than the target)
+RING_CZERO = 12.5      # band search: 1/f ~ code + RING_CZERO at vdd/2 (the bank's shape:
+                       # 12.3 at tt, about 13 at ff), for a prediction from one reading
+RING_GAIN = {"800": 0.27, "400": 0.33}  # first vctrl step: d ln f / d vctrl guessed (1/V;
+                       # 0.25 tt and 0.29 ff near 800 MHz, 0.34 ff near 400 MHz)
 EDGE = 200e-12         # source edges into the kit buffers
 TMAX_FF = 12.5e-12     # maximum step of the pll_core runs at ff (see core_run)
 N_FREE = 2             # periods 1 and 2: the start-up allowance (two reference cycles)
@@ -108,28 +126,8 @@ FAIL = {"count_errors": 99, "min_pulse_ps": 0, "dead_state_errors": 99}
 
 
 # ---------------------------------------------------------------- waveforms
-def read_raw(path):
-    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
-    data = pathlib.Path(path).read_bytes()
-    k = data.index(b"Binary:\n")
-    head = data[:k].decode(errors="replace").splitlines()
-    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
-    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
-    iv = head.index("Variables:")
-    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
-    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    npts = len(arr) // nvar
-    arr = arr[:npts * nvar].reshape(npts, nvar)
-    return {n: arr[:, j] for j, n in enumerate(names)}
 
 
-def crossings(t, v, th, rising=True):
-    """Times where v crosses th (upwards or downwards), linearly interpolated."""
-    if rising:
-        i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
-    else:
-        i = np.nonzero((v[:-1] > th) & (v[1:] <= th))[0]
-    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def gray_index(bits):
@@ -152,7 +150,7 @@ class Setup:
         else:
             import tomllib
             sys.path.insert(0, str(ROOT / "benches"))
-            from run_deck import header
+            from run_deck import header, mismatch_header
             corner = args.corner or "tt"
             limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
             corners = {c["name"]: c for c in limits["corner"]}
@@ -167,8 +165,7 @@ class Setup:
             self.workdir.mkdir(parents=True, exist_ok=True)
             hdr = header(corners[corner])
             if args.seed is not None:
-                hdr = hdr.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-                hdr = hdr.replace(".option seed=1", f".option seed={int(args.seed)}")
+                hdr = mismatch_header(hdr, int(args.seed), "divider")
             (self.workdir / "header.spice").write_text(hdr)
             self.header = str(self.workdir / "header.spice")
             cells = "\n".join((ROOT / "circuits" / f"{c}.spice").read_text() for c in CELLS)
@@ -179,9 +176,10 @@ class Setup:
 
         self.tmax_ff = self.corner == "ff"
 
-    def includes(self):
+    def includes(self, core=None):
+        core = core or ROOT / "circuits" / "pll_core.spice"
         return (f".include {self.header}\n.include {self.netlist}\n"
-                f".include {ROOT / 'circuits' / 'pll_core.spice'}\n.include {STDCELLS}\n")
+                f".include {core}\n.include {STDCELLS}\n")
 
 
 def run_ngspice(deck_text, name, workdir):
@@ -223,7 +221,7 @@ def bit_sources(name, value, nbits):
 
 
 # ---------------------------------------------------------------- step 1: band and vctrl
-def ring_deck(setup, band, vctrl, tmax):
+def ring_deck(setup, band, vctrl, tmax, t_ring):
     bands = "".join(f"vb{b} b{b} 0 {'{vdd}' if (band >> b) & 1 else 0}\n" for b in range(5))
     return f"""divider bench: ring deck, band {band}, vctrl = {vctrl:.4f} V
 {setup.includes()}
@@ -243,62 +241,98 @@ xpb3  vdd 0 o3p o3n ph3 ph7 phasebuf
 * the same kick as the pll_core runs
 .ic v(o0p)={{vdd}} v(o0n)={{vdd/2}}
 .options method=trap
-.save v(ph0)
+.save v(o0p) v(o0n)
 .control
 set num_threads=1
 set filetype=binary
-stop after {int(20 * T_RING / tmax)}
-tran {tmax:.4g} {T_RING:.4g} 0 {tmax:.4g}
-write ring.raw v(ph0)
+stop after {int(20 * t_ring / tmax)}
+tran {tmax:.4g} {t_ring:.4g} 0 {tmax:.4g}
+write ring.raw v(o0p) v(o0n)
 .endc
 .end
 """
 
 
-def ring_frequency(setup, case, band, vctrl, tmax):
+def ring_frequency(setup, case, band, vctrl, tmax, t_ring):
+    """The ring deck's frequency: mean period of the ring's own differential crossings
+    (o0p - o0n rising through 0) after T_RING_FROM; 0 Hz when fewer than four show (a
+    ring slower than about 0.75 x the target, or none oscillating: the search reads it
+    as slower than the target and fails if no band reaches the target)."""
     wd = setup.workdir / f"ring_{case}"
     wd.mkdir(exist_ok=True)
     (wd / ".spiceinit").write_text("set num_threads=1\n")
-    run_ngspice(ring_deck(setup, band, vctrl, tmax), "ring", wd)
+    run_ngspice(ring_deck(setup, band, vctrl, tmax, t_ring), "ring", wd)
     d = read_raw(wd / "ring.raw")
-    if d["time"][-1] < T_RING * 0.999:
+    if d["time"][-1] < t_ring * 0.999:
         raise RuntimeError(f"ring deck stopped early (band {band}, {vctrl:.3f} V)")
-    e = crossings(d["time"], d["v(ph0)"], setup.vdd / 2)
-    e = e[e >= T_RING / 2]
+    e = crossings(d["time"], d["v(o0p)"] - d["v(o0n)"], 0.0)
+    e = e[e >= T_RING_FROM]
     if len(e) < 4:
-        raise RuntimeError(f"ring deck: no oscillation at band {band}, {vctrl:.3f} V")
+        return 0.0
     return (len(e) - 1) / (e[-1] - e[0])
 
 
 def find_band(setup, case, target, log):
-    """Band nearest the target at vdd/2 (binary search, as the logic does it), then
-    vctrl for the target within the window. Returns (band, vctrl, f_deck)."""
+    """Band nearest the target at vdd/2, then vctrl for the target within the window.
+    The band is the one a binary search over the five bits would pick (the largest code
+    at or above the target, or the next if nearer), found by bracketing: each reading
+    narrows the bracket, and the next code read is where 1/f, straight in the code,
+    reaches 1/target through the bracket's two ends (with one readable end, 1/f taken
+    as proportional to code + RING_CZERO; with none, the bracket's middle), until the
+    bracket closes on two neighbouring codes, both read (the logic searches bit by bit;
+    with f falling as the code rises both pick the same band; before 2026-12-21 this
+    bench searched bit by bit too). Returns (band, vctrl, f_deck)."""
     vdd = setup.vdd
     vmid, lo, hi = vdd / 2, VWIN, vdd - VWIN
     tmax = TMAX_FF if setup.tmax_ff else min(1 / target / 50, 50e-12)
+    t_ring = T_RING_FROM + RING_SPAN / target
     seen = {}
 
     def f(code, v=vmid):
         key = (code, round(v, 5))
         if key not in seen:
-            seen[key] = ring_frequency(setup, case, code, v, tmax)
-            log(f"case {case}: ring deck band {code:2d} at {v:.4f} V: "
-                f"{seen[key] / 1e6:8.2f} MHz")
+            seen[key] = ring_frequency(setup, case, code, v, tmax, t_ring)
+            log(f"case {case}: ring deck band {code:2d} at {v:.4f} V: " +
+                (f"{seen[key] / 1e6:8.2f} MHz" if seen[key] > 0 else
+                 f"fewer than four crossings (under {0.75 * target / 1e6:.0f} MHz)"))
         return seen[key]
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if f(code | bit) >= target:
-            code |= bit
+    # bracket: c_lo the largest code read at or above the target (-1: none yet), c_hi
+    # the smallest read below it (32: none yet); the first reading at code 8
+    c_lo, c_hi, code = -1, 32, 8
+    while True:
+        if f(code) >= target:
+            c_lo = max(c_lo, code)
+        else:
+            c_hi = min(c_hi, code)
+        if c_hi - c_lo <= 1:
+            break
+        f_lo = f(c_lo) if c_lo >= 0 else 0.0
+        f_hi = f(c_hi) if c_hi <= 31 else 0.0
+        if f_lo > 0 and f_hi > 0:
+            cp = c_lo + (1 / target - 1 / f_lo) * (c_hi - c_lo) / (1 / f_hi - 1 / f_lo)
+        elif f_lo > 0 or f_hi > 0:
+            c1, f1 = (c_lo, f_lo) if f_lo > 0 else (c_hi, f_hi)
+            cp = (c1 + RING_CZERO) * f1 / target - RING_CZERO
+        else:
+            cp = (c_lo + c_hi) / 2
+        code = min(max(int(np.floor(cp)), c_lo + 1), c_hi - 1)
+    code = max(c_lo, 0)
     if code < 31 and abs(f(code + 1) - target) < abs(f(code) - target):
         code += 1
-    # vctrl by secant steps (positive Kvco); a band that can't reach the target within
-    # the window gives way to its neighbour
+    # vctrl: a first step by the typical gain, then secant steps (positive Kvco); a band
+    # that can't reach the target within the window gives way to its neighbour
     for band in (code, code - 1 if f(code) < target else code + 1):
         if not 0 <= band <= 31:
             continue
         pts = [(vmid, f(band))]
-        v2 = min(max(vmid + (0.15 if pts[0][1] < target else -0.15), lo), hi)
+        if abs(pts[0][1] / target - 1) < 0.002:
+            return band, vmid, pts[0][1]
+        if pts[0][1] > 0:
+            v2 = vmid + np.log(target / pts[0][1]) / RING_GAIN[case]
+        else:
+            v2 = hi
+        v2 = min(max(v2, lo), hi)
         pts.append((v2, f(band, v2)))
         for _ in range(3):
             (va, fa), (vb, fb) = sorted(pts, key=lambda p: abs(p[1] - target))[:2]
@@ -320,6 +354,33 @@ def find_band(setup, case, target, log):
 
 
 # ---------------------------------------------------------------- step 2: pll_core runs
+# pll_core's blocks that act only on vctrl (forced here), the pump's bias current and the
+# lock flag, with ref held low, cp_en and preset_en low and the supply ideal: the runs
+# leave them out (about 190 of pll_core's 1,310 devices; each time point and the netlist
+# expansion cost less). The pfd stays: it is fdiv's load. The bias block's pump-current
+# output ib_cp then meets the same stand-in as on the ring deck (60 kOhm from vdd for the
+# pump's mirror diode), and inlock gets a 1 GOhm pull-down: neither node floats.
+OFF_PATH = ("cp", "lpf", "preset", "lockdet")
+# the nets the divider's figures read or load: a block left out may not touch them
+DIV_NETS = ({f"ph{i}" for i in range(8)} | {f"o{i}{s}" for i in range(4) for s in "pn"} |
+            {"vbp", "vbn", "ib_rep", "clk_sw", "tc", "fdiv", "k0", "k1", "k2", "rstb",
+             "clk_out", "n0", "n1", "n2", "n3", "n4"})
+
+
+def divider_core(folder):
+    """circuits/pll_core.spice less the instances of OFF_PATH, with the ib_cp stand-in,
+    written to `folder` (each run's own: the runs go side by side). Fails if a dropped
+    instance touches DIV_NETS."""
+    head, out, tail = pll_core_less(OFF_PATH, DIV_NETS, "the runs")
+    out[-1:-1] = ["* the pump's mirror diode stands in as 60 kOhm (10 uA -> 0.6 V), as on "
+                  "the ring deck", "rcp_standin vdd ib_cp 60k"]
+    path = folder / "divider_core.spice"
+    path.write_text("* generated by benches/divider.py: circuits/pll_core.spice without "
+                    + ", ".join(OFF_PATH) + "\n" + "\n".join(head + out + tail)
+                    + "\n")
+    return path
+
+
 def flop_ics(setup, out_net, value):
     """.ic entries that set the selector flop whose q or qb is `out_net` to hold
     out_net = value: its output ports and master and slave nodes, whichever polarity
@@ -363,7 +424,9 @@ def core_deck(setup, case, band, vctrl, t_period, tmax):
     n, k_seq = c["n"], c["k_seq"]
     vdd = "{vdd}"
     edges, changes = schedule(k_seq, t_period, n)
-    tstop = edges[-1] + 3 * t_period + 0.015 * edges[-1]
+    # one ring period past the last predicted fdiv rise, and 1.5% of the run for the
+    # ring in pll_core running slower than on the ring deck (before 2026-12-21: 3 periods)
+    tstop = edges[-1] + t_period + 0.015 * edges[-1]
     # k bits: PWL with 200 ps edges, through the kit buffers
     kpwl = []
     for b in range(3):
@@ -393,12 +456,15 @@ def core_deck(setup, case, band, vctrl, t_period, tmax):
              ["v(xpll.clk_sw)", "v(fdiv)", "v(xpll.tc)", "v(k0)", "v(k1)", "v(k2)"] +
              [f"v(xpll.xsel.{x})" for x in
               ("a0", "a0b", "a1", "a1b", "a2", "a2b", "m0", "m1", "m2")])
+    # every pin that the runs' core uses through a kit buffer; cp_en, preset_en and
+    # i0..i3 reach only the blocks left out (OFF_PATH): plain sources
     bits = (bit_sources("rstb", 1, 1) + bit_sources("en", 1, 1) + bit_sources("ref", 0, 1) +
-            bit_sources("cpen", 0, 1) + bit_sources("pre", 0, 1) + bit_sources("n", n, 5) +
-            bit_sources("b", band, 5) + bit_sources("i", 0, 4) + "\n".join(kpwl))
+            "vcpen0 cpen0 0 0\nvpre0 pre0 0 0\n" + bit_sources("n", n, 5) +
+            bit_sources("b", band, 5) + "".join(f"vi{b} i{b} 0 0\n" for b in range(4)) +
+            "\n".join(kpwl))
     save = " ".join(nodes)
     deck = f"""divider bench: pll_core open loop, case {case}, N = {n}, band {band}, vctrl = {vctrl:.4f} V
-{setup.includes()}
+{setup.includes(divider_core(setup.workdir / f"core_{case}"))}
 {DRIVERS}
 * pll_core's supply; the drivers have their own
 vvdd vdd 0 {vdd}
@@ -412,6 +478,8 @@ xpll vdd 0 ref0 rstb0 en0 n0 n1 n2 n3 n4 k0 k1 k2 b0 b1 b2 b3 b4 i0 i1 i2 i3 cpe
 cclk clk_out 0 250f
 cfdiv fdiv 0 2f
 cinl inlock 0 2f
+* inlock's driver (lockdet) is left out: a 1 GOhm pull-down holds it
+rinl inlock 0 1e9
 {ic_lines}.options method=trap klu
 .save {save}
 .control

@@ -24,8 +24,9 @@ preset_en) through sky130_fd_sc_hd__buf_2, each from a source with 300 ps edges 
 a short wire (100 Ohm, 2 x 5 fF); clk_out carries 250 fF, fdiv the clock pin and inlock
 the data pin of a sky130_fd_sc_hd__dfxtp_1 (the logic's first flip-flops; the latter
 clocked by ref). Drivers and loads have their own supply: power_mw is pll_core's alone.
-Trap integration; the maximum step is T/50 of the 800 MHz ring (25 ps), and 12.5 ps for
-the ring-rate runs at ff, where it halves Newton's iterations (TMAX_FF).
+Trap integration; the maximum step is T/50 of the 800 MHz ring (25 ps); at ff 12.5 ps for
+the ring deck and pll_core, where it halves Newton's iterations (TMAX_FF), and 10 ps for
+the search deck, where it takes a fifth fewer than 12.5 ps (TMAX_FF_SEARCH).
 
 Cost decides the form (design review F8 and R7, docs/cost.md): the specification's two
 runs in place of the whole-transistor closed loop, each figure naming its run. No
@@ -52,9 +53,14 @@ in-core ring run and no pre-run.
               the TABLE_STEP grid from 0.1 V below the lower of vdd/2 and its target's
               vctrl to 0.1 V above the higher (the tuning table of run settle), and each
               run ten's starting vctrl in its band (the point where run ten runs). The
-              search deck differs from it by the phases' loads alone (0.02% at tt).
+              search deck differs from it by the phases' loads and at ff by its step
+              as well (the ring deck against the search deck at vdd/2 in the chosen band,
+              2026-12-21: +0.14% at tt, +0.22% at ss, -0.015% at ff).
     ten       (16 + 0) and ten_frac (15 + 7/8): every block as transistors, started in
-              lock (vctrl and the filter's C1 at the target's vctrl, no preset), ref
+              lock (vctrl and the filter's C1 at the target's vctrl, no preset; n is
+              N_RESET = 8 until T_START, so that the counter, which loads n in reset,
+              gives its first fdiv edge 8 ring periods after rstb, about 12 ns, and
+              loads N on it), ref
               leading fdiv by PHASE_TEN at the first comparison, TEN_COMPARISONS
               comparisons. Count: every fdiv period is N + k/8 ring periods within 1/16
               (the ring's frequency a line through clk_out's edges from one fdiv period
@@ -134,6 +140,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+from waveforms import read_raw  # noqa: E402
+from run_deck import instances as instance_lines  # noqa: E402
 
 CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
          "lpf", "preset", "lockdet", "outbuf"]
@@ -150,13 +158,22 @@ TMAX_FF = TMAX / 2     # ... of the ring-rate runs at ff: there (-40 C) the edge
                        # that 25 ps steps cost twice the Newton iterations of 12.5 ps steps
                        # (ring deck 12986 against 5792 over 15 ns, pll_core 20862 against
                        # 11327 over 30 ns); at tt 12.5 ps costs 1.5 times more, and run
-                       # settle (no ring-rate signal) is cheapest at 25 ps at tt and ff
+                       # settle (no ring-rate signal) is cheapest at 25 ps at tt and ff.
+                       # pll_core at ff over 30 ns: 12364 iterations at 12.5 ps, 13991 at
+                       # 10 ps, 24619 at 16.7 ps (the ring deck 11125 at 12.5, 12688 at 10)
+TMAX_FF_SEARCH = TMAX / 2.5  # ... of the search deck at ff (no loads on the phases): 10 ps
+                       # steps take 6200-6800 iterations a run in every band, none rejected,
+                       # where 12.5 ps take 6100-11000 (rejected steps at the phase buffers'
+                       # edges); its frequencies 0.004-0.025% above 12.5 ps's
 TARGET = (16, 0)       # run settle, run ten and the power: 800 MHz
 TARGET_FRAC = (15, 7)  # run ten_frac: 15 + 7/8, 793.75 MHz, seven advances a cycle (R2)
 PHASE0 = 1e-9          # run settle: ref leads fdiv by this at the first comparison
 PHASE_TEN = 200e-12    # run ten: ref leads fdiv by this at the first comparison
 T_RSTB = 2e-9          # rstb low until here
 T_START = 5e-9         # ref is placed from the first fdiv edge after this
+N_RESET = 8            # runs ten: n until T_START (the counter loads it in reset, so the
+                       # first fdiv edge comes 8 ring periods after rstb rather than N),
+                       # then N: loaded on that edge, it gives the first comparison's cycle
 EDGE = 300e-12         # edges of every stimulus source (into the kit cells)
 LOCK_BAND = 50e-12     # lock: within 50 ps of the settled phase error
 HOLD = 0.5e-6          # ... held at least this long to the end of the run
@@ -263,24 +280,15 @@ def window_mean(t, v, t0, t1):
 
 
 # ---------------------------------------------------------------- ngspice plumbing
-def read_raw(path):
-    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
-    data = pathlib.Path(path).read_bytes()
-    k = data.index(b"Binary:\n")
-    head = data[:k].decode(errors="replace").splitlines()
-    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
-    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
-    iv = head.index("Variables:")
-    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
-    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    npts = len(arr) // nvar
-    arr = arr[:npts * nvar].reshape(npts, nvar)
-    return {n: arr[:, j] for j, n in enumerate(names)}
 
 
 ERROR_RE = re.compile(r"^\s*(Error|error)\b.*$|Timestep too small.*$|could not find.*$"
                       r"|singular matrix.*$|^.*aborted.*$|^.*out of memory.*$"
                       r"|^.*simulation not started.*$|^Warning: No job.*$", re.M)
+
+# what ngspice prints when it refuses a deck at load
+LOAD_BAD = re.compile(r"error|not found|could not|unknown subckt|too (few|many)|line no\.|"
+                      r"please check|y/n", re.I)
 
 
 class Session:
@@ -307,7 +315,15 @@ class Session:
         self.open = True
         Session.alive.append(self)
         try:
-            self.cmd("set num_threads=1", "set noaskquit", "set filetype=binary")
+            # the deck's load: setcirc lists the circuit when ngspice took it
+            text = self.cmd("set num_threads=1", "set noaskquit", "set filetype=binary",
+                            "setcirc")
+            head = text.split("List of circuits loaded")[0].splitlines()
+            bad = [l.strip() for l in head   # the deck's title lines are not the load's
+                   if LOAD_BAD.search(l) and not l.startswith("Circuit:")]
+            if "List of circuits loaded" not in text or bad:
+                raise RuntimeError(f"{name}: ngspice did not load {name}.sp: " +
+                                   " | ".join(bad or text.splitlines()[-8:]))
         except RuntimeError:
             self.close(check=False)
             raise
@@ -397,7 +413,7 @@ class Setup:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             import tomllib
-            from run_deck import header
+            from run_deck import header, mismatch_header
             corner = args.corner or "tt"
             limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
             corners = {c["name"]: c for c in limits["corner"]}
@@ -411,10 +427,7 @@ class Setup:
             self.workdir.mkdir(parents=True, exist_ok=True)
             head = header(corners[corner])
             if args.seed is not None:
-                head = head.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-                head = head.replace(".option seed=1", f".option seed={args.seed}")
-                if f".option seed={args.seed}" not in head or "MC_MM_SWITCH=1" not in head:
-                    sys.exit("drumbeat: cannot set the mismatch seed in the header")
+                head = mismatch_header(head, args.seed, "drumbeat")
             (self.workdir / "header.spice").write_text(head)
             self.behav = self.behav_cells(args.behav)
             parts = []
@@ -427,9 +440,14 @@ class Setup:
             self.base = "\n".join(parts)
             self.header = str(self.workdir / "header.spice")
         self.tmax_ring = TMAX_FF if self.process == "ff" else TMAX
+        self.tmax_search = TMAX_FF_SEARCH if self.process == "ff" else TMAX
         if not pathlib.Path(STDCELLS).exists():
             sys.exit(f"drumbeat: missing the kit's standard cells {STDCELLS}")
-        (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
+        # interactive unset: a deck that ngspice refuses at load ends the session with its
+        # error where ngspice would ask "Run Spice anyway? y/n" and read the commands sent
+        # meanwhile as answers (Session checks the load)
+        (self.workdir / ".spiceinit").write_text("set num_threads=1\nunset interactive\n"
+                                                 "set noaskquit\n")
         self.netlist = str(self.workdir / "cells.spice")
         pathlib.Path(self.netlist).write_text(self.base + "\n")
         self.core = str(ROOT / "circuits" / "pll_core.spice")
@@ -584,10 +602,17 @@ def driver(net, source, cell="sky130_fd_sc_hd__buf_2", used=None):
             f"xw_{net} {net}_d {net} drumbeat_wire\n")
 
 
-def code_drivers(prefix, value, nbits, used=None):
-    """Static code bits through kit buffers: prefix0 = LSB."""
-    return "".join(driver(f"{prefix}{b}", "{vdd}" if (value >> b) & 1 else "0", used=used)
-                   for b in range(nbits))
+def code_drivers(prefix, value, nbits, used=None, start=None):
+    """Code bits through kit buffers: prefix0 = LSB. Static at value; or with start =
+    (value0, t): value0 until t, then value (each changing bit one EDGE ramp)."""
+    out = []
+    for b in range(nbits):
+        lvl = "{vdd}" if (value >> b) & 1 else "0"
+        if start is not None and ((start[0] ^ value) >> b) & 1:
+            lvl0 = "{vdd}" if (start[0] >> b) & 1 else "0"
+            lvl = f"pwl(0 {lvl0} {start[1]} {lvl0} {start[1] + EDGE} {lvl})"
+        out.append(driver(f"{prefix}{b}", lvl, used=used))
+    return "".join(out)
 
 
 # ---------------------------------------------------------------- step 1: the ring deck
@@ -596,13 +621,15 @@ class RingDeck:
     loaded: the ring deck proper, pll_core's ring side with every load that pll_core
     hangs on the ring and the phases (ring_deck_lines); else the search deck: bias,
     replica, ring and the four phase buffers alone (the phases' loads move the ring by
-    about 0.01%: band choice, Kvco and run ten's start do not need them, and at ff they
-    cost twice the time). Each run is t_run long, the frequency from ph0's edges after
-    t_from; the .ic kick of every loop deck starts the ring."""
+    -0.015% to +0.22% (ff, tt, ss, 2026-12-21): band choice and Kvco do not need them,
+    run ten's start is that far from lock, and at ff they cost twice the time). Each run
+    is t_run long (max step self.tmax), the frequency from ph0's edges after t_from; the
+    .ic kick of every loop deck starts the ring."""
 
     def __init__(self, setup, log, loaded, name, t_run, t_from):
         self.setup, self.log, self.name = setup, log, name
         self.t_run, self.t_from = t_run, t_from
+        self.tmax = setup.tmax_ring if loaded else setup.tmax_search
         if loaded:
             lines, self.desc = ring_deck_lines(setup)
         else:
@@ -635,7 +662,7 @@ class RingDeck:
         key = (band, round(off, 6))
         if key in self.points:
             return self.points[key]
-        vdd, tmax = self.setup.vdd, self.setup.tmax_ring
+        vdd, tmax = self.setup.vdd, self.tmax
         t0 = time.time()
         self.runs += 1
         name = f"{self.name}_{self.runs}"
@@ -733,15 +760,7 @@ def settle_core(setup, table_v, table_f, n_eff):
     ports, _ = pll_core_instances()
     phases = {f"ph{p}" for p in range(1, 8)}
     out, dropped, used, idle = [], [], set(), []
-    lines = core.splitlines()
-    i = 0
-    while i < len(lines):
-        inst = [lines[i]]
-        while i + 1 < len(lines) and lines[i + 1].startswith("+"):
-            i += 1
-            inst.append(lines[i])
-        i += 1
-        words = " ".join(x.lstrip("+") for x in inst).split("$")[0].split()
+    for inst, words in instance_lines(core.splitlines()):
         if words and words[0].lower().startswith("x") and words[-1].lower() in SETTLE_BEHAV:
             dropped.append(words[-1].lower())
             continue
@@ -806,7 +825,8 @@ def loop_deck(setup, core, n, k, band, icp, preset, ic_vctrl, save, used=None):
     bits = (driver("rstb", f"pwl(0 0 {T_RSTB} 0 {T_RSTB + EDGE} {v})", used=used) +
             driver("cp_en", f"pulse(0 {v} 1 {EDGE} {EDGE} 1 2)", used=used) +
             driver("preset_en", pre, used=used) + driver("en", v, used=used) +
-            code_drivers("n", n, 5, used) + code_drivers("k", k, 3, used) +
+            code_drivers("n", n, 5, used, None if ic_vctrl is None else (N_RESET, T_START)) +
+            code_drivers("k", k, 3, used) +
             code_drivers("b", band, 5, used) + code_drivers("i", icp, 4, used))
     return f"""drumbeat loop bench: pll_core, N = {n}, k = {k}, band {band}, pump code {icp}
 {setup.includes(core)}{WIRE}
@@ -844,7 +864,7 @@ def closed_loop(setup, name, core, n, k, band, icp, phase0, after, log, preset,
     ends at the first check, every SETTLE_CHECK, where done(t_close, data so far) is
     true (run settle). plan: a function that waits for the band search and returns
     (band, pump code, starting vctrl), or None to give up; the session is loaded with
-    placeholders meanwhile (its parse and set-up, about a minute, overlap the search)
+    placeholders meanwhile (its parse and set-up, 80-150 s, overlap the search)
     and set by alter. Returns its waveforms, edges and phase errors."""
     ring = used is None
     probe = ("v(clk_out)",) if ring else ("v(xpll.xvcodiv.phi)", "v(xpll.xvcodiv.fhz)")
@@ -876,7 +896,9 @@ def next_fdiv(d, t_a, t_close, n, k, ring):
     """fdiv's next rising edge after t_a, predicted from the data so far. The divider's
     cycle is n + k/8 ring periods, so tB is where the ring's phase has gone on by that
     much from t_a. The ring's phase is clk_out's edge count, a straight line fitted over
-    the edges from t_a - 10 ns to the closing (at t_a + 5 ns); with k = 0 a second line
+    the edges from t_a - 5 ns to the closing (at t_a + 5 ns; in runs ten t_a comes about
+    10 ns after rstb, and the ring's first few ns after its start are slower); with k = 0
+    a second line
     over the edges from 2 ns after the closing to now takes in how the closing moved
     vctrl. With k > 0 the selector's switching shifts ph0's edges by tens of ps (its
     load changes), too much for the few edges after the closing: the first line alone
@@ -888,7 +910,7 @@ def next_fdiv(d, t_a, t_close, n, k, ring):
         return t[-1] + (np.interp(t_a, t, phi) + 1 - phi[-1]) / fhz[-1]
     e = rising_edges(t, d["v(clk_out)"], np.max(d["v(clk_out)"]) / 2)
     idx = np.arange(len(e))
-    before = (e >= t_a - 10e-9) & (e <= t_close)
+    before = (e >= t_a - 5e-9) & (e <= t_close)
     after = e >= t_close + 2e-9
     if before.sum() < 6 or (k == 0 and after.sum() < 4):
         raise RuntimeError("too few clk_out edges around the first fdiv edge")
@@ -1180,7 +1202,7 @@ def two_runs(setup, figures, record, log):
     # starting vctrl
     search = RingDeck(setup, log, False, "search", T_SEARCH, T_SEARCH_FROM)
     log(f"search deck: {search.desc}; bits and en through sky130_fd_sc_hd__buf_2; "
-        f"max step {setup.tmax_ring * 1e12:.1f} ps")
+        f"max step {setup.tmax_search * 1e12:.1f} ps")
     plan, ready = {}, threading.Event()
 
     def plan_of(name):
@@ -1229,7 +1251,8 @@ def two_runs(setup, figures, record, log):
                ("kvco_frac_mhz_per_v", f"{plan['ten_frac'][1] / 1e6:.2f}"),
                ("pump_code_frac", plan["ten_frac"][2])]
     ring = RingDeck(setup, log, True, "ring", T_RING, T_RING_FROM)
-    log(f"ring deck: {ring.desc}; bits and en through sky130_fd_sc_hd__buf_2")
+    log(f"ring deck: {ring.desc}; bits and en through sky130_fd_sc_hd__buf_2; max step "
+        f"{setup.tmax_ring * 1e12:.1f} ps")
 
     # meanwhile the ring deck: the table of run settle's band and each run ten's start
     d_lock = plan["ten"][3] - vdd / 2
@@ -1244,7 +1267,8 @@ def two_runs(setup, figures, record, log):
     record.append(("ring_seconds", f"{ring.close():.0f}"))
     f_s, f_r = search.points[(band, 0.0)], ring.points[(band, 0.0)]
     log(f"band {band} at vdd/2: search deck {f_s / 1e6:.3f} MHz, ring deck "
-        f"{f_r / 1e6:.3f} MHz ({(f_r / f_s - 1) * 100:+.4f} %: the phases' loads)")
+        f"{f_r / 1e6:.3f} MHz ({(f_r / f_s - 1) * 100:+.4f} %: the phases' loads" +
+        (", and the decks' steps" if setup.tmax_search != setup.tmax_ring else "") + ")")
     tv, tf = ring.table(band)
     log(f"band {band} tuning (ring deck): " + ", ".join(
         f"{v:.4f} V {f / 1e6:.3f}" for v, f in zip(tv, tf)) + " MHz")

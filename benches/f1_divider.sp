@@ -21,12 +21,23 @@ f1_divider: phase-switching divider (selector + counter as transistors), design 
 * Prints one comment line per case and the totals
 *   count_errors = (periods off by more than T/16 or missing, all cases)
 *   min_pulse_ps = (narrowest clk_sw pulse, all cases; 0 when not measured)
-* Cost: about 190 ring periods (420 ns) of ~560 devices: 9.4 (ss), 11.5 (tt) and
-* 11.7 (ff) minutes on a shared machine (load 2-13). With three cycles a k
-* (1.1 us) it took 23.5 minutes at ss.
+* Parts (design review R7): benches/run_deck.py runs the three runs side by side,
+* one ngspice process each (part K = run K, set by .param part of part.spice, so
+* that each process parses the netlist once), and joins their figures
+* (count_errors summed, min_pulse_ps the least); part 0 runs the three in turn.
+* Cost: about 212 ring periods (429 ns) of ~560 devices, where every phase edge
+* is a breakpoint of the simulator (the time steps follow the edges, not the max
+* step). As one process (Sparse 1.3, 2026-12-21, load 1-11): 744 (tt), 641 (ss),
+* 913 (ff) CPU s. In parts with KLU (2026-12-21): 717, 578, 853 CPU s; 290 s (tt,
+* load 6), 252 s (ss, load 8) and 387 s (ff, load 7) wall, set by part 2 (the
+* 400 MHz run at N = 8, 80 periods). With three cycles a k (1.1 us) it took 23.5
+* minutes at ss.
 * Run: python3 benches/run_deck.py benches/f1_divider.sp --corner tt --out DIR
 .include header.spice
 .include cells.spice
+* which run this process makes (written by benches/run_deck.py; 0 = all three)
+.include part.spice
+.csparam part={part}
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * drivers (design review R5): a kit cell and a short wire (about 100 um of
@@ -42,7 +53,9 @@ rw mid out 100
 cw out vss 10f
 .ends drv_bit
 
-.param tp=1.25n tr=200p nn=8 ncy=1
+* the run's period and N: part 1 (and part 0's first run) 1.25 ns, N = 8; part 2
+* 2.5 ns, N = 8; part 3 2.5 ns, N = 15
+.param tp={part >= 2 ? 2.5n : 1.25n} tr=200p nn={part == 3 ? 15 : 8} ncy=1
 * N's bits from nn (CMOS levels)
 .param nb0={nn-2*floor(nn/2)} nb1={floor(nn/2)-2*floor(nn/4)} nb2={floor(nn/4)-2*floor(nn/8)}
 .param nb3={floor(nn/8)-2*floor(nn/16)} nb4={floor(nn/16)-2*floor(nn/32)}
@@ -136,6 +149,13 @@ xcnt vdd 0 clk_sw n0 n1 n2 n3 n4 rstb fdiv tc counter
 * wire load on clk_sw and fdiv until drawn
 cw1 clk_sw 0 10f
 cw2 fdiv 0 10f
+* KLU in place of Sparse 1.3: factor and solve take half as long (60 ns of the
+* 400 MHz run at ff: 11% less analysis time, the same fdiv edges to 1e-14 s). Over
+* the whole runs (2026-12-21): at tt every case's periods and narrowest pulse the
+* same to the printed digit, and at ss; at ff the 800 MHz run's the same, the
+* 400 MHz runs' periods within 0.004 T (9 ps, where T/16 is 156 ps) and pulses within
+* 7 ps (round-off parts the step sequences); count_errors and min_pulse_ps the same
+.options klu
 
 .control
 set num_threads=1
@@ -148,15 +168,24 @@ let ncy = 1
 compose tpl values 1.25e-9 2.5e-9 2.5e-9
 compose nl values 8 8 15
 compose sl values 8 8 2
+* part 0: the three runs in turn (the netlist is parsed with the first's
+* values); part K: run K alone, with its values already in the netlist
 let i = 0
-while i < length(tpl)
+let iend = length(tpl)
+if part gt 0
+  let i = part - 1
+  let iend = part
+end
+while i < iend
   let tpv = tpl[i]
   let nv = nl[i]
   let nseg = sl[i]
-  alterparam tp = $&tpv
-  alterparam nn = $&nv
-  alterparam ncy = $&ncy
-  reset
+  if (part eq 0) and (i gt 0)
+    alterparam tp = $&tpv
+    alterparam nn = $&nv
+    alterparam ncy = $&ncy
+    reset
+  end
   save fdiv clk_sw vdd
   * expected end: first fdiv edge + ncy cycles per segment, plus margin
   let tstop = nv + 5

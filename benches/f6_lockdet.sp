@@ -22,8 +22,26 @@
 * up - dn width per ps of error at the pins, +-10 ps at the sources: 1 = no dead
 * zone), p_lockdet_uw,
 * p_pfd_uw (at zero error), pin_skew_ps (fb - ref at the pins, zero offset).
+* fb's offset is set by alter on its source between runs (no re-parse of the
+* netlist), its delay written out to 0.01 fs and read back (a delay not set is a
+* failed measure). Only what is measured is saved.
+* Parts (benches/run_deck.py runs them side by side, one ngspice process each, and
+* joins their figures; the part is .param part of part.spice, 0 = all in one):
+* part 1 the fixed cases and the dead zone, part 2 the lag threshold's bisection,
+* part 3 the lead threshold's. Parts 2 and 3 print the ends of the bisection's
+* last bracket at the source (window_lag_lo_ps, _hi_ps, window_lead_lo_ps, _hi_ps;
+* 0 when not found); the runner takes their mean and moves it to the pins with
+* part 1's pin_skew_ps, and prints 0 when they are 0 or part 1's lockdet_errors is
+* 99 (as this deck does when run as one part).
+* Cost (2026-12-21): in parts 108 s (tt, load 5), 165 s (ss, load 8) and 134 s (ff,
+* load 6) wall, 275 / 307 / 295 CPU s; as one process (part 0) 281 CPU s at tt
+* (load 6), where the deck before its parts, with alterparam and reset before each
+* run, took 368 CPU s (load 7-11).
 .include header.spice
 .include cells.spice
+* which part of the bench this process runs (written by benches/run_deck.py)
+.include part.spice
+.csparam part={part}
 * the pump, when the bench's cells do not list it (a listed cp comes first in
 * cells.spice, and this copy is then ignored with a redefinition warning)
 .include $ROOT/circuits/cp.spice
@@ -67,6 +85,7 @@ iib ib 0 10u
 vout out 0 {vdd/2}
 xcp vddc 0 up upb dn dnb i0 i1 i2 i3 ib cpen out cp
 xld vddl 0 ref up dn inlock lockdet
+.save v(ref) v(fb) v(up) v(dn) v(inlock) i(vddl) i(vddp)
 .control
 set num_threads=1
 set errs = 0
@@ -75,10 +94,41 @@ set skewv = 0
 let vd = @vdd[dc]
 let vh = vd/2
 set vhv = "$&vh"
-* ---- fixed cases
+set dot = "."
+set psuf = "p"
+set fbbad = 0
+* ---- fixed cases (part 1)
+if (part eq 0) or (part eq 1)
 foreach o 0 60e-12 -60e-12 2e-9 -2e-9
-  alterparam off=$o
-  reset
+  * fb's delay 5 ns + offset + 0.1234 ps, written out to 0.01 fs for alter
+  * (no re-parse of the netlist; $&x alone would keep six digits), then read back
+  let tdu = floor((5e-9 + ($o) + 0.1234e-12)*1e17 + 0.5)
+  let tdh = floor(tdu/1e5)
+  let tdl = tdu - tdh*1e5
+  set tdhs = "$&tdh"
+  set tdls = "$&tdl"
+  set pad = ""
+  if tdl lt 10000
+    set pad = "0"
+  end
+  if tdl lt 1000
+    set pad = "00"
+  end
+  if tdl lt 100
+    set pad = "000"
+  end
+  if tdl lt 10
+    set pad = "0000"
+  end
+  set tdfs = "$tdhs$dot$pad$tdls$psuf"
+  alter @vfb[pulse] = [ 0 $&vd $tdfs 300p 300p 9.7n 20n ]
+  let fbp = @vfb[pulse]
+  let tdw = 5e-9 + ($o) + 0.1234e-12
+  if abs(fbp[2] - tdw) gt 1e-20
+    set bad = 1
+    set fbbad = 1
+    echo "* fb's delay not set: $tdfs for offset $o"
+  end
   tran 5p 60n 0 25p
   let il3 = -1
   let il2 = -1
@@ -141,11 +191,38 @@ end
 echo "lockdet_errors = $errs"
 * ---- dead zone: up - dn width against error at +-10 ps at the source (the gain
 * per ps of error at the pins; max step 10 ps here, 25 ps elsewhere: the thresholds
-* moved by under 0.1 ps from a 5 ps step)
+* moved by under 0.1 ps from a 5 ps step); the third pulses end before 47 ns
 foreach o 10e-12 -10e-12
-  alterparam off=$o
-  reset
-  tran 5p 60n 0 10p
+  * fb's delay 5 ns + offset + 0.1234 ps, written out to 0.01 fs for alter
+  * (no re-parse of the netlist; $&x alone would keep six digits), then read back
+  let tdu = floor((5e-9 + ($o) + 0.1234e-12)*1e17 + 0.5)
+  let tdh = floor(tdu/1e5)
+  let tdl = tdu - tdh*1e5
+  set tdhs = "$&tdh"
+  set tdls = "$&tdl"
+  set pad = ""
+  if tdl lt 10000
+    set pad = "0"
+  end
+  if tdl lt 1000
+    set pad = "00"
+  end
+  if tdl lt 100
+    set pad = "000"
+  end
+  if tdl lt 10
+    set pad = "0000"
+  end
+  set tdfs = "$tdhs$dot$pad$tdls$psuf"
+  alter @vfb[pulse] = [ 0 $&vd $tdfs 300p 300p 9.7n 20n ]
+  let fbp = @vfb[pulse]
+  let tdw = 5e-9 + ($o) + 0.1234e-12
+  if abs(fbp[2] - tdw) gt 1e-20
+    set bad = 1
+    set fbbad = 1
+    echo "* fb's delay not set: $tdfs for offset $o"
+  end
+  tran 5p 48n 0 10p
   let wu = 0
   let wd = 0
   meas tran wu trig v(up) val=$vhv rise=3 targ v(up) val=$vhv fall=3
@@ -154,16 +231,22 @@ foreach o 10e-12 -10e-12
   if wu = 0
     let g = -1
   end
+  if $fbbad gt 0
+    let g = -1
+  end
   if $o gt 0
     echo "pfd_dz_gain_lag = $&g"
   else
     echo "pfd_dz_gain_lead = $&g"
   end
 end
+end
 * ---- thresholds: bisection on |offset| at the source in 0 .. 1 ns, each sign
 * (2 ps resolution; the second cycle's inlock), then moved to the pins by the
 * skew. Loop state is kept in variables.
 foreach sgn 1 -1
+  let dopart = (part eq 0) or ((part eq 2) and ($sgn gt 0)) or ((part eq 3) and ($sgn lt 0))
+  if dopart
   set lo = 0
   set hi = 1e-9
   foreach it 1 2 3 4 5 6 7 8 9
@@ -171,8 +254,35 @@ foreach sgn 1 -1
     let om = $sgn*mid
     set midv = "$&mid"
     set omv = "$&om"
-    alterparam off=$omv
-    reset
+    * fb's delay 5 ns + offset + 0.1234 ps, written out to 0.01 fs for alter
+    * (no re-parse of the netlist; $&x alone would keep six digits), then read back
+    let tdu = floor((5e-9 + ($omv) + 0.1234e-12)*1e17 + 0.5)
+    let tdh = floor(tdu/1e5)
+    let tdl = tdu - tdh*1e5
+    set tdhs = "$&tdh"
+    set tdls = "$&tdl"
+    set pad = ""
+    if tdl lt 10000
+      set pad = "0"
+    end
+    if tdl lt 1000
+      set pad = "00"
+    end
+    if tdl lt 100
+      set pad = "000"
+    end
+    if tdl lt 10
+      set pad = "0000"
+    end
+    set tdfs = "$tdhs$dot$pad$tdls$psuf"
+    alter @vfb[pulse] = [ 0 $&vd $tdfs 300p 300p 9.7n 20n ]
+    let fbp = @vfb[pulse]
+    let tdw = 5e-9 + ($omv) + 0.1234e-12
+    if abs(fbp[2] - tdw) gt 1e-20
+      set bad = 1
+      set fbbad = 1
+      echo "* fb's delay not set: $tdfs for offset $omv"
+    end
     tran 5p 42n 0 25p
     let il2 = -1
     meas tran il2 find v(inlock) at=39n
@@ -185,7 +295,8 @@ foreach sgn 1 -1
       set hi = "$midv"
     end
   end
-  * at the pins: fb's pin offset is the source's plus the skew
+  * at the pins: fb's pin offset is the source's plus the skew (in parts 2 and 3
+  * the skew is part 1's, added by the runner)
   let thr = (($lo + $hi)/2 + $sgn*$skewv)*1e12
   if $lo eq 0
     let thr = 0
@@ -196,10 +307,28 @@ foreach sgn 1 -1
   if $bad gt 0
     let thr = 0
   end
-  if $sgn gt 0
-    echo "window_lag_ps = $&thr"
+  if part gt 0
+    * the bracket's ends (each of six digits, so printed whole); 0 when not found
+    let blo = $lo*1e12
+    let bhi = $hi*1e12
+    if thr eq 0
+      let blo = 0
+      let bhi = 0
+    end
+    if $sgn gt 0
+      echo "window_lag_lo_ps = $&blo"
+      echo "window_lag_hi_ps = $&bhi"
+    else
+      echo "window_lead_lo_ps = $&blo"
+      echo "window_lead_hi_ps = $&bhi"
+    end
   else
-    echo "window_lead_ps = $&thr"
+    if $sgn gt 0
+      echo "window_lag_ps = $&thr"
+    else
+      echo "window_lead_ps = $&thr"
+    end
+  end
   end
 end
 .endc

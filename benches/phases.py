@@ -17,10 +17,15 @@ Steps:
  1. Band and vctrl (benches/phases_ring.sp, one ngspice session): bias, replica, ring and
     the four phase buffers, cut from pll_core (ring_core) inside the same frame as the
     main run (benches/phases_frame.sp), so that a mismatch sample draws the same values
-    for these blocks in both decks and the ring starts from the same kick. A binary
-    search over the five band bits at vctrl = vdd/2 (a higher code is slower), the nearer
-    of the last code and the next, then a secant trim of vctrl inside the control window
-    0.45 V .. vdd - 0.45 V until the ring is within 0.2% of 800 MHz.
+    for these blocks in both decks and the ring starts from the same kick. At vctrl =
+    vdd/2 (a higher code is slower) the band a binary search over the five band bits
+    would pick, the largest code at or above 800 MHz or the next if nearer, found by
+    bracketing the code with readings placed where 1/f, straight in the code, reaches
+    1/800 MHz (two or three readings where the binary search took five or six and read
+    one code twice); then vctrl inside the control window 0.45 V .. vdd - 0.45 V
+    until the ring is within 0.2% of 800 MHz: a first trim by a typical gain
+    (d ln f / d vctrl = RING_GAIN), then secant steps. Each reading is 9 ns, the
+    frequency over three periods from 3 ns (benches/phases_ring.sp has the details).
  2. Main run (benches/phases.sp): pll_core with every block that touches a phase, the
     ring or the divider as transistors (phases_core leaves out pfd, cp, lpf, preset and
     lockdet, which act only on vctrl, ref, fdiv, up and dn: vctrl is forced, ref held
@@ -67,6 +72,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+from waveforms import read_raw, crossings  # noqa: E402
+from run_deck import instances, pll_core_block, pll_core_less  # noqa: E402
 
 CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
          "lpf", "preset", "lockdet", "outbuf"]
@@ -74,8 +81,16 @@ F_TARGET = 800e6        # the spacing is specified at 800 MHz
 TOL_SEARCH = 0.002      # step 1 trims vctrl until the ring deck is this close
 TOL_MAIN = 0.01         # the main run's ring must be within 1% of 800 MHz
 TMAX_RING = 25e-12      # step 1's time step (T/50)
-T_RING = 11e-9          # step 1's runs; frequency over three periods from T_RING_FROM,
-T_RING_FROM = 5e-9      # read on the ring's own differential output (o0p - o0n)
+T_RING = 9e-9           # step 1's runs; frequency over three periods from T_RING_FROM,
+T_RING_FROM = 3e-9      # read on the ring's own differential output (o0p - o0n); the ring
+                        # starts within two periods (before 2026-12-21: 11 and 5 ns; band 6
+                        # at tt read from 2.5 to 15 ns moved by under 0.03%)
+RING_FIRST = 6          # step 1's first band reading: the band at tt without mismatch, near
+                        # which the 30 mismatch samples fall; any code gives the same band
+RING_CZERO = 12.5       # step 1: 1/f ~ code + RING_CZERO at vdd/2 (the bank's shape: 12.3
+                        # at tt, about 13 at ff near 800 MHz), for a prediction from one reading
+RING_GAIN = 0.26        # step 1's first trim: d ln f / d vctrl (1/V; 0.25 tt, 0.29 ff near
+                        # 800 MHz); the secant steps after it need no guess
 FAIL = 999.0
 N_DIV, K_DIV = 8, 7     # the divider as in use at 8 + 7/8 (see main's docstring)
 T_RSTB = 7.8e-9         # rstb high from here (benches/phases_frame.sp); the phase buffers'
@@ -95,41 +110,12 @@ PHASE_NETS = {f"ph{i}" for i in range(8)} | {f"o{i}{s}" for i in range(4) for s 
     {"vbp", "vbn", "clk_sw", "tc"}
 
 
-def pll_core_block():
-    """circuits/pll_core.spice split into (lines before its .subckt pll_core, the lines
-    from that .subckt to its .ends, the lines after: other subcircuits it defines)."""
-    lines = (ROOT / "circuits" / "pll_core.spice").read_text().splitlines()
-    low = [x.strip().lower() for x in lines]
-    try:
-        a = next(i for i, x in enumerate(low) if x.startswith(".subckt pll_core"))
-        b = next(i for i, x in enumerate(low) if i > a and x.startswith(".ends"))
-    except StopIteration:
-        raise RuntimeError("circuits/pll_core.spice has no .subckt pll_core ... .ends")
-    return lines[:a], lines[a:b + 1], lines[b + 1:]
 
 
 def phases_core(setup):
     """circuits/pll_core.spice less the instances of OFF_PATH, written to the work folder.
     Fails if a dropped instance touches a phase, the ring or the divider."""
-    head, lines, tail = pll_core_block()
-    out, dropped, i = [], [], 0
-    while i < len(lines):
-        inst = [lines[i]]
-        while i + 1 < len(lines) and lines[i + 1].startswith("+"):
-            i += 1
-            inst.append(lines[i])
-        i += 1
-        words = " ".join(x.lstrip("+") for x in inst).split("$")[0].split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() in OFF_PATH:
-            touch = PHASE_NETS & {w.lower() for w in words[1:-1]}
-            if touch:
-                raise RuntimeError(f"pll_core: {words[0]} ({words[-1]}) touches {sorted(touch)}; "
-                                   "it can't be left out of the phases bench")
-            dropped.append(words[-1].lower())
-            continue
-        out.extend(inst)
-    if sorted(dropped) != sorted(OFF_PATH):
-        raise RuntimeError(f"pll_core: expected one instance each of {OFF_PATH}, found {dropped}")
+    head, out, tail = pll_core_less(OFF_PATH, PHASE_NETS, "the phases bench")
     path = setup.workdir / "phases_core.spice"
     path.write_text("* generated by benches/phases.py: circuits/pll_core.spice without "
                     + ", ".join(OFF_PATH) + "\n" + "\n".join(head + out + tail) + "\n")
@@ -145,14 +131,8 @@ def ring_core(setup):
     both decks draw a mismatch sample's values for them in the same order), and 15 fF on
     each phase for the selector's inputs and outbuf's first stage."""
     head, lines, tail = pll_core_block()
-    out, i, kept, done = [], 0, [], False
-    while i < len(lines):
-        inst = [lines[i]]
-        while i + 1 < len(lines) and lines[i + 1].startswith("+"):
-            i += 1
-            inst.append(lines[i])
-        i += 1
-        words = " ".join(x.lstrip("+") for x in inst).split("$")[0].split()
+    out, kept, done = [], [], False
+    for inst, words in instances(lines):
         if words and words[0].lower().startswith("x"):
             if words[-1].lower() in RING_BLOCKS and not done:
                 kept.append(words[-1].lower())
@@ -188,28 +168,8 @@ def write_frame(setup, band, vctrl, whole):
     return path
 
 
-def read_raw(path):
-    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
-    data = pathlib.Path(path).read_bytes()
-    k = data.index(b"Binary:\n")
-    head = data[:k].decode(errors="replace").splitlines()
-    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
-    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
-    iv = head.index("Variables:")
-    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
-    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    npts = len(arr) // nvar
-    arr = arr[:npts * nvar].reshape(npts, nvar)
-    return {n: arr[:, j] for j, n in enumerate(names)}
 
 
-def crossings(t, v, th, rising=True):
-    """Times where v crosses th (upwards or downwards), linearly interpolated."""
-    if not rising:
-        v = -v
-        th = -th
-    i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
-    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 class Setup:
@@ -226,7 +186,7 @@ class Setup:
             self.seed = os.environ.get("SIGNOFF_SEED") or None
         else:
             import tomllib
-            from run_deck import header
+            from run_deck import header, mismatch_header
             corner = a.corner or "tt"
             limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
             corners = {c["name"]: c for c in limits["corner"]}
@@ -240,10 +200,7 @@ class Setup:
             hdr = header(corners[corner])
             if a.seed is not None:
                 # one mismatch sample: the kit's switch on, ngspice's seed fixed
-                hdr = hdr.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-                hdr = hdr.replace(".option seed=1", f".option seed={a.seed}")
-                if "MC_MM_SWITCH=1" not in hdr or f"seed={a.seed}" not in hdr:
-                    sys.exit("phases: could not write the mismatch header")
+                hdr = mismatch_header(hdr, a.seed, "phases")
             self.header = self.workdir / "header.spice"
             self.header.write_text(hdr)
             self.netlist = self.workdir / "cells.spice"
@@ -294,21 +251,23 @@ def find_band_and_vctrl(setup, log, whole):
     text = run_ngspice(setup, "phases_ring.sp", "ring",
                        {"HEADER": setup.header, "NETLIST": setup.netlist,
                         "CORE": ring_core(setup), "STDCELLS": setup.stdcells,
-                        "FRAME": frame, "TOL": TOL_SEARCH,
+                        "FRAME": frame, "TOL": TOL_SEARCH, "FIRST": RING_FIRST,
+                        "CZERO": RING_CZERO, "GAIN": RING_GAIN,
                         "TMAX": TMAX_RING, "TSTOP": T_RING, "TFROM": T_RING_FROM},
                        # a slow band gives fewer than four edges after TFROM: read as 0 Hz
                        allow=r"^Error: measure +t[ab] +when\(WHEN\) : out of interval$")
     for m in re.finditer(r"^phases_point = (\S+) band (\S+) vctrl (\S+) f (\S+)", text, re.M):
         f = float(m[4])
         log(f"ring deck: band {int(float(m[2])):2d}, vctrl {float(m[3]):.4f} V: " +
-            (f"{f / 1e6:8.2f} MHz" if f > 0 else "fewer than four edges (under about 400 MHz)"))
+            (f"{f / 1e6:8.2f} MHz" if f > 0 else "fewer than four edges (slower than about "
+             f"{4 / (T_RING - T_RING_FROM) / 1e6:.0f} MHz)"))
     got = {k: float(v) for k, v in re.findall(r"^phases_(band|vctrl|fdeck) = (\S+)", text, re.M)}
     if len(got) != 3:
         raise RuntimeError("the band search printed no result")
     band, vctrl, f = int(round(got["band"])), got["vctrl"], got["fdeck"]
     if abs(f / F_TARGET - 1) > TOL_SEARCH:
         raise RuntimeError(f"band {band}: vctrl within 0.45 V .. vdd - 0.45 V does not bring "
-                           f"the ring within {TOL_SEARCH:.1%} of 800 MHz (last {f / 1e6:.2f} "
+                           f"the ring within {TOL_SEARCH:.2%} of 800 MHz (last {f / 1e6:.2f} "
                            f"MHz at {vctrl:.4f} V)")
     return band, vctrl, f
 

@@ -8,16 +8,26 @@ drumbeat-ring phases bench, step 1: the band and vctrl that put the ring at 800 
 * 15 fF on each phase for the selector and outbuf's first stage), so that a mismatch
 * sample draws the same values for these blocks here and in the main run, and the ring
 * starts from the same kick.
-* One session: a binary search over the five band bits at vctrl = vdd/2 (a higher code is
-* slower) for the largest code still at or above 800 MHz, then the nearer of it and the
-* next code, then a secant trim of vctrl within the control window 0.45 V .. vdd - 0.45 V
-* until the ring is within @TOL@ of 800 MHz (at most five trims). Each point is one
-* transient of @TSTOP@ s; the frequency is taken over three periods from @TFROM@ s
-* (the ring starts within two periods), on the ring's own differential output o0p - o0n:
-* the phase buffers' AC-coupled inputs settle for longer after the kick, and a delay that
-* drifts while it is read would bias the frequency (ph0's delay moves by up to 10 ps over
-* three periods in the first 8 ns at ss). A point with fewer edges (a band slower than
-* about 400 MHz, or no oscillation) reads 0 Hz, so the search moves to faster codes.
+* One session. The band: the largest code still at or above 800 MHz at vctrl = vdd/2 (a
+* higher code is slower), then the nearer of it and the next code, as a binary search
+* over the five band bits would pick them, found by bracketing: each reading at vdd/2
+* narrows the bracket (codes at or above 800 MHz below it, slower codes above it), and
+* the next code read is the one where 1/f, straight in the code, reaches 1/800 MHz
+* through the nearest readings on both sides (with one reading only: 1/f taken as
+* proportional to code + @CZERO@, the bank's shape at tt and ff; with none readable,
+* the bracket's middle); it stops when the bracket closes on two neighbouring codes, both
+* read (two or three readings where a binary search takes five or six), starting at code
+* @FIRST@. Then vctrl within the control window 0.45 V .. vdd - 0.45 V until the ring is
+* within @TOL@ of 800 MHz (at most five trims): the first trim moves vctrl by ln(800 MHz / f) / @GAIN@ V
+* (d ln f / d vctrl is about 0.25 /V at tt and 0.29 /V at ff near 800 MHz), the next by
+* secant steps through the last two readings. Each reading is one transient of @TSTOP@ s;
+* the frequency is taken over three periods from @TFROM@ s (the ring starts within two
+* periods: read from 2.5 to 15 ns, band 6 at tt, the frequency moved by under 0.03%), on
+* the ring's own differential output o0p - o0n: the phase buffers' AC-coupled inputs settle
+* for longer after the kick, and a delay that drifts while it is read would bias the
+* frequency (ph0's delay moves by up to 10 ps over three periods in the first 8 ns at ss).
+* A reading with fewer edges (a code slower than about 4 / (@TSTOP@ - @TFROM@) Hz, or no
+* oscillation) reads 0 Hz: slower than 800 MHz.
 .include @HEADER@
 .include @NETLIST@
 .include @CORE@
@@ -35,41 +45,36 @@ setplot new
 set res = $curplot
 let vdd_ = $vddval
 let vmid = vdd_ / 2
-set thr = $&vmid
 let ft = 800e6
 let tol = @TOL@
+let gain = @GAIN@
+let czero = @CZERO@
 let vlo = 0.45
 let vhi = vdd_ - 0.45
-* stage 1: binary search; 2: the accepted code at vdd/2 if not yet read; 3: the next
-* code; 4: the first trim point; 5: secant trims; 6: done
+* fc: each code's reading at vdd/2 (-1: not read); lo: the largest code read at or above
+* 800 MHz (-1: none yet), hi: the smallest code read below it (32: none yet)
+let fc = vector(32) * 0 - 1
+let lo = -1
+let hi = 32
+* stage 1: band readings; 2: trims of vctrl; 3: done
 let stage = 1
-let bit = 16
+let cc = @FIRST@
 let code = 0
 let fcode = 0
-let fnext = -1
 let vp = vmid
 let fp = 0
 let v1 = vmid
 let f1 = 0
 let ntrim = 0
-let cc = 0
 let vc = vmid
 let npt = 0
-while stage < 6
+while stage < 3
   * the point of this pass
-  if stage = 1
-    let cc = code + bit
+  let pass = stage
+  if pass = 1
     let vc = vmid
   end
-  if stage = 2
-    let cc = code
-    let vc = vmid
-  end
-  if stage = 3
-    let cc = code + 1
-    let vc = vmid
-  end
-  if stage >= 4
+  if pass = 2
     let cc = code
     let vc = v1
   end
@@ -107,21 +112,21 @@ while stage < 6
   let f = $fv
   let npt = npt + 1
   echo "phases_point = $&npt band $&cc vctrl $&vc f $&f"
-  * use it (the handlers run from the latest stage down, so a pass moves on only once)
-  if stage >= 4
+  * a trim read: done within the tolerance, after five trims or when it no longer moves;
+  * else the secant step through the last two readings
+  if pass = 2
     let f1 = f
     let ntrim = ntrim + 1
-    let stage = 5
     if abs(f1 / ft - 1) <= tol
-      let stage = 6
+      let stage = 3
     end
     if ntrim >= 5
-      let stage = 6
+      let stage = 3
     end
     if f1 = fp
-      let stage = 6
+      let stage = 3
     end
-    if stage = 5
+    if stage = 2
       let v2 = v1 + (ft - f1) * (v1 - vp) / (f1 - fp)
       if v2 < vlo
         let v2 = vlo
@@ -134,60 +139,84 @@ while stage < 6
       let v1 = v2
     end
   end
-  if stage = 3
-    let fnext = f
-  end
-  if stage = 2
-    let fcode = f
-    let stage = 3
-    if code >= 31
-      let stage = 4
-    end
-  end
-  if stage = 1
+  * a band reading: narrow the bracket, then the next code, or the band once it is closed
+  if pass = 1
+    let fc[cc] = f
     if f >= ft
-      let code = cc
-      let fcode = f
+      if cc > lo
+        let lo = cc
+      end
     else
-      if bit = 1
-        * the last try was code + 1: the next code is read already
-        let fnext = f
+      if cc < hi
+        let hi = cc
       end
     end
-    let bit = floor(bit / 2)
-    if bit < 1
-      let stage = 3
-      if fcode = 0
-        let stage = 2
+    if hi - lo > 1
+      * 1/f straight in the code through the bracket's two ends if both are readable,
+      * else through the one readable reading with 1/f ~ code + czero; else the middle
+      let cp = floor((lo + hi) / 2)
+      let fl = 0
+      let fh = 0
+      if lo >= 0
+        let fl = fc[lo]
       end
-      if code >= 31
-        let stage = 4
+      if hi <= 31
+        let fh = fc[hi]
       end
-    end
-  end
-  * the nearer of the code and the next, once both are read
-  if stage = 3
-    if fnext >= 0
-      if abs(fnext - ft) < abs(fcode - ft)
-        let code = code + 1
-        let fcode = fnext
-      end
-      let stage = 4
-    end
-  end
-  * entering the trims: the first point moves 0.1 V toward the target from vdd/2
-  if stage = 4
-    let vp = vmid
-    let fp = fcode
-    let f1 = fcode
-    let v1 = vmid
-    if abs(fcode / ft - 1) <= tol
-      let stage = 6
-    else
-      if fcode < ft
-        let v1 = vmid + 0.1
+      if fl > 0
+        let cp = (lo + czero) * fl / ft - czero
+        if fh > 0
+          let cp = lo + (1 / ft - 1 / fl) * (hi - lo) / (1 / fh - 1 / fl)
+        end
       else
-        let v1 = vmid - 0.1
+        if fh > 0
+          let cp = (hi + czero) * fh / ft - czero
+        end
+      end
+      let cc = floor(cp)
+      if cc <= lo
+        let cc = lo + 1
+      end
+      if cc >= hi
+        let cc = hi - 1
+      end
+    else
+      * the band: the largest code at or above 800 MHz, or the next if nearer (both are
+      * read); code 0 if none reaches it (the next is slower still); 31 if all do
+      if lo < 0
+        let code = 0
+        let fcode = fc[0]
+      else
+        let code = lo
+        let fcode = fc[lo]
+        if lo < 31
+          let fn = fc[lo + 1]
+          if abs(fn - ft) < abs(fcode - ft)
+            let code = lo + 1
+            let fcode = fn
+          end
+        end
+      end
+      * the first trim from vdd/2, by the typical gain
+      let vp = vmid
+      let fp = fcode
+      let f1 = fcode
+      let v1 = vmid
+      let stage = 2
+      if abs(fcode / ft - 1) <= tol
+        let stage = 3
+      else
+        if fcode > 0
+          let v1 = vmid + ln(ft / fcode) / gain
+        else
+          let v1 = vhi
+        end
+        if v1 < vlo
+          let v1 = vlo
+        end
+        if v1 > vhi
+          let v1 = vhi
+        end
       end
     end
   end

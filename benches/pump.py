@@ -17,24 +17,33 @@ and control bit, each through a short RC wire; design review R5) are copied from
 into the work folder.
 
 Two ngspice sessions, each one process driven through its input pipe (ngspice -p):
-each search below is one session, never one process per point; the pump session loads
-while the ring session runs (two processes for those few seconds).
+each search below is one session, never one process per point; the two load their decks
+side by side (two processes for those few seconds). A deck that ngspice refuses (a bad
+netlist line, a missing file) ends the script at once with ngspice's own error lines and
+the failing values, before any run.
 
  ring   bias, replica, ring and the four phase buffers as transistors (each phase loaded
         by 10 fF for the selector and outbuf, which this bench does not hold), vctrl
         forced, band bits and en through kit buffers. Each run starts from the same
         .ic kick (the ring bench's start B); the frequency is read from the rising
         zero crossings of o0p - o0n after 15 ns (the ring bench's settling; 6 ns in
-        the band search), over
-        6 (search) or 10 periods of the target (a run with too few edges, a band far
-        below the target, is made again four times as long). Band
-        search as the start-up logic does it: at vctrl = vdd/2, the largest code whose
-        ring is still at or above the target, then that code or the next, whichever is
-        nearer (a higher code is slower). In that band, vctrl for the target by the
-        secant from vdd/2 and a run 0.1 V toward the target (more runs only when the
-        target lies far from both); Kvco = df/dvctrl from the last two runs, which lie
-        within about 0.1 V of the lock vctrl. Pump code as the loop bench chooses it:
-        Icp = 12.5 uA (code + 1) nearest 2 pi fc N / (R Kvco), fc = 2 MHz, R = 11 kOhm.
+        the band search), over 6 periods of the target (a run with too few edges, a
+        band far below the target, is made again four times as long; 6 periods in
+        place of 10 moved a lock run's reading by at most 0.01 % at ss, 2026-12-21).
+        Band as the start-up logic's binary search ends: at vctrl = vdd/2, the largest
+        code whose ring is still at or above the target, shown by a measured pair
+        f(c) >= target > f(c + 1) (the ring slows with every code), then that code or
+        the next, whichever is nearer. The codes run to find the pair: band 6 first for
+        800 MHz (where the nominal ring lands at tt), then the code that the bank's
+        period model (period about k (a + code), through the measured band nearest the
+        target and one at least 3 codes from it, else a = 12.5) puts at the target,
+        within the pair's bounds found so far: 1-4 runs a target where the binary
+        search ran 5 or 6. A guess only chooses the next code; the band is the measured
+        pair's. In that band, vctrl for the target by the secant from vdd/2 and a run
+        0.1 V toward the target (more runs only when the target lies far from both);
+        Kvco = df/dvctrl from the last two runs, which lie within about 0.1 V of the
+        lock vctrl. Pump code as the loop bench chooses it: Icp = 12.5 uA (code + 1)
+        nearest 2 pi fc N / (R Kvco), fc = 2 MHz, R = 11 kOhm.
         Targets: 800 MHz (N = 16) and 400 MHz (N = 8).
  pump   bias, pfd, cp, lpf and the replica (its vctrl input is the pump's load beside
         the filter) as transistors, with preset (off) on vctrl and lockdet on ref, up
@@ -97,6 +106,8 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from waveforms import read_raw, crossings  # noqa: E402
 CELLS = ["bias", "replica", "ring", "phasebuf", "pfd", "cp", "lpf"]
 LOADS = ["preset", "lockdet"]       # pll_core's other loads on vctrl and on up/dn
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
@@ -113,7 +124,15 @@ RING_SKIP = 15e-9       # start-up skipped (the ring bench measures its start B 
 RING_PERIODS_SEARCH = 6 # band search (the choice needs about 0.5%)
 RING_SKIP_SEARCH = 6e-9 # the band search's runs skip less: unsettled by up to about 1.5%
                         # (ff), far less than a band step (6-9%)
-RING_PERIODS = 10       # lock vctrl and Kvco
+RING_PERIODS = 6        # lock vctrl and Kvco: from 15 ns at ss, 6 periods read within
+                        # 0.01 % of 10 (0.2 % in Kvco, 0.3 mV in the lock vctrl)
+# The band search's first code (a guess only: every band decision is made on measured
+# runs) where the nominal ring at tt lands in this bench's runs (2026-12-21); then the
+# bank's period model: period about k (a + code) at vdd/2, a = 11.4, 12.0 and 13.1 at ss,
+# tt and ff in this bench's runs (0.100, 0.070 and 0.051 ns a code over bands 1-16, 4-24
+# and 8-31), fitted through two measured bands where it can be, else a = BANK_A
+BAND_GUESS = {800e6: 6, 400e6: None}
+BANK_A = 12.5
 RING_TMAX = 25e-12
 # pump runs
 T_HOLD = 0.5e-9         # vctrl held by the switch until here
@@ -132,28 +151,8 @@ FAIL_SPUR = 0.0
 
 
 # ---------------------------------------------------------------- small helpers
-def read_raw(path):
-    """ngspice binary raw file (one real plot) -> dict name -> numpy array."""
-    data = pathlib.Path(path).read_bytes()
-    k = data.index(b"Binary:\n")
-    head = data[:k].decode(errors="replace").splitlines()
-    nvar = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
-    npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
-    iv = head.index("Variables:")
-    names = [head[iv + 1 + n].split()[1].lower() for n in range(nvar)]
-    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    npts = len(arr) // nvar
-    arr = arr[:npts * nvar].reshape(npts, nvar)
-    return {n: arr[:, j] for j, n in enumerate(names)}
 
 
-def crossings(t, v, th, rising=True):
-    """Times where v crosses th (upwards or downwards), interpolated linearly."""
-    if rising:
-        i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
-    else:
-        i = np.nonzero((v[:-1] > th) & (v[1:] <= th))[0]
-    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def integral(t, y, a, b):
@@ -180,45 +179,79 @@ def kit_cells(workdir):
 
 
 class Spice:
-    """One ngspice process driven through its input pipe (ngspice -p deck)."""
+    """One ngspice process driven through its input pipe (ngspice -p deck).
+
+    ngspice loads the deck as it starts. A deck it refuses must end the session, never
+    leave it waiting: the work folder's .spiceinit unsets `interactive` (so a numparam
+    error ends ngspice with the error where it would ask "Run Spice anyway? y/n" and
+    read the commands sent meanwhile as answers, and a command with too few arguments
+    is an error, not a question), sets noaskquit, and loaded() reads the load's answer:
+    an error line, a session that ended, or no circuit in `setcirc`'s list is an error
+    with ngspice's own lines."""
+
+    LOAD_BAD = re.compile(r"error|not found|could not|unknown|too (few|many)|line no\.|"
+                          r"please check|interrupted|y/n", re.I)
 
     def __init__(self, deck, workdir, log):
         self.workdir = workdir
+        self.deck = pathlib.Path(deck).name
         self.log = log
         self.p = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=workdir,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, bufsize=1,
                                   errors="replace")
         self.transcript = open(workdir / (pathlib.Path(deck).stem + ".log"), "w")
-        # sent now, answered with the first command: ngspice loads the deck meanwhile
+        # sent now, answered with the first command or loaded(): ngspice loads the deck
+        # meanwhile; setcirc lists the circuit when the load succeeded
         self.pending = []
-        self.send("set num_threads=1\nset filetype=binary")
+        self.is_loaded = False
+        self.send("set num_threads=1\nset filetype=binary\nsetcirc")
+
+    def loaded(self):
+        """Wait for the deck's load; raise with ngspice's lines if it was refused."""
+        if self.is_loaded:
+            return
+        out = self.answer(check=False, load=True)
+        bad = [l.strip() for l in out if self.LOAD_BAD.search(l)]
+        if bad or not any("List of circuits loaded" in l for l in out):
+            raise RuntimeError(f"ngspice did not load {self.deck}: " +
+                               " | ".join(bad or [l.strip() for l in out[-8:]]))
+        self.is_loaded = True
 
     def send(self, text):
         self.p.stdin.write(text + "\necho @@done@@\n")
         self.p.stdin.flush()
         self.pending.append(text)
 
-    def answer(self):
+    def answer(self, check=True, load=False):
         out = []
         while True:
             line = self.p.stdout.readline()
             if not line:
-                raise RuntimeError("ngspice ended: " + " | ".join(out[-5:]))
+                self.transcript.flush()
+                self.p.wait()
+                lines = [l.strip() for l in out if self.LOAD_BAD.search(l)] or \
+                    [l.strip() for l in out[-8:]]
+                raise RuntimeError((f"ngspice did not load {self.deck} (it ended, exit "
+                                    f"{self.p.returncode}): " if load else
+                                    f"ngspice ended (exit {self.p.returncode}): ") +
+                                   " | ".join(lines))
             self.transcript.write(line)
             if line.strip() == "@@done@@":
                 break
             out.append(line.rstrip())
         self.transcript.flush()
         self.pending.pop(0)
-        bad = [l for l in out if re.search(r"^\s*(Error|error)\b|[Tt]imestep too small|"
-                                           r"could not find|singular matrix", l)]
-        if bad:
-            raise RuntimeError("ngspice: " + bad[0])
+        if check:
+            bad = [l for l in out if re.search(r"^\s*(Error|error)\b|[Tt]imestep too small|"
+                                               r"could not find|singular matrix", l)]
+            if bad:
+                raise RuntimeError("ngspice: " + bad[0])
         return out
 
     def cmd(self, text):
         """Send command lines; return ngspice's answer. Raises on an error line."""
+        self.loaded()
         while self.pending:
             self.answer()
         self.send(text)
@@ -256,7 +289,7 @@ class Setup:
         else:
             import tomllib
             sys.path.insert(0, str(ROOT / "benches"))
-            from run_deck import header
+            from run_deck import header, mismatch_header
             corner = args.corner or "tt"
             limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
             corners = {c["name"]: c for c in limits["corner"]}
@@ -271,15 +304,14 @@ class Setup:
             self.workdir.mkdir(parents=True, exist_ok=True)
             hdr = header(corners[corner])
             if args.seed is not None:
-                hdr = hdr.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-                hdr = hdr.replace(".option seed=1", f".option seed={args.seed}")
-                if ".param MC_MM_SWITCH=1" not in hdr or f"seed={args.seed}" not in hdr:
-                    sys.exit("pump: could not set the mismatch switch and seed in the header")
+                hdr = mismatch_header(hdr, args.seed, "pump")
             self.header = self.workdir / "header.spice"
             self.header.write_text(hdr)
             netlist = "\n".join((ROOT / "circuits" / f"{c}.spice").read_text() for c in CELLS)
         self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
+        # one thread; no question on stdin, which carries the session's commands (Spice)
+        (self.workdir / ".spiceinit").write_text("set num_threads=1\nunset interactive\n"
+                                                 "set noaskquit\n")
         for c in LOADS:
             if not re.search(rf"^\s*\.subckt\s+{c}\s", netlist, re.M | re.I):
                 netlist += "\n" + (ROOT / "circuits" / f"{c}.spice").read_text()
@@ -349,11 +381,13 @@ class Ring:
         deck.write_text(ring_deck(setup))
         self.sp = Spice(deck, setup.workdir, log)
         self.seen = {}
+        self.at_mid = {}        # band -> the last frequency measured at vdd/2 (any length)
         self.runs = 0
 
-    def freq(self, band, vc, periods=RING_PERIODS):
-        key = (band, round(vc, 5), periods)
-        skip = RING_SKIP if periods >= RING_PERIODS else RING_SKIP_SEARCH
+    def freq(self, band, vc, search=False):
+        key = (band, round(vc, 5), search)
+        periods, skip = ((RING_PERIODS_SEARCH, RING_SKIP_SEARCH) if search else
+                         (RING_PERIODS, RING_SKIP))
         tstop = skip + periods / self.f_target
         if key in self.seen:
             return self.seen[key]
@@ -374,22 +408,50 @@ class Ring:
             raise RuntimeError(f"ring: no oscillation at band {band}, vctrl {vc:.3f} V")
         f = (len(e) - 1) / (e[-1] - e[0])
         self.seen[key] = f
+        if abs(vc - self.setup.vdd / 2) < 1e-6:
+            self.at_mid[band] = f
         self.log(f"ring band {band:2d} vctrl {vc:.4f} V: {f / 1e6:8.2f} MHz")
         return f
+
+    def band_guess(self):
+        """The code whose ring the bank's period model puts at f_target: the period at
+        vdd/2 is about k (a + code), through the measured band nearest the target and
+        the nearest one at least 3 codes from it (any run length); a = BANK_A when there
+        is no such second band. A guess only: it chooses which band to run next."""
+        if not self.at_mid:
+            return 16
+        dist = lambda x: abs(math.log(x[1] / self.f_target))
+        ca, fa = min(self.at_mid.items(), key=dist)
+        far = [x for x in self.at_mid.items() if abs(x[0] - ca) >= 3]
+        k, a = 1 / (fa * (BANK_A + ca)), BANK_A
+        if far:
+            cb, fb = min(far, key=dist)
+            k2 = (1 / fb - 1 / fa) / (cb - ca)
+            if k2 > 0 and 5 < 1 / (fa * k2) - ca < 30:
+                k, a = k2, 1 / (fa * k2) - ca
+        return math.floor(1 / (self.f_target * k) - a)
 
     def lock(self, f_target, n):
         """Band, lock vctrl, Kvco and pump code for f_target (see the docstring)."""
         vmid = self.setup.vdd / 2
         self.f_target = f_target
         self.seen = {}
-        code = 0
-        ns = RING_PERIODS_SEARCH
-        for bit in (16, 8, 4, 2, 1):
-            if self.freq(code | bit, vmid, ns) >= f_target:
-                code |= bit
-        if code < 31 and abs(self.freq(code + 1, vmid, ns) - f_target) < \
-                abs(self.freq(code, vmid, ns) - f_target):
-            code += 1
+        # the band: the largest code c with f(c) >= f_target at vdd/2, shown by a measured
+        # pair f(c) >= f_target > f(c + 1) (what the start-up logic's binary search ends
+        # on, the ring being monotonic in the code), then c or c + 1, whichever is nearer
+        lo, hi = -1, 32         # f(lo) >= f_target > f(hi) measured (-1, 32: none yet)
+        guess = BAND_GUESS[f_target]
+        while hi - lo > 1:
+            c = max(lo + 1, min(hi - 1, guess if guess is not None else self.band_guess()))
+            guess = None
+            if self.freq(c, vmid, search=True) >= f_target:
+                lo = c
+            else:
+                hi = c
+        code = max(lo, 0)
+        if 0 <= lo < 31 and abs(self.freq(lo + 1, vmid, search=True) - f_target) < \
+                abs(self.freq(lo, vmid, search=True) - f_target):
+            code = lo + 1
         band = code
         # secant on vctrl: from vdd/2, a step of 0.1 V toward the target, then twice more
         lo, hi = WINDOW_EDGE, self.setup.vdd - WINDOW_EDGE
@@ -629,11 +691,14 @@ def main():
         log(f"corner {setup.corner}, vdd {vdd}, "
             + (f"mismatch sample, seed {setup.seed}" if sample else "nominal (no mismatch)"))
         # the ring: band, lock vctrl, Kvco and pump code at each end
-        pump = Pump(setup, log)     # ngspice loads it while the ring runs
+        pump = Pump(setup, log)     # ngspice loads both decks side by side
         ring = Ring(setup, log)
+        ring.sp.loaded()            # a refused deck fails here, before any run
+        pump.sp.loaded()
         ends = {}
         for f_t, n in (TARGETS[:1] if sample else TARGETS):
             ends[f_t] = ring.lock(f_t, n)
+        ring_runs = ring.runs
         ring.close()
         ring = None
         spurs = []
@@ -669,6 +734,7 @@ def main():
             sp, m, tag = max(spurs)
             log(f"largest spur: {sp:.2f} dBc at m = {m}, the {tag} MHz end")
             fig["ref_spur_dbc"] = sp
+        log(f"ngspice runs: ring {ring_runs}, pump {pump.runs}")
         log(f"static_phase_error_ps: at the 800 MHz lock vctrl {ends[800e6][1]:.4f} V and "
             f"pump code {ends[800e6][3]}" + (", this sample's own ring and pump" if sample
                                             else ""))

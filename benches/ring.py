@@ -130,7 +130,7 @@ class Setup:
             self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         else:
             import tomllib
-            from run_deck import header
+            from run_deck import header, mismatch_header
             corner = a.corner or "tt"
             limits = tomllib.loads((ROOT / "signoff" / "drumbeat.limits.toml").read_text())
             corners = {c["name"]: c for c in limits["corner"]}
@@ -144,10 +144,7 @@ class Setup:
             hdr = header(corners[corner])
             if a.seed is not None:
                 # one mismatch sample: the kit's switch on, ngspice's seed fixed
-                hdr = hdr.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-                hdr = hdr.replace(".option seed=1", f".option seed={a.seed}")
-                if "MC_MM_SWITCH=1" not in hdr or f"seed={a.seed}" not in hdr:
-                    sys.exit("ring: could not write the mismatch header")
+                hdr = mismatch_header(hdr, a.seed, "ring")
             self.header = self.workdir / "header.spice"
             self.header.write_text(hdr)
             ring = pathlib.Path(a.ring) if a.ring else ROOT / "circuits" / "ring.spice"

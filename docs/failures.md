@@ -300,3 +300,48 @@ by block.
 - **At ss the ring deck agreement "could not be compared".** Run ten's mean vctrl lay 10 mV
   above its start (the pump's pulses through R lift vctrl's mean by 10-30 mV). Fix: the
   comparison interpolates the deck's table within 50 mV of a point.
+
+### CI's cost (design review R7), second attempt
+CI-2 took 62.5 minutes and five benches more than a third of their bounds under CI's load.
+The second attempt cut each bench's work per figure (docs/cost.md). What did not pay:
+- **Larger steps at ff.** At ff (1.89 V, -40 C) the phase buffers' self-biased inverters make
+  Newton slow: the divider's ring deck takes about 7 iterations a point at 12.5 ps and 15-17
+  at 25 ps (3.9 without the phase buffers). pll_core over 30 ns at ff: 12,364 iterations at
+  12.5 ps, 13,991 at 10 ps, 24,619 at 16.7 ps. Tried at 25 ps: method=gear, KLU, vntol=1e-5,
+  abstol=1e-10, reltol=2e-3, xmu=0.4, chgtol=1e-15, itl4=5 or 30, rshunt: none cut the
+  iterations by more than a few percent; gear cut 14% on the search deck but read the ring
+  0.09% low. Outcome: 12.5 ps stays for every pll_core and ring-deck run at ff; only the loop
+  bench's search deck (no loads on the phases) runs at 10 ps there, with no rejected points.
+- **Device bypass** (`.options bypass=1`) moved the search deck's ring by +0.37% at ff and cut
+  the counter deck's CPU by 5%: not used.
+- **Run settle at 33 or 50 ps** (19% and 40% fewer iterations at ff): the settled error went
+  from +5.6 ps to -11.8 and +0.2 ps, lock from 0.774 us to 0.714 and 0.734 us: the settled
+  error is a few ps and the step moves it as much (vcodiv's fdiv edge and the PFD's pulses
+  are sampled by the step). Kept at 25 ps. An earlier end check for run settle (ending soon
+  after lock + 32 cycles + hold rather than on the 0.1 us grid) moved ss to 0.9538 us and
+  +11.0 ps: reverted (the settled error creeps by about 1.6 ps a 0.1 us at ss).
+- **The phases bench at 20 ps with cubic interpolation of the crossings**: still 1.4 ps where
+  10 ps reads 0.25 ps at tt. The 10 ps step stays. A tighter trim of the ring (0.05% in place
+  of 0.2%) did not steady the figure (ss: 5.12, 5.43, 5.71 ps for rings at 799.4, 801.6,
+  800.0 MHz: the bench's own spread of about +-0.3 ps) and cost a reading: reverted.
+- **Loading time** grows about as the square of the transistor count with the kit's models
+  (1,000 / 2,000 nfet_01v8: 31 / 106 s); the phases main deck spends about 35 CPU-s there, each
+  divider run about 60 s, each of the loop's pll_core decks 80-150 s at ff. Including only the
+  two kit cells the drivers use, or the kit's `ng_nomodcheck`, changed nothing. Not solved.
+- **f1's ideal phases as B-sources without breakpoints** (to let the steps grow): 653 rejected
+  points against 461, 121 s of analysis against 104 s. Gear: 170 against 139 CPU-s. A 300 ps
+  max step: no gain (the steps follow the phases' edges). Not used.
+- **The lockdet deck's offsets set by `alter` with `$&x`**: the value keeps six digits, so fb's
+  delay moved by 3.4 fs and the PFD's pulse widths by 0.6-1 ps. Vector names in the alter list
+  were ignored without a word by ngspice 45 (the deck's own checks caught it: lockdet_errors
+  2, windows 0). Fix: the delay written as a string to 0.01 fs and read back after the alter.
+- **Counter deck at T/25 or T/10 max steps**: 5% less CPU, but edges moved by up to 7 ps. Kept.
+- **Pump bench, 200 ps steps in the pump runs**: the static error moved from +6.44 to +7.72 ps
+  and the 50 MHz ripple from 64.1 to 50.3 uV: kept at 100 ps. 50 ps steps in its ring runs: no
+  CPU saved (more Newton iterations a point), the frequency moved 0.075%. One ring run carried
+  across vctrl or band steps: 15 ns / 7 ns to settle again, no better than a fresh start.
+- **A deck that ngspice refuses at load hung the pump and loop benches' pipe sessions**:
+  ngspice asked "Run Spice anyway? y/n" and read the commands sent meanwhile as answers. Fix:
+  their work folders' .spiceinit unsets `interactive` and sets noaskquit, and each session
+  checks the load (`setcirc` lists the circuit; any load error line fails the run); tested on
+  broken copies of decks (an unclosed brace, an unknown subcircuit, a missing include).
