@@ -38,10 +38,11 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Every figure below is from **CI-2**, `.ci/run` on a clean clone of commit 9b4de39 with an
-empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 3,752 s, over the 60 minutes design review R7 asks:
-signoff/pending, ci-cost): the whole sign-off `signoff run signoff/drumbeat.toml`, SIGNOFF
-OPEN (every failure is in signoff/pending). Figures come from the schematics (transistors; the ring with its estimated
+Every figure below is from **CI-3**, `.ci/run` on a clean clone of commit ffe690f with an
+empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 3,486 s, within
+the 60 minutes design review R7 asks; some benches still take more than a third of their bound
+under CI's load: signoff/pending, ci-cost): the whole sign-off `signoff run
+signoff/drumbeat.toml`, SIGNOFF OPEN (every failure is in signoff/pending). Figures come from the schematics (transistors; the ring with its estimated
 wire-load capacitors, no layout yet), except where a row says that a bench model stands in.
 "Limit" is the specification's, or the project's own row where marked (own). Rows with 30
 samples run at tt only, seeds 1..30 of the kit's mismatch model; the others at tt, ss and ff
@@ -54,22 +55,22 @@ without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
 | least overlap of adjacent bands (%) | ≥ 5 | 12.54 | 6.65 | 18.05 | ring |
 | frequency from two starts, worst difference (%) | ≤ 0.2 (own) | 0.048 | 0.036 | 0.005 | ring (R1) |
 | ring + replica power at 800 MHz (mW) | none | 3.76 | 3.77 | 3.83 | ring |
-| phase spacing at the selector's inputs, 800 MHz, under mismatch (ps) | ≤ 10 | 6.25 (worst of 30; mean 3.67, σ 1.28) | | | phases (transistors, R4) |
-| the same without mismatch (ps) | ≤ 10 (own) | 0.25 | 5.12 | 0.58 | phases |
+| phase spacing at the selector's inputs, 800 MHz, under mismatch (ps) | ≤ 10 | 6.28 (worst of 30; mean 3.71, σ 1.25) | | | phases (transistors, R4) |
+| the same without mismatch (ps) | ≤ 10 (own) | 0.16 | 5.43 | 0.54 | phases |
 | divided periods off (N + k/8), k = 0..7 near 400 and 800 MHz | 0 | 0 | 0 | 0 | divider (transistors) |
-| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 558.2 | 562.6 | 567.8 | divider |
+| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 560.3 | 562.6 | 566.2 | divider |
 | runs from the selector's dead pairs not dividing right in the third period | 0 (own) | 0 | 0 | 0 | divider (R3) |
-| advance path at 800 MHz: ph(p+1) rising to MUX0's select swapped (ps) | ≤ 3T/8 - 100 ps (design) | 234.7 | 316.1 | 180.8 | divider |
+| advance path at 800 MHz: ph(p+1) rising to MUX0's select swapped (ps) | ≤ 3T/8 - 100 ps (design) | 234.7 | 316.5 | 180.8 | divider |
 | reference spur at lock (dBc) | ≤ -35 | -77.8 | -77.7 | -69.7 | pump (transistors; near the measurement's floor of about -80 dBc) |
-| static phase error of PFD and pump, under mismatch (ps) | ±150 | -15.4 .. +26.3 (30 samples; mean 9.2, σ 9.0) | | | pump |
+| static phase error of PFD and pump, under mismatch (ps) | ±150 | -15.4 .. +26.3 (30 samples; mean 9.1, σ 8.8) | | | pump |
 | the same without mismatch (ps) | ±150 (own) | +7.2 | +5.2 | +6.4 | pump |
 | lock from preset codes, 1 ns of phase error, to 50 ps (µs) | ≤ 3 | 0.674 | 0.934 | 0.774 | loop, run settle (ring and dividers as one fitted bench model, every other block transistors) |
-| static phase error in the closed loop (ps) | ±150 | +8.1 | +9.3 | +5.6 | loop, run settle (bench model as above) |
+| static phase error in the closed loop (ps) | ±150 | +8.1 | +9.3 | +7.4 | loop, run settle (bench model as above) |
 | power at 800 MHz (mW) | ≤ 14 at tt | 8.28 | (7.66) | (9.75) | loop, run ten (every block transistors) |
 | ten cycles at 16 + 0: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten (transistors) |
 | ten cycles at 15 + 7/8: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten_frac (transistors, R2) |
 | reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, run settle (R8; lockdet, pfd and pump transistors) |
-| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.006 | 0.048 | 0.006 | loop (R1) |
+| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.005 | 0.047 | 0.006 | loop (R1) |
 | lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | lockdet (transistors, F6) |
 | lock window, fb leading / lagging (ps) | ≥ 250 (own) | 415 / 427 | 576 / 596 | 289 / 300 | lockdet |
 | divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 592 | 0 / 562 | 0 / 606 | f1 (transistors, F1) |
@@ -79,7 +80,7 @@ Power is the specification's at tt only; ss and ff are shown in brackets for the
 whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
 first-cut loop (docs/cost.md), not on this one. The fault cp_nmos_reference_fingers (the pump's
 NMOS reference drawn with half its fingers, tests/faults/) is caught by the pump's row without
-mismatch in CI-2. Each bench's time per corner is in docs/cost.md.
+mismatch in CI-3. Each bench's time per corner is in docs/cost.md.
 
 Tight points, all met: the ring's lowest frequency at ff is 4.8% under 400 MHz (the phase
 buffers' AC-coupled inputs load the ring more at low frequencies; docs/failures.md); at ss MUX1's
@@ -93,9 +94,9 @@ its flow, the drawn ring. signoff/pending lists each, with its reason.
 ![lock transient](docs/lock_transient.png)
 ![tuning curves](docs/tuning_curves.png)
 
-The lock transient is the loop bench's run settle at tt in CI-2 (phase error per reference
+The lock transient is the loop bench's run settle at tt in CI-3 (phase error per reference
 cycle and vctrl; ring and dividers as the fitted bench model, every other block transistors);
-the tuning curves are the ring bench's table at tt in CI-2. Both are drawn by docs/plots.py
+the tuning curves are the ring bench's table at tt in CI-3. Both are drawn by docs/plots.py
 (`--loop` the run's settle_phase_error.csv, `--ring` its ring.log).
 
 ## Commands

@@ -1,64 +1,89 @@
 # Cost of the benches (design review F8, R7)
 
-Each bench's time per corner in the last CI run, **CI-2**: `.ci/run` on a clean clone of
-commit 9b4de39 with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
+Each bench's time per corner in the last CI run, **CI-3**: `.ci/run` on a clean clone of
+commit ffe690f with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
 cores). Times are wall-clock seconds from signoff's start of a bench's run at that corner to
-its last output, with everything else of the sign-off running beside it: signoff keeps 8 runs
-going, and the loop and divider benches run three ngspice processes in one of them, so the
-machine carried about 14 processes on 8 cores for most of the run. "Third" is a third of the
-bench's `minutes` bound (signoff/drumbeat.toml), the bound that design review R7 asks each
-bench to stay within.
+its last output (the run folder's command.log), with everything else of the sign-off running
+beside it. "Third" is a third of the bench's `minutes` bound (signoff/drumbeat.toml): design
+review R7 asks each bound to hold at least three times the bench's unloaded time. "Alone at
+ff" is the bench run by hand at ff after CI-3 (`python3 benches/<bench>.py --corner ff`, or
+benches/run_deck.py for the decks), with at most 8 ngspice processes on the machine's 8 cores
+(about one process a core): ff is the slowest corner of every bench in CI-3 but the
+counter and phases benches (their tt runs met more of the load).
 
-| bench | bound (min) | third (s) | tt (s) | ss (s) | ff (s) | 30 samples at tt (s each) | within a third? |
-|---|---|---|---|---|---|---|---|
-| ring | 30 | 600 | 407 | 438 | 491 | | yes |
-| phases | 30 | 600 | 200 | 188 | 218 | 133-205 (mean 161; 80 CPU-minutes) | yes |
-| divider | 45 | 900 | 675 | 623 | 1,304 | | no at ff |
-| pump | 30 | 600 | 322 | 331 | 430 | 57-137 (mean 97) | yes |
-| loop | 60 | 1,200 | 1,270 | 1,346 | 1,649 | | no |
-| lockdet | 30 | 600 | 644 | 645 | 714 | | no |
-| f1 | 40 | 800 | 1,191 | 918 | 1,125 | | no |
-| counter | 30 | 600 | 884 | 837 | 725 | | no |
+| bench | bound (min) | third (s) | tt (s) | ss (s) | ff (s) | 30 samples at tt (s each) | alone at ff (s) | within a third? |
+|---|---|---|---|---|---|---|---|---|
+| ring | 30 | 600 | 454 | 537 | 575 | | 560 | yes (alone: 93% of a third) |
+| phases | 30 | 600 | 339 | 273 | 273 | 128-209 (mean 144) | 184 | yes |
+| divider | 45 | 900 | 479 | 443 | 922 | | 497 | alone yes; in CI no at ff |
+| pump | 30 | 600 | 240 | 247 | 311 | 47-103 (mean 68) | 171 | yes |
+| loop | 60 | 1,200 | 1,740 | 1,793 | 1,942 | | 928, 796 | alone yes; in CI no |
+| lockdet | 30 | 600 | 480 | 487 | 550 | | 97 | yes |
+| f1 | 40 | 800 | 816 | 760 | 994 | | 266 | alone yes; in CI no at tt and ff |
+| counter | 30 | 600 | 777 | 758 | 706 | | 232 | alone yes; in CI no |
 
-The loop bench's runs at ff in CI-2: run settle 904 s, run ten 1,639 s and run ten_frac
-1,638 s side by side (tt 917 / 1,111 / 1,136 s, ss 1,025 / 976 / 963 s).
+The loop bench alone at ff: 928 s with the divider, ring, pump and phases benches beside it
+(8 processes), and 796 s (13.3 minutes) with only the lockdet bench beside it for its first
+97 s. Its runs in the 8-process run: search 70 s (9 runs), ring deck 184 s, run settle 547 s,
+run ten 891 s and run ten_frac 923 s (these two from the bench's start: their decks load while
+the search runs); in the 796 s run: 87, 117, 381, 791 and 784 s. Development runs at tt and ss (2026-12-21, load averages 2-12 from
+other runs): loop 695-747 s at tt and 628 s at ss; divider 296-333 s at tt and 281 s at ss; f1 290 /
+252 s, counter 278 / 262 s, lockdet 108 / 165 s at tt / ss (load 5-8).
 
-CI-2 took 3,752 s in all (install, build, the sign-off of 3,465 s and the fault's
-reruns of 239 s). signoff starts runs in the order of the rows: the 30 phases samples
-and the ring first, then divider, pump, loop, lockdet, f1, counter and the phases bench
-without mismatch; the loop bench, the longest, starts about 25 minutes in, so it sets the end.
+CI-3 took 3,486 s in all (the sign-off and the fault's reruns of 233 s), CI-2 3,752 s. signoff
+starts runs in the order of the rows (signoff/drumbeat.limits.toml first): the ring and the 30
+phases samples first, the divider and pump benches and the pump's samples from 11.5 minutes, the
+loop bench at 20.7 minutes together with lockdet, f1 and counter, the phases bench without
+mismatch last; the loop at ff, started at 20.9 minutes, ends the sign-off. While the loop ran,
+the machine's load average was 20-22 on 8 cores (the loop's nine processes, three for each of
+lockdet, f1 and counter at each corner), and each of these benches took two to four times its
+time alone.
 
-**Not met (signoff/pending: ci-cost).** Under CI's load the loop bench at every corner, the
-divider at ff, f1, counter and lockdet take more than a third of their bounds; the loop at ff
-takes 27.5 minutes against R7's 15. Alone on the machine (load 4-6) they take about
-half that: loop 619 / 664 / 1,046 s at tt / ss / ff (2026-12-20), divider 398 / 346 / 656 s
-(2026-12-21, `python3 benches/divider.py --corner C`), f1 about 690 / 565 / 700 s and counter
-485 / 493 / 625 s (2026-12-20, load 2-13), lockdet 300-360 s a corner. The whole run took
-62.5 minutes, over the 60 that R7 asks (CI-1, on f7c2ab5 the same day, took 3,549 s but
-failed at the pump's ff run). What would bring it down, not done: fewer processes than cores
-(signoff's `-j`) so that the multi-process benches do not oversubscribe; the loop bench's runs
-ten started nearer their first fdiv edge (each now spends about 26 ns of 224 before closing);
-the counter and f1 decks split into runs that go side by side; the phases samples, 87
-CPU-minutes, in fewer ngspice loads.
+**Not met (signoff/pending: ci-cost).** Under CI's load the loop bench at every corner (1,740 /
+1,793 / 1,942 s against a third of 1,200), f1 at tt and ff, the counter at every corner and the
+divider at ff take more than a third of their bounds; alone each is within a third. R7's 15
+minutes for the loop bench at ff: met alone (796 s), not under CI's load. On a machine that
+runs ngspice half as fast, the loop bench at ff under CI-3's load (about 3,900 s) would pass
+its 60-minute bound, the failure of the review's case: the loop ran slower in CI-3 than in
+CI-2 (1,649 s at ff) because lockdet, f1 and counter now run three processes each beside it
+(docs/failures.md). What would bring the load down, not done: fewer
+processes than cores while the loop runs (signoff's `-j`, or one process for the decks that now
+run in parts), and the phases samples' netlist expansion (about 35 CPU-s of each sample's
+140-155).
 
 ## What each bench runs (design review R7)
 
 - **ring**: one ngspice session; every band's two window ends and five points on some
   bands, each reading skipped past the start's measured settling, KLU, T/40 steps; a set of
   points from the current-kick start for the two-start row.
-- **loop**: band search and the tuning table on the ring deck (one session each), then side
-  by side run settle (ring and dividers as the fitted bench model vcodiv, 25 ps steps, ended
-  when lock and hold are shown, at most 2.74 µs) and runs ten at 16 + 0 and 15 + 7/8 (every
-  block transistors, about 0.22 µs each, 12.5 ps steps at ff where 25 ps costs three times the
-  Newton iterations); no in-core run (R1 made the ring deck agree with pll_core).
-- **divider**: band search on the ring deck, then three pll_core runs side by side (N = 8,
-  114-130 ns each; 12.5 ps steps at ff).
-- **phases**: one ring-deck session for band and vctrl, then one pll_core run of about 30 ns
-  at 10 ps steps (15-20 ps moved a spacing by 1-2 ps); 30 samples at tt.
-- **pump**: two ngspice sessions (ring and pump side); three reference cycles a zero-charge
-  search, four held cycles for the spur; a sample runs only the 800 MHz end's static error.
+- **loop**: band search on the search deck (10 ps steps at ff, 25 ps elsewhere) and the
+  tuning table on the ring deck (one session each), then side by side run settle (ring and
+  dividers as the fitted bench model vcodiv, 25 ps steps, ended at the first 0.1 µs check
+  where lock and hold are shown, at most 2.74 µs) and runs ten at 16 + 0 and 15 + 7/8 (every
+  block transistors, 0.214 µs each: the counter loads N = 8 in reset, so the first fdiv edge
+  comes at about 11.5 ns and the loop closes at about 16.5 ns; 12.5 ps steps at ff, where
+  25 ps costs two to three times the Newton iterations); no in-core run (R1 made the ring
+  deck agree with pll_core). Each pll_core deck spends 80-150 s in ngspice's netlist
+  expansion at ff (docs/failures.md).
+- **divider**: band search on the ring deck (readings of 3 ns + 5.3 periods, the band
+  bracketed in 3-4 readings), then three runs side by side of pll_core less cp, lpf, preset
+  and lockdet (N = 8, each ended one ring period after its last fdiv edge; 12.5 ps steps at
+  ff).
+- **phases**: one ring-deck session for band and vctrl (the band bracketed in about three
+  readings of 9 ns, then secant trims to 0.2%), then one run of pll_core less pfd, cp, lpf,
+  preset and lockdet of about 30 ns at 10 ps steps (20 ps moved a spacing by up to 1.4 ps,
+  with cubic interpolation too); 30 samples at tt.
+- **pump**: two ngspice sessions (ring and pump side), both loads checked before any run;
+  band search from band 6 at 800 MHz with a period model of the bank choosing the next code
+  (1-4 runs a target, the band always from a measured pair), lock runs of 15 ns + 6 periods;
+  three reference cycles a zero-charge search, four held cycles for the spur; a sample runs
+  only the 800 MHz end's static error.
 - **lockdet**, **f1**, **counter**: one deck each (benches/f6_lockdet.sp, f1_divider.sp,
-  counter.sp).
+  counter.sp), each run as three ngspice processes side by side by benches/run_deck.py (its
+  parts: lockdet's fixed offsets and each threshold's bisection; f1's three runs; the
+  counter's 1 GHz counts and power-up cases, 400 MHz counts, power and outbuf, recovery and
+  the last power-up case), their figures joined by rule (sums of errors, the worst of
+  extremes); KLU in f1 and counter; lockdet's offsets set by `alter` with no re-parse.
 
 ## The whole-transistor loop run (design review F8)
 

@@ -345,3 +345,11 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   their work folders' .spiceinit unsets `interactive` and sets noaskquit, and each session
   checks the load (`setcirc` lists the circuit; any load error line fails the run); tested on
   broken copies of decks (an unclosed brace, an unknown subcircuit, a missing include).
+- **Side-by-side parts made the benches beside the loop slower in CI.** In CI-3 signoff
+  started the loop bench 20.7 minutes in, together with lockdet, f1 and counter, which now run
+  three ngspice processes each: with the loop's nine processes (three corners) the machine
+  carried 20-22 processes on 8 cores, and the loop bench took 1,740 / 1,793 / 1,942 s at tt /
+  ss / ff where CI-2 (those three decks one process each, about 14 processes) had 1,270 /
+  1,346 / 1,649 s. The whole CI still fell from 3,752 to 3,486 s (less CPU in all). Outcome:
+  not mended in this attempt; the per-bench times under CI's load stay open (signoff/pending,
+  ci-cost; docs/cost.md).
