@@ -126,10 +126,6 @@ FAIL = {"count_errors": 99, "min_pulse_ps": 0, "dead_state_errors": 99}
 
 
 # ---------------------------------------------------------------- waveforms
-
-
-
-
 def gray_index(bits):
     """(b2, b1, b0) Gray code -> phase index."""
     return GRAY.index((bits[0] << 2) | (bits[1] << 1) | bits[2])

@@ -141,7 +141,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from waveforms import read_raw  # noqa: E402
-from run_deck import instances as instance_lines  # noqa: E402
+from run_deck import instances as instance_lines, load_refused  # noqa: E402
 
 CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
          "lpf", "preset", "lockdet", "outbuf"]
@@ -280,16 +280,9 @@ def window_mean(t, v, t0, t1):
 
 
 # ---------------------------------------------------------------- ngspice plumbing
-
-
 ERROR_RE = re.compile(r"^\s*(Error|error)\b.*$|Timestep too small.*$|could not find.*$"
                       r"|singular matrix.*$|^.*aborted.*$|^.*out of memory.*$"
                       r"|^.*simulation not started.*$|^Warning: No job.*$", re.M)
-
-# what ngspice prints when it refuses a deck at load
-LOAD_BAD = re.compile(r"error|not found|could not|unknown subckt|too (few|many)|line no\.|"
-                      r"please check|y/n", re.I)
-
 
 class Session:
     """One ngspice process in pipe mode (ngspice -p DECK, one thread), driven command by
@@ -318,12 +311,10 @@ class Session:
             # the deck's load: setcirc lists the circuit when ngspice took it
             text = self.cmd("set num_threads=1", "set noaskquit", "set filetype=binary",
                             "setcirc")
-            head = text.split("List of circuits loaded")[0].splitlines()
-            bad = [l.strip() for l in head   # the deck's title lines are not the load's
-                   if LOAD_BAD.search(l) and not l.startswith("Circuit:")]
-            if "List of circuits loaded" not in text or bad:
+            bad = load_refused(text.splitlines())
+            if bad:
                 raise RuntimeError(f"{name}: ngspice did not load {name}.sp: " +
-                                   " | ".join(bad or text.splitlines()[-8:]))
+                                   " | ".join(bad))
         except RuntimeError:
             self.close(check=False)
             raise

@@ -108,6 +108,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from waveforms import read_raw, crossings  # noqa: E402
+from run_deck import load_refused  # noqa: E402
 CELLS = ["bias", "replica", "ring", "phasebuf", "pfd", "cp", "lpf"]
 LOADS = ["preset", "lockdet"]       # pll_core's other loads on vctrl and on up/dn
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
@@ -151,10 +152,6 @@ FAIL_SPUR = 0.0
 
 
 # ---------------------------------------------------------------- small helpers
-
-
-
-
 def integral(t, y, a, b):
     """Trapezoid integral of y over [a, b] on the simulator's own points."""
     tg = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
@@ -189,9 +186,6 @@ class Spice:
     an error line, a session that ended, or no circuit in `setcirc`'s list is an error
     with ngspice's own lines."""
 
-    LOAD_BAD = re.compile(r"error|not found|could not|unknown|too (few|many)|line no\.|"
-                          r"please check|interrupted|y/n", re.I)
-
     def __init__(self, deck, workdir, log):
         self.workdir = workdir
         self.deck = pathlib.Path(deck).name
@@ -211,11 +205,9 @@ class Spice:
         """Wait for the deck's load; raise with ngspice's lines if it was refused."""
         if self.is_loaded:
             return
-        out = self.answer(check=False, load=True)
-        bad = [l.strip() for l in out if self.LOAD_BAD.search(l)]
-        if bad or not any("List of circuits loaded" in l for l in out):
-            raise RuntimeError(f"ngspice did not load {self.deck}: " +
-                               " | ".join(bad or [l.strip() for l in out[-8:]]))
+        bad = load_refused(self.answer(check=False, load=True))
+        if bad:
+            raise RuntimeError(f"ngspice did not load {self.deck}: " + " | ".join(bad))
         self.is_loaded = True
 
     def send(self, text):
@@ -230,8 +222,7 @@ class Spice:
             if not line:
                 self.transcript.flush()
                 self.p.wait()
-                lines = [l.strip() for l in out if self.LOAD_BAD.search(l)] or \
-                    [l.strip() for l in out[-8:]]
+                lines = load_refused(out) or [l.strip() for l in out[-8:]]
                 raise RuntimeError((f"ngspice did not load {self.deck} (it ended, exit "
                                     f"{self.p.returncode}): " if load else
                                     f"ngspice ended (exit {self.p.returncode}): ") +

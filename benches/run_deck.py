@@ -94,6 +94,27 @@ def mismatch_header(hdr, seed, who):
     return hdr
 
 
+# what ngspice prints when it refuses a deck at load
+LOAD_BAD = re.compile(r"error|not found|could not|unknown|too (few|many)|line no\.|"
+                      r"please check|interrupted|y/n", re.I)
+
+
+def load_refused(lines):
+    """ngspice's lines that show it refused a deck, from its answer to the deck's load
+    followed by `setcirc` (whose "List of circuits loaded" follows a good load); the
+    deck's title, echoed on "Circuit:" lines and in setcirc's list, is not read. Empty
+    when the deck was loaded."""
+    head = []
+    for line in lines:
+        if "List of circuits loaded" in line:
+            break
+        head.append(line)
+    bad = [l.strip() for l in head if LOAD_BAD.search(l) and not l.lstrip().startswith("Circuit:")]
+    if len(head) == len(lines) and not bad:      # no circuit list: not loaded
+        bad = [l.strip() for l in lines[-8:]] or ["no answer to the load"]
+    return bad
+
+
 def cells_netlist(names):
     out = []
     for n in names:
