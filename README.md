@@ -38,10 +38,11 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Every figure below is from **CI-3**, `.ci/run` on a clean clone of commit ffe690f with an
-empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 3,486 s, within
-the 60 minutes design review R7 asks; some benches still take more than a third of their bound
-under CI's load: signoff/pending, ci-cost): the whole sign-off `signoff run
+Every figure below is from **CI-4**, `.ci/run` on a clean clone of commit 04f6b36 with an
+empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 2,834 s, within
+the 60 minutes design review R7 asks; the loop bench and the divider at ff still take more than
+a third of their bound under CI's load: signoff/pending, ci-cost; CI-3 on ffe690f gave the
+same figures to the printed digit): the whole sign-off `signoff run
 signoff/drumbeat.toml`, SIGNOFF OPEN (every failure is in signoff/pending). Figures come from the schematics (transistors; the ring with its estimated
 wire-load capacitors, no layout yet), except where a row says that a bench model stands in.
 "Limit" is the specification's, or the project's own row where marked (own). Rows with 30
@@ -80,7 +81,7 @@ Power is the specification's at tt only; ss and ff are shown in brackets for the
 whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
 first-cut loop (docs/cost.md), not on this one. The fault cp_nmos_reference_fingers (the pump's
 NMOS reference drawn with half its fingers, tests/faults/) is caught by the pump's row without
-mismatch in CI-3. Each bench's time per corner is in docs/cost.md.
+mismatch in CI-4. Each bench's time per corner is in docs/cost.md.
 
 Tight points, all met: the ring's lowest frequency at ff is 4.8% under 400 MHz (the phase
 buffers' AC-coupled inputs load the ring more at low frequencies; docs/failures.md); at ss MUX1's

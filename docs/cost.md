@@ -1,26 +1,26 @@
 # Cost of the benches (design review F8, R7)
 
-Each bench's time per corner in the last CI run, **CI-3**: `.ci/run` on a clean clone of
-commit ffe690f with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
+Each bench's time per corner in the last CI run, **CI-4**: `.ci/run` on a clean clone of
+commit 04f6b36 with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
 cores). Times are wall-clock seconds from signoff's start of a bench's run at that corner to
 its last output (the run folder's command.log), with everything else of the sign-off running
 beside it. "Third" is a third of the bench's `minutes` bound (signoff/drumbeat.toml): design
 review R7 asks each bound to hold at least three times the bench's unloaded time. "Alone at
-ff" is the bench run by hand at ff after CI-3 (`python3 benches/<bench>.py --corner ff`, or
+ff" is the bench run by hand at ff after CI-3 (on ffe690f; 04f6b36 changes only how two
+benches check a deck's load) (`python3 benches/<bench>.py --corner ff`, or
 benches/run_deck.py for the decks), with at most 8 ngspice processes on the machine's 8 cores
-(about one process a core): ff is the slowest corner of every bench in CI-3 but the
-counter and phases benches (their tt runs met more of the load).
+(about one process a core): ff is the slowest corner of most benches.
 
 | bench | bound (min) | third (s) | tt (s) | ss (s) | ff (s) | 30 samples at tt (s each) | alone at ff (s) | within a third? |
 |---|---|---|---|---|---|---|---|---|
-| ring | 30 | 600 | 454 | 537 | 575 | | 560 | yes (alone: 93% of a third) |
-| phases | 30 | 600 | 339 | 273 | 273 | 128-209 (mean 144) | 184 | yes |
-| divider | 45 | 900 | 479 | 443 | 922 | | 497 | alone yes; in CI no at ff |
-| pump | 30 | 600 | 240 | 247 | 311 | 47-103 (mean 68) | 171 | yes |
-| loop | 60 | 1,200 | 1,740 | 1,793 | 1,942 | | 928, 796 | alone yes; in CI no |
-| lockdet | 30 | 600 | 480 | 487 | 550 | | 97 | yes |
-| f1 | 40 | 800 | 816 | 760 | 994 | | 266 | alone yes; in CI no at tt and ff |
-| counter | 30 | 600 | 777 | 758 | 706 | | 232 | alone yes; in CI no |
+| ring | 30 | 600 | 389 | 408 | 558 | | 560 | yes (alone: 93% of a third) |
+| phases | 30 | 600 | 206 | 199 | 226 | 111-159 (mean 134) | 184 | yes |
+| divider | 45 | 900 | 424 | 385 | 928 | | 497 | alone yes; in CI no at ff |
+| pump | 30 | 600 | 226 | 206 | 265 | 39-82 (mean 56) | 171 | yes |
+| loop | 60 | 1,200 | 1,285 | 1,344 | 1,487 | | 928, 796 | alone yes; in CI no |
+| lockdet | 30 | 600 | 420 | 407 | 435 | | 97 | yes |
+| f1 | 40 | 800 | 727 | 593 | 754 | | 266 | yes |
+| counter | 30 | 600 | 558 | 543 | 437 | | 232 | yes |
 
 The loop bench alone at ff: 928 s with the divider, ring, pump and phases benches beside it
 (8 processes), and 796 s (13.3 minutes) with only the lockdet bench beside it for its first
@@ -30,26 +30,25 @@ the search runs); in the 796 s run: 87, 117, 381, 791 and 784 s. Development run
 other runs): loop 695-747 s at tt and 628 s at ss; divider 296-333 s at tt and 281 s at ss; f1 290 /
 252 s, counter 278 / 262 s, lockdet 108 / 165 s at tt / ss (load 5-8).
 
-CI-3 took 3,486 s in all (the sign-off and the fault's reruns of 233 s), CI-2 3,752 s. signoff
-starts runs in the order of the rows (signoff/drumbeat.limits.toml first): the ring and the 30
-phases samples first, the divider and pump benches and the pump's samples from 11.5 minutes, the
-loop bench at 20.7 minutes together with lockdet, f1 and counter, the phases bench without
-mismatch last; the loop at ff, started at 20.9 minutes, ends the sign-off. While the loop ran,
-the machine's load average was 20-22 on 8 cores (the loop's nine processes, three for each of
-lockdet, f1 and counter at each corner), and each of these benches took two to four times its
-time alone.
+CI-4 took 2,834 s in all (the sign-off and the fault's reruns of 179 s); CI-3, on ffe690f the
+same day, took 3,486 s, CI-2 3,752 s. signoff starts runs in the order of the rows
+(signoff/drumbeat.limits.toml first): the ring and the 30 phases samples first, then the
+divider and pump benches and the pump's samples, the loop bench at 18.5 minutes together with
+lockdet, f1 and counter (three ngspice processes each, as the loop), the phases bench without
+mismatch last; the loop at ff ends the sign-off. The same code took longer in CI-3 (loop 1,740 /
+1,793 / 1,942 s, f1 up to 994 s, counter up to 777 s, with a load average of 20-22 while the
+loop ran): the times under CI's load move by a third from run to run on this machine.
 
-**Not met (signoff/pending: ci-cost).** Under CI's load the loop bench at every corner (1,740 /
-1,793 / 1,942 s against a third of 1,200), f1 at tt and ff, the counter at every corner and the
-divider at ff take more than a third of their bounds; alone each is within a third. R7's 15
-minutes for the loop bench at ff: met alone (796 s), not under CI's load. On a machine that
-runs ngspice half as fast, the loop bench at ff under CI-3's load (about 3,900 s) would pass
-its 60-minute bound, the failure of the review's case: the loop ran slower in CI-3 than in
-CI-2 (1,649 s at ff) because lockdet, f1 and counter now run three processes each beside it
-(docs/failures.md). What would bring the load down, not done: fewer
-processes than cores while the loop runs (signoff's `-j`, or one process for the decks that now
-run in parts), and the phases samples' netlist expansion (about 35 CPU-s of each sample's
-140-155).
+**Not met (signoff/pending: ci-cost).** In CI-4 the loop bench at tt, ss and ff (1,285 / 1,344
+/ 1,487 s against a third of 1,200) and the divider at ff (928 s against 900) take more than a
+third of their bounds; in CI-3 f1 and the counter did too. Alone each bench is within a third,
+the loop bench at ff in 796 s (R7's 15 minutes met alone). On a machine that runs ngspice half
+as fast, the loop bench at ff under CI-3's load (about 3,900 s) would pass its 60-minute bound,
+the failure of the review's case: lockdet, f1 and counter run three processes each beside it
+(docs/failures.md). What would bring the load down, not done: fewer processes than cores while
+the loop runs (a slot pool shared by the benches, signoff's `-j`, or one process for the decks
+that now run in parts), and the phases samples' netlist expansion (about 35 CPU-s of each
+sample's 140-155).
 
 ## What each bench runs (design review R7)
 
