@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all build test run loop-full review f1 f2f3 f6 counter cp-match divider phases pump loop-behav plots clean
+.PHONY: all build test run model plant-cases loop-full review f1 f2f3 f6 counter cp-match divider phases pump loop-behav plots clean
 
 all: build
 
@@ -26,6 +26,17 @@ test:
 # block as transistors).
 run:
 	$(PYTHON) benches/drumbeat.py loop --corner $(CORNER) --out build/run/loop-$(CORNER)
+
+# The model bench at one corner: the phase-domain model on a plant measured at that corner
+# (its figures and each ratio's band, code, fc and margin; about 5-10 minutes).
+model:
+	$(PYTHON) benches/drumbeat.py model --corner $(CORNER) --out build/run/model-$(CORNER)
+
+# The logic bench's plant cases (tests/cases/plant_*.json, committed with their generator):
+# the model bench at tt, ss and ff, and the plants where calibration can't succeed. With
+# FROM=DIR the plants of earlier model runs (DIR/model-<corner>/plant.json) are used.
+plant-cases:
+	$(PYTHON) benches/plant_cases.py $(if $(FROM),--from $(FROM))
 
 # The whole closed loop with every block as transistors, one run (about 75 minutes at tt;
 # docs/cost.md). Results are recorded in docs/cost.md and the README.

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""drumbeat-ring's closed-loop bench (mode `loop`).
+"""drumbeat-ring's closed-loop bench (mode `loop`) and the model's bench (mode `model`).
 
+    python3 benches/drumbeat.py model                       # in signoff (command bench)
+    python3 benches/drumbeat.py model --corner tt [--out DIR] [--plant FILE] [--jobs J]
     python3 benches/drumbeat.py loop                        # in signoff (command bench)
     python3 benches/drumbeat.py loop --corner tt --out build/run/loop/X [--seed N] [--jobs J]
     python3 benches/drumbeat.py loop --corner tt --full [--ratio N,k] [--behav all | ring,...]
@@ -27,6 +29,33 @@ clocked by ref). Drivers and loads have their own supply: power_mw is pll_core's
 Trap integration; the maximum step is T/50 of the 800 MHz ring (25 ps); at ff 12.5 ps for
 the ring deck and pll_core, where it halves Newton's iterations (TMAX_FF), and 10 ps for
 the search deck, where it takes a fifth fewer than 12.5 ps (TMAX_FF_SEARCH).
+
+Mode model: the phase-domain model (model/drumbeat_model.py) on a plant measured here, at
+the corner, on transistors (design review R7: only what the model's figures need), in up to
+--jobs ngspice processes side by side:
+  ring    two search-deck sessions (bias, replica, ring and the four phase buffers of
+          pll_core): every band's centre at vctrl = vdd/2, and the tuning shape of
+          SHAPE_BANDS at shape_offsets (the window's ends and 0.2 V beyond them, design
+          review R23); the first session runs the logic's band search for 800 MHz first
+  parts   benches/loop_parts.py: the pump's up and down currents against vctrl at every
+          code (DC sweeps), the PFD's minimum pulse, the filter's R, C1 and the capacitance
+          on vctrl (.ac)
+  noise   benches/ring_noise.py: the ring's impulse sensitivity and device noise, its bias
+          lines, the phase buffers and outbuf, divider and PFD, the pump (at 800 MHz)
+  delays  benches/phase_delays.py: the divider's per-phase delay errors, nominal and
+          DELAY_SEEDS mismatch samples (second review, case 2)
+The plant goes to plant.json in the work folder (and to --plant). Figures, each the model's:
+  phase_margin_deg        the least over the 65 ratios, each in the band the search picks
+                          with the pump table's code, at its lock vctrl
+  bandwidth_mhz           printed twice: the least and the greatest unity-gain frequency
+  lock_time_us            the worst over every ratio, from preset codes and vdd/2, from the
+                          worst starts that the logic's loop closing leaves (design review R9)
+  relock_time_us          the worst over every 1/8 step that keeps the band (R6, R23)
+  jitter_ps               integer mode, the worst N; the log gives each source's share
+  frac_spur_dbc           k = 1, the worst N and the worst of the delays' samples
+  for the record: band_800, vctrl_800_v, kvco_800_mhz_per_v, characterisation_seconds,
+  model_seconds, bench_seconds.
+The log (model_notes.txt) gives each ratio's band, code, Kvco, Icp, fc and margin.
 
 Cost decides the form (design review F8 and R7, docs/cost.md): the specification's two
 runs in place of the whole-transistor closed loop, each figure naming its run. No
@@ -118,6 +147,14 @@ Figures (lines `name = number`; loop_notes.txt names the run that made each):
   ten_frac_count_errors, ten_frac_sign_errors    run ten_frac (15 + 7/8, design review R2)
   ring_deck_agreement_pct runs ten and ten_frac: |f(ring in pll_core) / f(ring deck at the
                           same vctrl) - 1| * 100, the worse of the two
+  model_error_pct         the model (model/drumbeat_model.py, model_replay) against runs
+                          settle and ten: the greatest cycle-by-cycle difference of the two
+                          phase-error traces as a share of the run's first error, the worse
+                          of the two; the model from the run's first comparison (its ref
+                          edge, error, vctrl and C1's plate), its ring the ring deck's table
+                          (run ten: times the ring measured in pll_core over the run), its
+                          pump, PFD and filter measured in this bench (benches/loop_parts.py,
+                          beside the runs); each trace to <run>_model_trace.csv
   for the record: band_code, kvco_mhz_per_v, pump_code (16 + 0), band_code_frac,
   kvco_frac_mhz_per_v, pump_code_frac, and the wall time of each process and of the bench
   (search_seconds, ring_seconds, settle_seconds, ten_seconds, ten_frac_seconds,
@@ -127,6 +164,7 @@ script exits non-zero; so does any ngspice error. Each run's phase-error trace g
 <run>_phase_error.csv in the work folder.
 """
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -140,6 +178,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 from waveforms import read_raw  # noqa: E402
 from run_deck import instances as instance_lines, load_refused  # noqa: E402
 
@@ -207,9 +246,9 @@ SELECTOR_STATE = {"a0": "vss", "a0b": "vdd", "a1": "vss", "a1b": "vdd", "a2": "v
 FAIL = {"lock_time_us": 999, "static_phase_error_ps": 99999, "power_mw": 999,
         "ten_count_errors": 999, "ten_sign_errors": 999, "ten_frac_count_errors": 999,
         "ten_frac_sign_errors": 999, "inlock_low_cycles": 999,
-        "ring_deck_agreement_pct": 999}
+        "ring_deck_agreement_pct": 999, "model_error_pct": 999}
 FORMAT = {"lock_time_us": ".4g", "static_phase_error_ps": ".6g", "power_mw": ".4g",
-          "ring_deck_agreement_pct": ".4g"}
+          "ring_deck_agreement_pct": ".4g", "model_error_pct": ".4g"}
 
 
 # ---------------------------------------------------------------- measuring functions
@@ -402,6 +441,7 @@ class Setup:
             self.corner = os.environ.get("SIGNOFF_CORNER", "?")
             self.process = os.environ.get("SIGNOFF_PROCESS", self.corner)
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = os.environ.get("SIGNOFF_TEMP", "?")
         else:
             import tomllib
             from run_deck import header, mismatch_header
@@ -413,8 +453,9 @@ class Setup:
             self.corner = corner
             self.process = corners[corner]["process"]
             self.vdd = float(corners[corner]["vdd"])
+            self.temp = corners[corner]["temp"]
             self.workdir = pathlib.Path(args.out or ROOT / "build" / "run" /
-                                        f"loop-{corner}").resolve()
+                                        f"{args.mode}-{corner}").resolve()
             self.workdir.mkdir(parents=True, exist_ok=True)
             head = header(corners[corner])
             if args.seed is not None:
@@ -992,7 +1033,7 @@ def loop_session(s, setup, name, n, k, phase0, after, log, preset, save, ring, d
         f"to {t_end * 1e6:.3f} us, {secs:.0f} s; max step {tmax * 1e12:.1f} ps, " +
         ", ".join(f"{k.lower()} {m.group(1) if m else '?'}" for k, m in stats.items()))
     return {"d": d, "t": t, "refe": refe, "fde": fde, "pe": pe, "t_close": t_close,
-            "t_ref1": t_ref1, "seconds": secs, "vdd": vdd}
+            "t_ref1": t_ref1, "seconds": secs, "vdd": vdd, "workdir": setup.workdir}
 
 
 def settle_done(vdd):
@@ -1127,7 +1168,7 @@ class Worker(threading.Thread):
 # ---------------------------------------------------------------- the bench
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("mode", choices=["loop"])
+    ap.add_argument("mode", choices=["loop", "model"])
     ap.add_argument("--corner", help="development run at this corner (else signoff's)")
     ap.add_argument("--seed", type=int, help="mismatch sample with this seed (development)")
     ap.add_argument("--out", help="work folder of a development run")
@@ -1139,6 +1180,8 @@ def main():
     ap.add_argument("--ratio", help="N,k of the --full run (default 16,0)")
     ap.add_argument("--jobs", type=int, default=3, help="ngspice processes at once "
                     "(default 3)")
+    ap.add_argument("--plant", help="mode model: also write the plant (the measured blocks, "
+                    "JSON) here")
     ap.add_argument("--tstop", type=float, help="the --full run's length after closing, "
                     f"in us (default {SETTLE_AFTER * 1e6:.2f})")
     args = ap.parse_args()
@@ -1146,7 +1189,7 @@ def main():
     Session.slots = threading.Semaphore(max(1, args.jobs))
     if (setup.behav or args.ratio or args.tstop) and not args.full:
         sys.exit("drumbeat: --behav, --ratio and --tstop go with --full")
-    notes = open(setup.workdir / "loop_notes.txt", "w")
+    notes = open(setup.workdir / f"{args.mode}_notes.txt", "w")
     lock = threading.Lock()
     t_bench = time.time()
 
@@ -1156,11 +1199,13 @@ def main():
             notes.flush()
             print("# " + msg, flush=True)
 
-    figures = dict(FAIL)
+    figures = dict(MODEL_FAIL if args.mode == "model" else FAIL)
     record = []
     ok = True
     try:
-        if args.full:
+        if args.mode == "model":
+            ok = model_run(setup, figures, record, log, args.plant)
+        elif args.full:
             ok = full_run(setup, args, figures, log)
         else:
             ok = two_runs(setup, figures, record, log)
@@ -1172,6 +1217,13 @@ def main():
     for name, value in record:
         print(f"{name} = {value}")
     print(f"bench_seconds = {time.time() - t_bench:.0f}")
+    if args.mode == "model":
+        for name, fail in MODEL_FAIL.items():
+            for v in (figures[name] if isinstance(figures[name], tuple) else (figures[name],)):
+                print(f"{name} = {v:{MODEL_FORMAT[name]}}")
+            if figures[name] == fail:
+                ok = False
+        sys.exit(0 if ok else 1)
     shown = ["lock_time_us", "static_phase_error_ps", "power_mw"] + (
         ["inlock_low_cycles"] if args.full else list(FAIL)[3:])
     for name in shown:
@@ -1233,6 +1285,10 @@ def two_runs(setup, figures, record, log):
         plan.update(found)
     finally:
         ready.set()      # the runs go on, or give up when the search failed
+    # the model's pump, PFD and filter for model_error_pct (benches/loop_parts.py), beside the
+    # ring deck and the runs (its own small decks, outside the --jobs slots: about a minute)
+    wp = Worker(model_parts, setup, plan["ten"][2], log)
+    wp.start()
     for name, (nn, kk) in (("ten", TARGET), ("ten_frac", TARGET_FRAC)):
         log(f"run {name}: N = {nn}, k = {kk}, every block as transistors; ref leads fdiv "
             f"by {PHASE_TEN * 1e12:.0f} ps; max step {setup.tmax_ring * 1e12:.1f} ps")
@@ -1276,7 +1332,7 @@ def two_runs(setup, figures, record, log):
         f"{TMAX * 1e12:.0f} ps; up to {SETTLE_AFTER * 1e6:.2f} us after closing")
     ws = Worker(closed_loop, setup, "settle", core, n, k, band, plan["ten"][2], PHASE0,
                 lambda tc, t1: tc + SETTLE_AFTER, log, preset=True, used=used,
-                done=settle_done(vdd))
+                save=("v(xpll.xlpf.z)",), done=settle_done(vdd))
     ws.start()
     ok = True
     for w in (ws, *tens.values()):
@@ -1330,13 +1386,251 @@ def two_runs(setup, figures, record, log):
             f"{(f_core / f_deck - 1) * 100:+.4f} %")
     if len(agree) == 2:
         figures["ring_deck_agreement_pct"] = max(agree)
+    # the model against the transistors (model_error_pct)
+    wp.join()
+    if wp.error:
+        log(f"the model's pump, PFD and filter could not be measured: {wp.error}")
+        ok = False
+    elif ok:
+        rt = tens["ten"].result
+        f_core, v_mean = ring_in_core(rt, vdd)
+        btv, btf = ring.table(plan["ten"][0])
+        f_deck = deck_frequency(btv, btf, v_mean, plan["ten"][1])[0]
+        errs = [model_replay(wp.result, rs, "settle", TARGET, plan["ten"][2], tv, tf, 1.0, log),
+                model_replay(wp.result, rt, "ten", TARGET, plan["ten"][2], btv, btf,
+                             f_core / f_deck, log)]
+        if None not in errs:
+            figures["model_error_pct"] = max(errs)
+        else:
+            ok = False
     log("sources: lock_time_us, static_phase_error_ps, inlock_low_cycles: run settle "
         "(vcodiv through the ring deck's table, the rest transistors); power_mw, "
         "ten_count_errors, ten_sign_errors: run ten (16 + 0, every block as transistors); "
         "ten_frac_count_errors, ten_frac_sign_errors: run ten_frac (15 + 7/8, every block "
         "as transistors); ring_deck_agreement_pct: runs ten and ten_frac against the ring "
-        "deck (the worse)")
+        "deck (the worse); model_error_pct: the model (model/drumbeat_model.py) against "
+        "runs settle and ten (the worse)")
     return ok
+
+
+def model_parts(setup, code, log):
+    """The pump, PFD and filter of the model's plant (benches/loop_parts.py) at this corner."""
+    from corner import Corner
+    import loop_parts
+    corner = Corner(setup.corner, setup.process, setup.vdd, setup.temp, setup.workdir,
+                    setup.header, setup.netlist)
+    return loop_parts.characterise(corner, code=code, log=log)
+
+
+def model_replay(parts, r, name, ratio, code, tv, tf, scale, log):
+    """The model from a transistor run's first comparison (its ref edge, the error there,
+    vctrl and C1's plate there), the ring as the ring deck's table times scale (run ten: the
+    ring in pll_core against the deck at the run's mean vctrl, so the model's ring runs at
+    the frequency measured there), the pump, PFD and filter measured at this corner; the
+    greatest cycle-by-cycle difference of the two phase-error traces as a share of the
+    first error (%), or None."""
+    import drumbeat_model as dm
+    vdd = r["vdd"]
+    pe = r["pe"]
+    t1, e0 = pe[0]
+    v2 = float(np.interp(t1, r["t"], r["d"]["v(vctrl)"]))
+    v1 = float(np.interp(t1, r["t"], r["d"]["v(xpll.xlpf.z)"]))
+    plant = dm.Plant({"corner": "", "vdd": vdd, "temp_c": 27,
+                      "ring": {"centre_v": vdd / 2, "centres_hz": [1.0] * 32,
+                               "shape": {"bands": [0, 31], "v": list(tv), "ratio": [[1] * len(tv)] * 2}},
+                      "pump": parts["pump"], "pfd": parts["pfd"], "filter": parts["filter"]})
+    f_of_v = dm.Table(tv, np.asarray(tf) * scale, 2000)
+    tr = dm.replay(plant, ratio, code, f_of_v, t1, e0, v2, v1, pe[-1, 0] + 5e-9)
+    m = min(len(tr), len(pe))
+    if m < min(len(pe), 5) or np.max(np.abs(tr[:m, 0] - pe[:m, 0])) > 1e-10:
+        log(f"model against run {name}: the traces do not line up")
+        return None
+    diff = np.abs(tr[:m, 1] - pe[:m, 1])
+    j = int(np.argmax(diff))
+    pct = float(diff[j] / abs(e0) * 100)
+    with open(r["workdir"] / f"{name}_model_trace.csv", "w") as fh:
+        fh.write("t_ref_us,transistors_ps,model_ps\n")
+        for (t, e), (_, em) in zip(pe[:m], tr[:m]):
+            fh.write(f"{t * 1e6:.6f},{e * 1e12:.2f},{em * 1e12:.2f}\n")
+    log(f"model against run {name}: {m} reference cycles from a first error of "
+        f"{e0 * 1e12:.1f} ps (vctrl {v2:.4f} V, C1 {v1:.4f} V there); greatest difference "
+        f"{diff[j] * 1e12:.1f} ps at cycle {j} ({pct:.2f} % of the first error); settled "
+        f"errors: transistors {pe[-5:, 1].mean() * 1e12:+.1f} ps, model "
+        f"{tr[m - 5:m, 1].mean() * 1e12:+.1f} ps (means of the last five cycles)")
+    return pct
+
+
+# ---------------------------------------------------------------- mode model
+SHAPE_BANDS = (0, 16, 31)   # the bands whose tuning shape is measured; the model takes the
+                            # shape straight between them in the band code (the ring bench at
+                            # tt: band 6 spans -11.2 / +10.3 % and band 31 -12.2 / +11.2 % of
+                            # its centre over the window)
+F_CHAR = 800e6              # the noise and the per-phase delays are measured at the 800 MHz band
+                            # (jitter: the worst N; spur: k = 1 up to 15 + 1/8, 756 MHz)
+DELAY_SEEDS = (1, 2, 3, 4, 5)   # the per-phase delays' mismatch samples (second review case 2)
+MODEL_FAIL = {"phase_margin_deg": -999, "bandwidth_mhz": 0, "lock_time_us": 999,
+              "relock_time_us": 999, "jitter_ps": 999, "frac_spur_dbc": 0}
+MODEL_FORMAT = {"phase_margin_deg": ".4g", "bandwidth_mhz": ".4g", "lock_time_us": ".4g",
+                "relock_time_us": ".4g", "jitter_ps": ".4g", "frac_spur_dbc": ".4g"}
+
+
+def shape_offsets(vdd):
+    """vctrl - vdd/2 of a measured tuning shape: 0.2 V beyond each end of the control window
+    (design review R23: a relock's swing takes vctrl there), the window's ends, vdd/2 -+ 0.225 V
+    and vdd/2."""
+    return [round(x, 6) for x in (0.25 - vdd / 2, 0.45 - vdd / 2, -0.225, 0.0, 0.225,
+                                  vdd / 2 - 0.45, vdd / 2 - 0.25)]
+
+
+def ring_sessions(setup, log, found):
+    """The ring's part of the plant, in two search-deck sessions side by side: every band's
+    centre (vctrl = vdd/2) and the tuning shape of SHAPE_BANDS. Session a first runs the
+    logic's band search for F_CHAR and that band at vdd/2 -+ 0.1 V, and hands the band and its
+    vctrl for F_CHAR (a parabola through the three points) to `found` so that the noise, the
+    delays and the pump's PFD run can start. Returns the ring dict of the plant."""
+    vdd = setup.vdd
+    offs = shape_offsets(vdd)
+    decks = {}
+
+    def part(name, bands, shapes, first=None):
+        deck = RingDeck(setup, log, False, name, T_SEARCH, T_SEARCH_FROM)
+        decks[name] = deck
+        if first:
+            first(deck)
+        for b in bands:
+            deck.f(b, 0.0)
+        for b in shapes:
+            for o in offs:
+                deck.f(b, o)
+
+    def search(deck):
+        band = deck.band_search(F_CHAR)
+        fl, f0, fh = deck.f(band, -0.1), deck.f(band, 0.0), deck.f(band, 0.1)
+        v = vctrl_for(np.array([vdd / 2 - 0.1, vdd / 2, vdd / 2 + 0.1]), np.array([fl, f0, fh]),
+                      F_CHAR)
+        if v is None or abs(v - vdd / 2) > 0.3:
+            raise RuntimeError(f"band {band} does not reach {F_CHAR / 1e6:.0f} MHz within "
+                               "vdd/2 -+ 0.3 V")
+        found.update(band=band, v=v, kvco=(fh - fl) / 0.2)
+        found["event"].set()
+        log(f"ring: the band search ends on band {band} for {F_CHAR / 1e6:.0f} MHz, vctrl "
+            f"{v:.4f} V there (search deck)")
+
+    wa = Worker(part, "ring_a", range(0, 16), (0, 16), first=search)
+    wb = Worker(part, "ring_b", range(16, 32), (31,))
+    wa.start()
+    wb.start()
+    wa.join()
+    wb.join()
+    for name, deck in decks.items():
+        deck.close()
+    for w in (wa, wb):
+        if w.error:
+            raise w.error
+    pts = {}
+    for deck in decks.values():
+        pts.update(deck.points)
+    centres = [pts[(b, 0.0)] for b in range(32)]
+    ratio = [[pts[(b, o)] / pts[(b, 0.0)] for o in offs] for b in SHAPE_BANDS]
+    for j, b in enumerate(SHAPE_BANDS):
+        if any(y <= x for x, y in zip(ratio[j], ratio[j][1:])):
+            raise RuntimeError(f"band {b}: the tuning shape does not rise with vctrl")
+    if any(c2 >= c1 for c1, c2 in zip(centres, centres[1:])):
+        raise RuntimeError("the band centres do not fall with the band code")
+    return {"centre_v": vdd / 2, "centres_hz": centres,
+            "shape": {"bands": list(SHAPE_BANDS), "v": [vdd / 2 + o for o in offs],
+                      "ratio": ratio},
+            "deck": "the search deck: bias, replica, ring and the four phase buffers of "
+                    "pll_core; the phases' other loads move the ring by -0.02 to +0.22 %"}
+
+
+def model_run(setup, figures, record, log, plant_out=None):
+    """Mode model (see the docstring, Mode model). Returns False on a failure."""
+    import drumbeat_model as dm
+    from corner import Corner
+    import loop_parts
+    import phase_delays
+    import ring_noise
+    corner = Corner(setup.corner, setup.process, setup.vdd, setup.temp, setup.workdir,
+                    setup.header, setup.netlist)
+    Corner.slots = Session.slots
+    log(f"corner {setup.corner}, vdd {setup.vdd}, temp {setup.temp}")
+    found = {"event": threading.Event()}
+
+    def after_band(fn):
+        def run():
+            found["event"].wait()
+            if "band" not in found:
+                raise RuntimeError("no band for the characterisation (the ring's search failed)")
+            return fn()
+        return run
+    code = lambda: dm.PUMP_TABLE[found["band"]]        # noqa: E731
+    jobs = {
+        "ring": Worker(ring_sessions, setup, log, found),
+        "parts": Worker(after_band(lambda: loop_parts.characterise(corner, code=code(),
+                                                                    log=log))),
+        "noise": Worker(after_band(lambda: ring_noise.characterise(
+            corner, found["band"], found["v"], log=log, pump_code=code()))),
+        "delays": Worker(after_band(lambda: phase_delays.characterise(
+            corner, found["band"], found["v"], seeds=DELAY_SEEDS, log=log))),
+    }
+    t0 = time.time()
+    for w in jobs.values():
+        w.start()
+    ok = True
+    try:
+        jobs["ring"].join()
+    finally:
+        found["event"].set()
+    for name, w in jobs.items():
+        w.join()
+        if w.error:
+            log(f"{name} failed: {type(w.error).__name__}: {w.error}")
+            ok = False
+    record.append(("characterisation_seconds", f"{time.time() - t0:.0f}"))
+    if not ok:
+        return False
+    parts, noise, delays = (jobs[k].result for k in ("parts", "noise", "delays"))
+    plant = {"corner": setup.corner, "vdd": setup.vdd, "temp_c": float(setup.temp),
+             "pump_table": dm.PUMP_TABLE, "ring": jobs["ring"].result,
+             "pump": parts["pump"], "pfd": parts["pfd"], "filter": parts["filter"],
+             "delays": delays, "noise": noise,
+             "source": "benches/drumbeat.py model: transistor simulations at this corner "
+                       "through the bench's models and cells"}
+    text = json.dumps(plant, indent=1, default=float)
+    (setup.workdir / "plant.json").write_text(text)
+    if plant_out:
+        pathlib.Path(plant_out).write_text(text)
+    for name in ("parts", "noise", "delays"):
+        for n in jobs[name].result.get("notes", []):
+            log(f"{name}: {n}")
+    t1 = time.time()
+    fig = dm.evaluate(dm.Plant(plant), log=lambda m: log("model: " + m))
+    record.append(("model_seconds", f"{time.time() - t1:.0f}"))
+    for name in ("phase_margin_deg", "lock_time_us", "relock_time_us", "jitter_ps",
+                 "frac_spur_dbc"):
+        if fig.get(name) is not None:
+            figures[name] = fig[name]
+    if fig.get("bandwidth_mhz_min") is not None:
+        figures["bandwidth_mhz"] = (fig["bandwidth_mhz_min"], fig["bandwidth_mhz_max"])
+    if fig.get("jitter_n") is not None:
+        # phase noise by source at clk_out, for docs/plots.py (--noise)
+        n = fig["jitter_n"]
+        src, f, rms, total = dm.noise_budget(dm.Plant(plant), (n, 0))
+        f_out = n * dm.F_REF
+        with open(setup.workdir / "phase_noise.csv", "w") as fh:
+            fh.write("# phase noise at clk_out by source (model), N = %d + 0, dBc/Hz; jitter "
+                     "10 kHz - 25 MHz: %.3f ps rms\n" % (n, total * 1e12))
+            fh.write("f_hz," + ",".join(src) + "\n")
+            for j, fj in enumerate(f):
+                fh.write(f"{fj:.6g}," + ",".join(
+                    f"{10 * math.log10(max(v[j] * (2 * math.pi * f_out) ** 2 / 2, 1e-300)):.2f}"
+                    for v in src.values()) + "\n")
+    record += [("band_800", found["band"]), ("vctrl_800_v", f"{found['v']:.4f}"),
+               ("kvco_800_mhz_per_v", f"{found['kvco'] / 1e6:.2f}")]
+    log("every figure above: the phase-domain model (model/drumbeat_model.py) on this "
+        "corner's plant (plant.json in the work folder)")
+    return all(figures[k] != MODEL_FAIL[k] for k in MODEL_FAIL)
 
 
 def full_run(setup, args, figures, log):

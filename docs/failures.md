@@ -353,3 +353,71 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   1,346 / 1,649 s. The whole CI still fell from 3,752 to 3,486 s (less CPU in all). Outcome:
   not mended in this attempt; the per-bench times under CI's load stay open (signoff/pending,
   ci-cost; docs/cost.md).
+
+## The phase-domain model and its bench
+
+### model (model/drumbeat_model.py)
+- **Simpson steps of 10 ps through whole reference cycles** (the first event loop): 14.5 minutes
+  for the 65 ratios' lock, the kept relocks and the spurs. Cause: 2,000 steps a cycle in Python.
+  Fix: between pulses one exact step (the filter's relaxation is exact and the ring's phase is
+  the integral of the tuning's quadratic about the relaxed vctrl), 50 ps Simpson steps only
+  while a pump side is on, Newton for an fdiv edge: 5 s for the whole evaluation at a corner.
+- **A run that never ended**: at a run's last instant the next ref edge lay 4e-20 s beyond the
+  present time, which a float sum could not reach, so the loop counted ref edges at one instant
+  for ever. Fix: the ref edge's time is set, not summed, once the loop is within 1e-16 s.
+- **Every ratio whose fdiv lags read as unlocked**: the last ref edge of a run has no fdiv edge
+  yet, and its nearest fdiv edge was a whole period away (-20 ns), so "held within 50 ps"
+  never held. Fix: a ref edge whose fdiv edge may still come is left out of the trace.
+- **Negative per-phase delays were dropped**: an fdiv edge earlier than the divider's count
+  could not be placed, so on a test plant of made-up delays the spur read -52 dBc where the
+  delays as given make -45 dBc. Fix: the delays are taken from their least, a common shift
+  that only moves the static error.
+- **The model ran ahead of run settle** (the loop bench's transistors) by up to 31 % of the
+  first error at tt, its vctrl rising twice as fast in the first cycles: it started C1's plate
+  at vctrl's 0.907 V where the preset had left it near 0.900 V (the pump's first pulses lift
+  vctrl above C1). Fix: the loop bench saves C1's plate (xlpf.z) and the model starts from it:
+  11.5 % at tt. The zero-offset charge of the pump's switches (-0.95 fC a cycle at tt) is now in
+  the model too, which put its static error at +13 ps against the transistors' +8 ps.
+
+### the bench's measurements (benches/loop_parts.py, ring_noise.py, phase_delays.py)
+- **loop_parts: the filter's fit failed** with negative parameters: the linear start's columns
+  span six decades of s unscaled. Fix: scaled columns. Fitted to 1 GHz it was 6-10 % off and C2
+  read low (the parasitics' series resistance halves their capacitance by 1 GHz): fitted to
+  50 MHz.
+- **loop_parts: reltol 1e-4** moved the pins' crossings by 2.6 ps between identical cases and
+  the charge a cycle by 0.1 fC over step sizes; reltol 1e-5 with 100 ps steps agrees with 5 ps
+  steps within 0.01 fC and is cheaper. ngspice's default gmin put +-2.6 pA on the pump's idle
+  leakage at tt: gmin 1e-15 in the DC sweeps.
+- **ring_noise: three ring copies in one deck** (twin, kicks and a second kick size) took 7.3 s
+  to load against 1.4 s for one: two copies, the linearity checked by 4 fC kicks against the
+  2 fC fit.
+- **ring_noise: vss left floating** in the first noise decks: the bias block sat in its
+  zero-current state and the pump read as off. Fix: vss tied to 0 in every top-level deck.
+- **ring_noise: the resistors' noise was missed** (ngspice names it onoise_r.<path>_thermal);
+  both name forms are read. Holding both ends of a 100 Ohm wire counted its noise twice over:
+  the wires are taken noiseless (1.3 nV/rtHz, negligible).
+- **ring_noise: buffer stages' timing windows** from 10 % of swing overcounted (0.58 ps, and
+  1 ps for an AC-coupled node): the integration time is current / (gm x input slew), and the
+  AC-coupled nodes count as slow noise only.
+- **ring_noise: the bias lines' sensitivities read 3-5 ns after the offset** gave df/dvbn
+  -2.1 GHz/V instead of the settled -1.6 at tt, and at ss the ring still drifted: read 18 ns
+  after the step, against the twin's frequency.
+- **ring_noise: the divider run's counter started anywhere** with one clock edge in reset:
+  fdiv came 8 to 11 periods later and the ff run ended before the PFD's reset; rstb is held
+  for 3.5 clock periods. The phase buffer's input wave was cut off where a repeated period ran
+  past the data: a start with a whole period inside it.
+- **phase_delays: one load per mismatch sample** costs 25 s of netlist expansion at tt, and an
+  `alter` of the mismatch inside a paused transient moved a sample's ring by 0.5 % where a fresh
+  run gave 5 %. Fix: the kit's mismatch terms (one Gaussian a device: delvto, the MiM's area
+  factor, the poly's sheet factors) read from the kit's files for each instance, drawn by numpy
+  with the seed and set by `alter` before each sample's own transient from its own operating
+  point; their spread checked against the kit's own draws (rms 0.86-1.07 sigma at tt, seed 1).
+
+### what the model found (signoff/pending)
+- **Jitter: 81-106 ps rms against 12.** The ring's bias lines carry almost all of it: vbp
+  (the replica's swing reference, 10 uA through R_sw from small mirror devices, about
+  350 nV/rtHz at 1 MHz) and vbn (its diode) move the ring by 1-2.7 GHz/V, so their flicker
+  sets L(1 MHz) near -68 dBc/Hz where the ring's own devices give -95.6 dBc/Hz. Not mended in
+  this part (a circuit fix in the replica: the corners' review, circuits).
+- **Relock 1.15 us at ss and margin 54.6 deg at ff**, as design review R10 and R11 predicted
+  (fc/fz with R C1, the parked preset's 0.45 pF on vctrl): the corners' review, circuits.
