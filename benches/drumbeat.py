@@ -1414,11 +1414,12 @@ def two_runs(setup, figures, record, log):
 
 
 def model_parts(setup, code, log):
-    """The pump, PFD and filter of the model's plant (benches/loop_parts.py) at this corner."""
+    """The pump, PFD and filter of the model's plant (benches/loop_parts.py) at this corner,
+    in the sub-folder model/ (its own .spiceinit: the loop's runs keep theirs)."""
     from corner import Corner
     import loop_parts
-    corner = Corner(setup.corner, setup.process, setup.vdd, setup.temp, setup.workdir,
-                    setup.header, setup.netlist)
+    corner = Corner(setup.corner, setup.process, setup.vdd, setup.temp,
+                    setup.workdir / "model", setup.header, setup.netlist)
     return loop_parts.characterise(corner, code=code, log=log)
 
 

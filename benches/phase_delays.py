@@ -21,8 +21,9 @@ time for phase p, t0 + (m + p/8) T; the mean over p taken out. Positive is late.
 with k != 0 the fdiv edge of a reference cycle comes from the phase MUX0 then selects, so
 the model adds e_p to that cycle's fdiv edge. The ideal times come from the ring's own
 differential crossings (o_i p - o_i n through 0: phase i rising, phase i + 4 falling):
-for each edge, T is the mean of the eight phases' periods over the two ring periods
-before it and t0 the mean of (crossing - (m + p/8) T) there, each phase counted twice.
+for each edge, T is the mean of the eight phases' periods over the two ring periods that
+end at the edge's own crossing, and t0 the mean of (crossing - (m + p/8) T) there, each
+phase counted twice.
 So e_p holds the ring's own spacing errors (they add up to zero over p) but not the slow
 drift of its period after the start (about 1 ps a period over the first 15 ns at tt),
 which a straight line over a whole run would turn into errors of up to 2 ps.
@@ -77,8 +78,16 @@ Mismatch: the kit's own model, applied without loading the deck again (a load co
   its frequency moves with the mismatch (723 to 839 MHz over seeds 1-5 at tt): its e_p
   is measured there, not at 800 MHz (delay errors scale at most with the period).
 Checked and noted (notes): the fdiv edge carries e_p: the counter's delay from clk_sw to
-  fdiv at the nominal run's fdiv edges (from ph0, ph7, ph6 and ph5), and clk_sw's rise
-  time there; two samples must differ (else RuntimeError: the draws did not take).
+  fdiv at the nominal run's fdiv edges (from ph0, ph7, ph6 and ph5; the three after the
+  first agree to 0.15-0.17 ps at tt, ss and ff, the first, 3.7 ns after the start, lies
+  0.3-0.7 ps off them), and clk_sw's rise time there; two samples must differ (else
+  RuntimeError: the draws did not take); each sample's first fdiv edge must come with
+  the nominal run's (else the counter's start state did not take).
+Cost (seeds 1-5, one thread, 2026-12-21, with other runs on the machine): 187 CPU s at
+  ss, 233 at tt, 368 at ff (at a load of 9-14, tt took 356). Of ff's: transients 216 s
+  (nominal 62, a seed 18-38), loading the deck 25, the 1 + 5 operating points 116 (the
+  .ic start needs gmin stepping, 8-29 s each at ff; rshunt, noopiter, gminsteps=0,
+  .nodeset and forced phases did not help reliably). A seed costs 20-40 s at tt.
 A figure that could not be measured raises RuntimeError.
 """
 import argparse
@@ -116,7 +125,7 @@ TMAX = 10e-12           # max step (trap). Against 5 ps at tt, a sample's e_p mo
                         # 9.6 Newton iterations a point against 4.7 (1.4 x the time)
 EDGE_MARGIN = 0.3e-9    # run past the last edge used
 FREQ_SPREAD = 0.25      # a run's time bound allows a ring this much slower than f_hint (the
-                        # runs end on an event; seeds 1-5 at tt ran 725 to 841 MHz open loop)
+                        # runs end on an event; seeds 1-5 ran 723 to 849 MHz open loop)
 STANDIN = "rcp_standin vdd ib_cp 60k"
 KIT_PREFIX = "sky130_fd_pr__"
 MM_TERM = "mc_mm_switch*agauss(0,1.0,1)"   # the kit's mismatch term, as its files write it
@@ -558,11 +567,11 @@ def measure_run(d, vdd, cycles, name):
         raise RuntimeError(f"{name}: MUX0 passed phases {list(phase)}, expected {expect}: "
                            "the divider did not run as at 8 + 7/8")
     # the ring's ideal times: for each edge, t0 + (m + p/8) T from the ring's own crossings
-    # of all eight phases over the two periods before the edge, each phase twice: T the
-    # mean of the eight phases' periods there, t0 the mean of crossing - (m + p/8) T. So
-    # the ring's own spacing errors stay in r (they add up to zero over the phases), and
-    # the slow drift of its period after the start (about 1 ps a period over the first
-    # 15 ns at tt) does not
+    # of all eight phases over the two periods that end at the edge's own crossing, each
+    # phase twice: T the mean of the eight phases' periods there, t0 the mean of crossing
+    # - (m + p/8) T. So the ring's own spacing errors stay in r (they add up to zero over
+    # the phases), and the slow drift of its period after the start (about 1 ps a period
+    # over the first 15 ns at tt) does not
     ref = ring_edges(d, vdd, True)
     cross = np.concatenate(ref)
     label = np.concatenate([np.full(len(x), p) for p, x in enumerate(ref)])
@@ -806,10 +815,11 @@ def find_band(corner, log=print):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="The phase-switching divider's per-phase "
+                                 "delays, nominal and under mismatch (prints the dict)")
     ap.add_argument("--corner", help="corner of the locked limits copy (else signoff's)")
-    ap.add_argument("--band", type=int)
-    ap.add_argument("--vctrl", type=float)
+    ap.add_argument("--band", type=int, help="with --vctrl; else found for 800 MHz")
+    ap.add_argument("--vctrl", type=float, help="with --band (V)")
     ap.add_argument("--seeds", default="1,2,3,4,5")
     ap.add_argument("--out", help="work folder (default build/run/phase_delays-<corner>)")
     ap.add_argument("--check", action="store_true",

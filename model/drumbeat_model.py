@@ -691,26 +691,29 @@ def evaluate(plant, log=print, quick=False):
     fig["bandwidth_mhz_min"] = min(bands) / 1e6
     fig["bandwidth_mhz_max"] = max(bands) / 1e6
 
-    # lock from preset codes (every ratio), relock after every kept 1/8 step
+    # lock from preset codes (every ratio), relock after every kept 1/8 step. A ratio that
+    # has no lock point, or does not lock by T_LOCK_MAX, counts as T_LOCK_MAX (a failing
+    # value the model measured: no lock within the run), and the log names it
     settled = {}
-    worst_lock = (0.0, None, None)
-    lock_ratios = RATIOS if not quick else [(8, 0), (12, 4), (16, 0)]
-    for r in lock_ratios:
+    worst_lock, unlocked = (-1.0, None, None), []
+    for r in (RATIOS if not quick else [(8, 0), (12, 4), (16, 0)]):
         op = operating_point(plant, r)
-        if op is None:
-            worst_lock = (None, r, None)
-            break
-        settled[r] = locked_loop(plant, r, op=op)[1]
-        t, e0 = lock_time(plant, r, settled[r])
+        t, e0 = (None, None)
+        if op is not None:
+            settled[r] = locked_loop(plant, r, op=op)[1]
+            t, e0 = lock_time(plant, r, settled[r])
         if t is None:
-            worst_lock = (None, r, e0)
-            log(f"lock: ratio {r[0]} + {r[1]}/8 does not lock by {T_LOCK_MAX * 1e6:.1f} us "
-                f"(first error {e0})")
-            break
-        if worst_lock[0] is not None and t > worst_lock[0]:
+            unlocked.append(r)
+            t = T_LOCK_MAX
+        if t > worst_lock[0]:
             worst_lock = (t, r, e0)
-    fig["lock_time_us"] = None if worst_lock[0] is None else worst_lock[0] * 1e6
-    if worst_lock[0] is not None:
+    fig["lock_time_us"] = worst_lock[0] * 1e6
+    if unlocked:
+        log(f"lock (model): {len(unlocked)} ratios without lock by {T_LOCK_MAX * 1e6:.1f} us "
+            f"(no lock point, or no lock in the run): " +
+            ", ".join(f"{r[0]} + {r[1]}/8" for r in unlocked) +
+            f"; lock_time_us is given as {T_LOCK_MAX * 1e6:.1f}, a failing value")
+    else:
         r = worst_lock[1]
         log(f"lock (model): worst {worst_lock[0] * 1e6:.3f} us at {r[0]} + {r[1]}/8, first "
             f"error {worst_lock[2] * 1e12:.0f} ps (starts: the divider released 0 or "
@@ -719,21 +722,26 @@ def evaluate(plant, log=print, quick=False):
     steps = relock_steps(plant)
     if quick:
         steps = steps[:: max(1, len(steps) // 6)]
-    worst_re = (0.0, None)
+    worst_re, unback = (0.0, None), []
     for frm, to in steps:
         if to not in settled:
             got = locked_loop(plant, to)
             settled[to] = got[1] if got else None
         t = relock_time(plant, frm, to, settled[to]) if settled[to] is not None else None
         if t is None:
-            worst_re = (None, (frm, to))
-            log(f"relock: {frm} -> {to} does not come back within 50 ps by "
-                f"{T_LOCK_MAX * 1e6:.1f} us")
-            break
+            unback.append((frm, to))
+            t = T_LOCK_MAX
         if t > worst_re[0]:
             worst_re = (t, (frm, to))
-    fig["relock_time_us"] = None if worst_re[0] is None else worst_re[0] * 1e6
-    if worst_re[0] is not None and worst_re[1] is not None:
+    fig["relock_time_us"] = worst_re[0] * 1e6 if steps else None
+    if not steps:
+        log("relock (model): no 1/8 step keeps its band: relock_time not measured")
+    elif unback:
+        log(f"relock (model): {len(unback)} of {len(steps)} kept steps not back within 50 ps by "
+            f"{T_LOCK_MAX * 1e6:.1f} us after the write: " +
+            ", ".join(f"{a[0]} + {a[1]}/8 -> {b[0]} + {b[1]}/8" for a, b in unback[:8]) +
+            f"; relock_time_us is given as {T_LOCK_MAX * 1e6:.1f}, a failing value")
+    else:
         (a, b) = worst_re[1]
         log(f"relock (model): {len(steps)} kept 1/8 steps, worst {worst_re[0] * 1e6:.3f} us "
             f"({a[0]} + {a[1]}/8 -> {b[0]} + {b[1]}/8)")

@@ -413,6 +413,16 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   with the seed and set by `alter` before each sample's own transient from its own operating
   point; their spread checked against the kit's own draws (rms 0.86-1.07 sigma at tt, seed 1).
 
+### the model's fault
+- **C2 drawn at C1/3, caught by phase_margin** (the issue's example): the model gives a least
+  margin of 30.5 / 30.2 / 30.1 deg with it, but CI-5's sign-off refused the fault: the row
+  phase_margin fails at ff without it (54.6 deg), so it can catch nothing. Fix: a slip that
+  moves a row that holds at every corner, the filter's R drawn in the extra-high poly with the
+  high poly's length (R x6.3): bandwidth 4.1-5.8 MHz against 1-4. A slip that makes R too small
+  (drawn for the extra-high poly's sheet in the high poly, R x0.2) was tried first on the model:
+  the loop's crossover then settles on C1 alone at about 1 MHz (0.98 / 0.86 / 1.15 MHz), too
+  near the limit to be a sure catch.
+
 ### what the model found (signoff/pending)
 - **Jitter: 81-106 ps rms against 12.** The ring's bias lines carry almost all of it: vbp
   (the replica's swing reference, 10 uA through R_sw from small mirror devices, about
