@@ -66,7 +66,7 @@ def tuning_curves(log, out, corner):
 def phase_noise(csv, out, title):
     text = pathlib.Path(csv).read_text().splitlines()
     head = [ln for ln in text if ln.startswith("#")]
-    d = np.genfromtxt(csv, delimiter=",", names=True, comments="#")
+    d = np.genfromtxt(csv, delimiter=",", names=True, skip_header=len(head))
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=90)
     total = np.zeros_like(d["f_hz"])
     for j, name in enumerate(d.dtype.names[1:]):

@@ -32,7 +32,6 @@ vctrl a faster ring. PSDs are one-sided: S_phi in rad^2/Hz (L = S_phi / 2), S_x 
 
     python3 model/drumbeat_model.py PLANT.json [--quick]    # the figures of a plant
 """
-import copy
 import json
 import math
 import sys
@@ -205,11 +204,12 @@ def n_eff(ratio):
     return ratio[0] + ratio[1] / 8
 
 
-def operating_point(plant, ratio):
-    """The ratio's band (as the search ends), pump code (the table's), lock vctrl, Kvco
-    (Hz/V) and Icp (A, the mean of up and dn there); None when the band does not reach."""
+def operating_point(plant, ratio, band=None):
+    """The ratio's band (as the search ends, or the band given: a relock keeps its band),
+    pump code (the table's), lock vctrl, Kvco (Hz/V) and Icp (A, the mean of up and dn
+    there); None when the band does not reach."""
     ft = n_eff(ratio) * F_REF
-    band = plant.band_search(ft)
+    band = plant.band_search(ft) if band is None else band
     code = plant.pump_table[band]
     v = plant.v_for(band, ft)
     if v is None:
@@ -288,14 +288,6 @@ class Loop:
         self.target = None
         self.t_ref = None
         self.writes = []
-
-    def clone(self):
-        """A copy that runs on its own from this state."""
-        c = copy.copy(self)
-        c.refs, c.fdivs = list(self.refs), list(self.fdivs)
-        c.theta_at_ref, c.writes = list(self.theta_at_ref), list(self.writes)
-        c.v_at_ref = list(self.v_at_ref)
-        return c
 
     def set_ratio(self, ratio):
         self.ratio, self.cycle = ratio, n_eff(ratio)
@@ -570,8 +562,9 @@ def relock_steps(plant):
 
 def relock_time(plant, frm, to, e_settled):
     """Time from a ratio write (launched on ref's falling edge, the band kept, vctrl left
-    alone: design review F4) to the phase error back within 50 ps of the new ratio's settled
-    error e_settled and held; None when it does not come back by T_LOCK_MAX after the write."""
+    alone: design review F4) to the phase error back within 50 ps of e_settled, the new
+    ratio's settled error in the kept band, and held; None when it does not come back by
+    T_LOCK_MAX after the write."""
     got = locked_loop(plant, frm)
     if got is None:
         return None
@@ -723,11 +716,14 @@ def evaluate(plant, log=print, quick=False):
     if quick:
         steps = steps[:: max(1, len(steps) // 6)]
     worst_re, unback = (0.0, None), []
+    kept = {}                   # the settled error of a ratio in a kept band
     for frm, to in steps:
-        if to not in settled:
-            got = locked_loop(plant, to)
-            settled[to] = got[1] if got else None
-        t = relock_time(plant, frm, to, settled[to]) if settled[to] is not None else None
+        band = operating_point(plant, frm)["band"]
+        if (to, band) not in kept:
+            got = locked_loop(plant, to, op=operating_point(plant, to, band=band))
+            kept[(to, band)] = got[1] if got else None
+        e = kept[(to, band)]
+        t = relock_time(plant, frm, to, e) if e is not None else None
         if t is None:
             unback.append((frm, to))
             t = T_LOCK_MAX

@@ -9,8 +9,8 @@ look-ahead multiplexer advances the selected phase k times, one phase at a time,
 reference cycle is the same. A tristate PFD, a cascode charge pump with a 4-bit current DAC, a
 second-order RC filter, a lock detector, a bandgap-free bias and a CMOS output buffer complete
 the loop. The analog blocks are hand-written SPICE subcircuits on the kit's devices
-(circuits/). The logic, the phase-domain model and the drawn ring are not built yet; see
-signoff/pending.
+(circuits/); the phase-domain model (model/drumbeat_model.py) runs on the blocks as measured at
+each corner. The logic and the drawn ring are not built yet; see signoff/pending.
 
 ## Block diagram
 
@@ -38,13 +38,15 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Every figure below is from **CI-4**, `.ci/run` on a clean clone of commit 04f6b36 with an
-empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 2,834 s, within
-the 60 minutes design review R7 asks; the loop bench and the divider at ff still take more than
-a third of their bound under CI's load: signoff/pending, ci-cost; CI-3 on ffe690f gave the
-same figures to the printed digit): the whole sign-off `signoff run
-signoff/drumbeat.toml`, SIGNOFF OPEN (every failure is in signoff/pending). Figures come from the schematics (transistors; the ring with its estimated
-wire-load capacitors, no layout yet), except where a row says that a bench model stands in.
+Every figure below is from **CI-6**, `.ci/run` on a clean clone of commit 5987190 with an
+empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 2,816 s, within
+the 60 minutes design review R7 asks; 326.2 CPU-minutes, over the 200 that design review R19
+sets: signoff/pending, ci-cpu): the whole sign-off `signoff run signoff/drumbeat.toml`, SIGNOFF
+OPEN (every failure is in signoff/pending), both faults caught. The transistor rows are the
+same, to the printed digit, as CI-4's (04f6b36) and CI-3's. Figures come from the schematics
+(transistors; the ring with its estimated wire-load capacitors, no layout yet), except where a
+row says that a bench model stands in, and the rows marked **model**: the phase-domain model
+on a plant that the model bench measured at that corner on transistors (model/README.md).
 "Limit" is the specification's, or the project's own row where marked (own). Rows with 30
 samples run at tt only, seeds 1..30 of the kit's mismatch model; the others at tt, ss and ff
 without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
@@ -76,29 +78,51 @@ without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
 | lock window, fb leading / lagging (ps) | ≥ 250 (own) | 415 / 427 | 576 / 596 | 289 / 300 | lockdet |
 | divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 592 | 0 / 562 | 0 / 606 | f1 (transistors, F1) |
 | counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | counter (transistors, F5) |
+| phase margin, least over the 65 ratios (deg) | ≥ 55 | 58.56 | 61.24 | **54.61** (not met) | **model** (bench model) |
+| unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.673 .. 1.973 | 1.566 .. 1.818 | 1.796 .. 2.165 | **model** |
+| lock from preset codes, worst ratio and start (µs) | ≤ 3 | 0.88 | 1.299 | 0.919 | **model** (R9's starts) |
+| relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.79 | **1.15** (not met) | 0.57 | **model** (R6, R23: 125-128 steps) |
+| integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **105.1** | **85.93** | **104.5** (not met) | **model** (the ring's bias lines nearly all of it) |
+| fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -51.31 | -53.65 | -47.32 | **model** (5 samples of per-phase delays) |
+| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | 11.44 | 9.99 | 5.52 | loop (runs settle and ten against the model) |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record. The
 whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
 first-cut loop (docs/cost.md), not on this one. The fault cp_nmos_reference_fingers (the pump's
 NMOS reference drawn with half its fingers, tests/faults/) is caught by the pump's row without
-mismatch in CI-4. Each bench's time per corner is in docs/cost.md.
+mismatch, and lpf_r_drawn_in_xhigh_poly (the filter's R drawn in the extra-high poly, six times
+too large) by the model's bandwidth row (3.99 .. 5.79 MHz), both in CI-6. Each bench's time per
+corner is in docs/cost.md.
 
 Tight points, all met: the ring's lowest frequency at ff is 4.8% under 400 MHz (the phase
 buffers' AC-coupled inputs load the ring more at low frequencies; docs/failures.md); at ss MUX1's
 register steps 75 ps before MUX0's new phase rises again (the divider bench's mux1_margin_ps_800);
 the band overlap at ss is 6.65% against 5.
 
-Not built yet, and so not measured: the phase-domain model (lock and relock over every ratio,
-phase margin, bandwidth, jitter, fractional spur, agreement with the transistors), the logic and
-its flow, the drawn ring. signoff/pending lists each, with its reason.
+Not met, from the model (signoff/pending, with the reasons): the phase margin at ff and the
+relock at ss, as design review R10 and R11 found (the parked preset's 0.45 pF on vctrl, and the
+filter's zero moving with R C1: the corners' review mends them), and the jitter at every corner:
+the ring's bias lines vbp and vbn (the replica's swing reference and its vbn diode, small
+devices whose flicker the ring turns into frequency at 1.6-2.7 GHz/V) give L(1 MHz) near
+-68 dBc/Hz, where the ring's own devices give -95.6 dBc/Hz and 4 ps; a circuit fix in the
+replica is needed. The model's assumptions (the reference's phase noise, the logic's release
+delay, the noise measured at the 800 MHz band) are in model/README.md.
+
+Not built yet, and so not measured: the logic and its flow, the drawn ring. signoff/pending
+lists each, with its reason.
 
 ![lock transient](docs/lock_transient.png)
 ![tuning curves](docs/tuning_curves.png)
+![phase noise by source](docs/phase_noise.png)
+![the model against the transistors](docs/model_vs_transistors.png)
 
 The lock transient is the loop bench's run settle at tt in CI-3 (phase error per reference
 cycle and vctrl; ring and dividers as the fitted bench model, every other block transistors);
-the tuning curves are the ring bench's table at tt in CI-3. Both are drawn by docs/plots.py
-(`--loop` the run's settle_phase_error.csv, `--ring` its ring.log).
+the tuning curves are the ring bench's table at tt in CI-3. The phase noise by source is the
+model bench's at tt in CI-6 (N = 16, the worst; its phase_noise.csv); the model against the
+transistors is the loop bench's run settle at tt in CI-6 against the model from the same start
+(its settle_model_trace.csv). All are drawn by docs/plots.py (`--loop` the run's
+settle_phase_error.csv, `--ring` its ring.log, `--noise`, `--agreement`).
 
 ## Commands
 
@@ -110,6 +134,11 @@ the tuning curves are the ring bench's table at tt in CI-3. Both are drawn by do
   search on the ring deck, then side by side the settling run and the ten-cycle runs at
   16 + 0 and 15 + 7/8 on transistors; 10 to 20 minutes, depending on the corner and the
   machine's load).
+- The model: `make model CORNER=tt` runs the model bench at one corner (the plant measured on
+  transistors, then the model's figures and each ratio's band, code, fc and margin; 4-7
+  minutes); `python3 model/drumbeat_model.py PLANT.json` runs the model alone on a plant, such
+  as tests/cases/plant_tt.json. `make plant-cases` writes the logic bench's plant cases
+  (tests/cases/, from the model bench at tt, ss and ff; `FROM=DIR` takes earlier runs' plants).
 - The whole closed loop with every block as transistors: `make loop-full CORNER=tt` (about 75
   minutes; docs/cost.md).
 - One bench at one corner: `make f2f3` (ring), `make divider`, `make phases`, `make pump`
@@ -127,8 +156,10 @@ the tuning curves are the ring bench's table at tt in CI-3. Both are drawn by do
 
 ## Layout of the project
 
-`circuits/` leaf blocks and pll_core · `benches/` decks, the loop bench script
-(`drumbeat.py`), the deck runner (`run_deck.py`) and the loop's bench models (`behav/`) ·
-`signoff/` the configuration, the locked limits copy and `pending` · `docs/` review table,
-design failures, cost of the loop run, plots · `rtl/`, `model/` descriptions of the parts not
-built yet · `Makefile` · `.ci/run`.
+`circuits/` leaf blocks and pll_core · `benches/` decks, the loop and model bench script
+(`drumbeat.py`), the model bench's measurements (`loop_parts.py`, `ring_noise.py`,
+`phase_delays.py`, through `corner.py`), the plant cases' generator (`plant_cases.py`), the deck
+runner (`run_deck.py`) and the loop's bench models (`behav/`) · `model/` the phase-domain model
+· `signoff/` the configuration, the locked limits copy and `pending` · `docs/` review table,
+design failures, cost of the benches, plots · `rtl/` the logic's description (not built yet) ·
+`tests/` faults (deliberate-bug patches) and cases (the plants) · `Makefile` · `.ci/run`.

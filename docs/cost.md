@@ -1,57 +1,63 @@
 # Cost of the benches (design review F8, R7)
 
-Each bench's time per corner in the last CI run, **CI-4**: `.ci/run` on a clean clone of
-commit 04f6b36 with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
-cores). Times are wall-clock seconds from signoff's start of a bench's run at that corner to
-its last output (the run folder's command.log), with everything else of the sign-off running
-beside it. "Third" is a third of the bench's `minutes` bound (signoff/drumbeat.toml): design
-review R7 asks each bound to hold at least three times the bench's unloaded time. "Alone at
-ff" is the bench run by hand at ff after CI-3 (on ffe690f; 04f6b36 changes only how two
-benches check a deck's load) (`python3 benches/<bench>.py --corner ff`, or
-benches/run_deck.py for the decks), with at most 8 ngspice processes on the machine's 8 cores
-(about one process a core): ff is the slowest corner of most benches.
+Each bench's time per corner in the last CI run, **CI-6**: `.ci/run` on a clean clone of
+commit 5987190 with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
+cores). Times are wall-clock seconds from signoff's start of a bench's run at that corner (its
+folder's header) to its last output (the run folder's command.log), with everything else of
+the sign-off running beside it. "Third" is a third of the bench's `minutes` bound
+(signoff/drumbeat.toml): each bound holds at least three times the bench's time run alone at
+its slowest corner; the times under CI's load are recorded here, not gated. "Alone at ff" is
+the bench run by hand at ff (`python3 benches/<bench>.py --corner ff`, benches/run_deck.py for
+the decks, `python3 benches/drumbeat.py model --corner ff`), with at most 8 ngspice processes
+on the machine's 8 cores: after CI-3 for the benches that did not change since (on ffe690f),
+and for the model bench on 2026-12-21 with its tt run beside it; ff is the slowest corner of
+most benches.
 
-| bench | bound (min) | third (s) | tt (s) | ss (s) | ff (s) | 30 samples at tt (s each) | alone at ff (s) | within a third? |
+| bench | bound (min) | third (s) | tt (s) | ss (s) | ff (s) | 30 samples at tt (s each) | alone at ff (s) | alone within a third? |
 |---|---|---|---|---|---|---|---|---|
-| ring | 30 | 600 | 389 | 408 | 558 | | 560 | yes (alone: 93% of a third) |
-| phases | 30 | 600 | 206 | 199 | 226 | 111-159 (mean 134) | 184 | yes |
-| divider | 45 | 900 | 424 | 385 | 928 | | 497 | alone yes; in CI no at ff |
-| pump | 30 | 600 | 226 | 206 | 265 | 39-82 (mean 56) | 171 | yes |
-| loop | 60 | 1,200 | 1,285 | 1,344 | 1,487 | | 928, 796 | alone yes; in CI no |
-| lockdet | 30 | 600 | 420 | 407 | 435 | | 97 | yes |
-| f1 | 40 | 800 | 727 | 593 | 754 | | 266 | yes |
-| counter | 30 | 600 | 558 | 543 | 437 | | 232 | yes |
+| ring | 30 | 600 | 206 | 254 | 259 | | 560 | yes (93% of a third) |
+| phases | 30 | 600 | 177 | 108 | 105 | 64-96 (mean 83) | 184 | yes |
+| divider | 45 | 900 | 322 | 305 | 725 | | 497 | yes |
+| pump | 30 | 600 | 108 | 128 | 137 | 32-70 (mean 45) | 171 | yes |
+| model | 45 | 900 | 1,246 | 1,139 | 1,465 | | 394 | yes |
+| loop | 60 | 1,200 | 1,037 | 1,079 | 1,357 | | 796 | yes |
+| lockdet | 30 | 600 | 278 | 256 | 274 | | 97 | yes |
+| f1 | 40 | 800 | 413 | 345 | 352 | | 266 | yes |
+| counter | 30 | 600 | 244 | 234 | 247 | | 232 | yes |
 
-The loop bench alone at ff: 928 s with the divider, ring, pump and phases benches beside it
-(8 processes), and 796 s (13.3 minutes) with only the lockdet bench beside it for its first
-97 s. Its runs in the 8-process run: search 70 s (9 runs), ring deck 184 s, run settle 547 s,
-run ten 891 s and run ten_frac 923 s (these two from the bench's start: their decks load while
-the search runs); in the 796 s run: 87, 117, 381, 791 and 784 s. Development runs at tt and ss (2026-12-21, load averages 2-12 from
-other runs): loop 695-747 s at tt and 628 s at ss; divider 296-333 s at tt and 281 s at ss; f1 290 /
-252 s, counter 278 / 262 s, lockdet 108 / 165 s at tt / ss (load 5-8).
+CI-6 took 2,816 s in all, with the sign-off's two faults' reruns (579 s: the pump bench at three
+corners for cp_nmos_reference_fingers, the model bench at three corners for
+lpf_r_drawn_in_xhigh_poly), and **326.2 CPU-minutes** (322.2 user + 4.0 system: `.ci/run`'s
+own count of everything it ran). CI-5 (on f6f53d0, the same benches but for the loop's model
+parts) took 3,150 s. The loop bench's runs in CI-6 at ff: settle, ten and ten_frac end 1,356 s
+after its start; the model bench at ff: its characterisation 1,459 s (under a load average of
+14-25: the same run alone takes 389 s), the model itself 6 s.
 
-CI-4 took 2,834 s in all (the sign-off and the fault's reruns of 179 s); CI-3, on ffe690f the
-same day, took 3,486 s, CI-2 3,752 s. signoff starts runs in the order of the rows
-(signoff/drumbeat.limits.toml first): the ring and the 30 phases samples first, then the
-divider and pump benches and the pump's samples, the loop bench at 18.5 minutes together with
-lockdet, f1 and counter (three ngspice processes each, as the loop), the phases bench without
-mismatch last; the loop at ff ends the sign-off. The same code took longer in CI-3 (loop 1,740 /
-1,793 / 1,942 s, f1 up to 994 s, counter up to 777 s, with a load average of 20-22 while the
-loop ran): the times under CI's load move by a third from run to run on this machine.
+**The model bench** (mode model of benches/drumbeat.py): alone at ff (with its tt run beside it)
+394 s wall and 692 CPU-s; at tt 278 s and 476 CPU-s. Its parts, side by side (--jobs 3): the
+ring's two search-deck sessions (53 readings; 111 s wall at tt, 162 s at ff), loop_parts (pump
+DC sweeps, the PFD and the filter: 28-40 s, CPU 28-39 s), ring_noise (the impulse sensitivity,
+.noise runs: 95-156 s wall, 80-90 CPU-s) and phase_delays (one load and six transients:
+235 / 187 / 368 CPU-s at tt / ss / ff; the six operating points of the mismatch samples take
+116 s of ff's). The model's own evaluation (every ratio's lock, 125-128 relocks, 9 jitter
+budgets and 48 spur runs) takes 5-17 s.
 
-**Not met (signoff/pending: ci-cost).** In CI-4 the loop bench at tt, ss and ff (1,285 / 1,344
-/ 1,487 s against a third of 1,200) and the divider at ff (928 s against 900) take more than a
-third of their bounds; in CI-3 f1 and the counter did too. Alone each bench is within a third,
-the loop bench at ff in 796 s (R7's 15 minutes met alone). On a machine that runs ngspice half
-as fast, the loop bench at ff under CI-3's load (about 3,900 s) would pass its 60-minute bound,
-the failure of the review's case: lockdet, f1 and counter run three processes each beside it
-(docs/failures.md). What would bring the load down, not done: fewer processes than cores while
-the loop runs (a slot pool shared by the benches, signoff's `-j`, or one process for the decks
-that now run in parts), and the phases samples' netlist expansion (about 35 CPU-s of each
-sample's 140-155).
+**Not met (signoff/pending: ci-cpu).** CI's CPU time, 326.2 CPU-minutes in CI-6, is over the 200
+that design review R19 sets for everything built (on a 2-core machine 120 minutes hold 240);
+the model bench added about 45 CPU-minutes (three corners and the fault's three reruns), and the
+loop bench the model's parts (about 1 CPU-minute a corner). The benches still run a fixed
+number of processes side by side and signoff's `-j` does not follow the machine (R21). Both are
+the corners' review's checks part.
 
 ## What each bench runs (design review R7)
 
+- **model**: two search-deck sessions for the ring (every band's centre, the logic's search for
+  800 MHz, three bands' tuning shapes at seven points), and beside them loop_parts (33 DC
+  sweeps in one batch run, one pipe session for the .ac, the pins' skew and the zero-offset
+  charges), ring_noise (two threads: one transient with 24 kicks and its twin, then the
+  .noise runs at the cycle's bias points) and phase_delays (one load of pll_core open loop,
+  the nominal transient and five mismatch samples set by `alter`), all through one slot pool
+  of --jobs processes, but for loop_parts' pipe session.
 - **ring**: one ngspice session; every band's two window ends and five points on some
   bands, each reading skipped past the start's measured settling, KLU, T/40 steps; a set of
   points from the current-kick start for the two-start row.
@@ -64,6 +70,8 @@ sample's 140-155).
   25 ps costs two to three times the Newton iterations); no in-core run (R1 made the ring
   deck agree with pll_core). Each pll_core deck spends 80-150 s in ngspice's netlist
   expansion at ff (docs/failures.md).
+  The model's pump, PFD and filter (benches/loop_parts.py, about a CPU-minute) run beside
+  the runs, outside the slots, for model_error_pct.
 - **divider**: band search on the ring deck (readings of 3 ns + 5.3 periods, the band
   bracketed in 3-4 readings), then three runs side by side of pll_core less cp, lpf, preset
   and lockdet (N = 8, each ended one ring period after its last fdiv edge; 12.5 ps steps at

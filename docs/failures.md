@@ -379,6 +379,12 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   11.5 % at tt. The zero-offset charge of the pump's switches (-0.95 fC a cycle at tt) is now in
   the model too, which put its static error at +13 ps against the transistors' +8 ps.
 
+- **A relock's settled error taken in the wrong band**: a kept step can cross to a ratio for
+  which a fresh search would pick another band, and the relock's target error came from that
+  band's lock point (CI-6: relock 0.79 / 1.15 / 0.57 us). On the plant case with one band
+  without gain two kept steps never came back. Fix: the new ratio's settled error in the band
+  the relock keeps: 0.77 / 1.09 / 0.57 us on the same plants.
+
 ### the bench's measurements (benches/loop_parts.py, ring_noise.py, phase_delays.py)
 - **loop_parts: the filter's fit failed** with negative parameters: the linear start's columns
   span six decades of s unscaled. Fix: scaled columns. Fitted to 1 GHz it was 6-10 % off and C2
@@ -428,6 +434,14 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   (the replica's swing reference, 10 uA through R_sw from small mirror devices, about
   350 nV/rtHz at 1 MHz) and vbn (its diode) move the ring by 1-2.7 GHz/V, so their flicker
   sets L(1 MHz) near -68 dBc/Hz where the ring's own devices give -95.6 dBc/Hz. Not mended in
-  this part (a circuit fix in the replica: the corners' review, circuits).
+  this part (a circuit fix in the replica: the corners' review, circuits). Two scratch trials
+  on the bias lines' noise alone (benches/ring_noise.py's bias run at tt, the replica changed in
+  a copy, the ring's sensitivities as measured; 2026-12-21): a 5 pF MiM from vr to vdd (the swing
+  reference filtered above about 0.5 MHz) made the frequency noise at 1 MHz worse, 3.59e5 to
+  5.13e5 Hz^2/Hz: the bias block's own noise reaches both the tails' current and the swing
+  reference and cancels in f ~ I / V_sw, and the filter breaks that; xmn0 and xmn1 drawn 16
+  times larger (w 16, l 4) gave 2.53e5 (-1.5 dB), and then the replica's small devices lead
+  (xmnd 33 %, xmrt 21 %, xmn1 14 %). About 20 dB is needed: the replica half and its OTA must
+  grow by far, or the control must leave the bias lines.
 - **Relock 1.15 us at ss and margin 54.6 deg at ff**, as design review R10 and R11 predicted
   (fc/fz with R C1, the parked preset's 0.45 pF on vctrl): the corners' review, circuits.
