@@ -1439,7 +1439,8 @@ def model_replay(parts, r, name, ratio, code, tv, tf, scale, log):
     plant = dm.Plant({"corner": "", "vdd": vdd, "temp_c": 27,
                       "ring": {"centre_v": vdd / 2, "centres_hz": [1.0] * 32,
                                "shape": {"bands": [0, 31], "v": list(tv), "ratio": [[1] * len(tv)] * 2}},
-                      "pump": parts["pump"], "pfd": parts["pfd"], "filter": parts["filter"]})
+                      "pump": parts["pump"], "pfd": dict(parts["pfd"], code=parts["code"]),
+                      "filter": parts["filter"]})
     f_of_v = dm.Table(tv, np.asarray(tf) * scale, 2000)
     tr = dm.replay(plant, ratio, code, f_of_v, t1, e0, v2, v1, pe[-1, 0] + 5e-9)
     m = min(len(tr), len(pe))
@@ -1594,7 +1595,8 @@ def model_run(setup, figures, record, log, plant_out=None):
     parts, noise, delays = (jobs[k].result for k in ("parts", "noise", "delays"))
     plant = {"corner": setup.corner, "vdd": setup.vdd, "temp_c": float(setup.temp),
              "pump_table": dm.PUMP_TABLE, "ring": jobs["ring"].result,
-             "pump": parts["pump"], "pfd": parts["pfd"], "filter": parts["filter"],
+             "pump": parts["pump"], "pfd": dict(parts["pfd"], code=parts["code"]),
+             "filter": parts["filter"],
              "delays": delays, "noise": noise,
              "source": "benches/drumbeat.py model: transistor simulations at this corner "
                        "through the bench's models and cells"}

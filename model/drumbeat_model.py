@@ -114,10 +114,10 @@ class Plant:
         self.ileak = Table(self.pv, p["ileak"], 400)
         self.t_rst = float(d["pfd"]["min_pulse_s"])
         # the charge the PFD and pump deliver at zero phase offset beyond (I_up - I_dn) t_rst
-        # (the switches' injection and sharing), measured at the code parts["code"] and
+        # (the switches' injection and sharing), measured at the code pfd["code"] and
         # taken the same at every code; delivered at the end of each reset pulse
         qz = d["pfd"].get("q_zero_c") or {}
-        qcode = int(d["pfd"].get("code", d.get("pump_code_measured", PUMP_TABLE[0])))
+        qcode = int(d["pfd"]["code"])
         if qz:
             qv = sorted((float(v), float(q)) for v, q in qz.items())
             xs = np.array([v for v, _ in qv])
@@ -616,8 +616,8 @@ def noise_budget(plant, ratio, f=None):
       resistor   4 k T R in series with C1, to vctrl through C2's divider, Kvco / (s f_out),
                  times |1/(1+G)|^2
       pump       its current noise while up and dn are on for t_rst each cycle, referred to
-                 the input: S_i t_rst T_ref / Icp^2 (S_i scaled with the code's current),
-                 times |H|^2
+                 the input: S_i t_rst T_ref / Icp^2, S_i measured at one code and vctrl and
+                 scaled by the ratio's Icp against the Icp there, times |H|^2
       divider_pfd  the edge-time noise at the PFD's inputs, times |H|^2
       reference  the assumed crystal (REF_*), times |H|^2
       buffers    phase buffer and outbuf after the loop: the measured floor, as a per-edge
@@ -645,7 +645,8 @@ def noise_budget(plant, ratio, f=None):
     v_r2 = 4 * K_BOLTZMANN * plant.temp_k * plant.R * np.abs(zc2 / (plant.R + zc1 + zc2)) ** 2
     src["resistor"] = v_r2 * (op["kvco"] / (2 * np.pi * f * f_out)) ** 2 * e2
     pz = nz["pump"]
-    scale = op["icp"] / float(pz.get("icp_a", op["icp"]))
+    code_m, v_m = int(pz["code"]), float(pz["vctrl"])
+    scale = op["icp"] / ((plant.i_up(code_m)(v_m) + plant.i_dn(code_m)(v_m)) / 2)
     s_i = (pz["white_a2"] + pz["flicker_a2"] / f) * scale
     src["pump"] = s_i * plant.t_rst * T_REF / op["icp"] ** 2 * h2
     src["divider_pfd"] = nz["divider_pfd"]["white_s2"] * np.ones_like(f) * h2

@@ -81,7 +81,7 @@ without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
 | phase margin, least over the 65 ratios (deg) | ≥ 55 | 58.56 | 61.24 | **54.61** (not met) | **model** (bench model) |
 | unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.673 .. 1.973 | 1.566 .. 1.818 | 1.796 .. 2.165 | **model** |
 | lock from preset codes, worst ratio and start (µs) | ≤ 3 | 0.88 | 1.299 | 0.919 | **model** (R9's starts) |
-| relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.79 | **1.15** (not met) | 0.57 | **model** (R6, R23: 125-128 steps) |
+| relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.77 | **1.09** (not met) | 0.57 | **model** (R6, R23: 125-128 steps) |
 | integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **105.1** | **85.93** | **104.5** (not met) | **model** (the ring's bias lines nearly all of it) |
 | fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -51.31 | -53.65 | -47.32 | **model** (5 samples of per-phase delays) |
 | the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | 11.44 | 9.99 | 5.52 | loop (runs settle and ten against the model) |

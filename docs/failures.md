@@ -443,5 +443,5 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   times larger (w 16, l 4) gave 2.53e5 (-1.5 dB), and then the replica's small devices lead
   (xmnd 33 %, xmrt 21 %, xmn1 14 %). About 20 dB is needed: the replica half and its OTA must
   grow by far, or the control must leave the bias lines.
-- **Relock 1.15 us at ss and margin 54.6 deg at ff**, as design review R10 and R11 predicted
+- **Relock 1.09 us at ss and margin 54.6 deg at ff**, as design review R10 and R11 predicted
   (fc/fz with R C1, the parked preset's 0.45 pF on vctrl): the corners' review, circuits.

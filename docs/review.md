@@ -15,10 +15,10 @@ that made them.
 | F1 shared pointer re-clocks itself | one pointer for MUX0 and MUX1, clocked by MUX1 | circuits/selector.spice (own Gray registers: MUX0's on g's rising edge; MUX1's loads gray(MUX0 + 1) on clk_sw's falling edge, R3); bench f1 (benches/f1_divider.sp, `make f1`): selector and counter as transistors with ideal phases near 400 and 800 MHz, k = 0..7, own rows divider_ideal_count, divider_ideal_pulse; bench divider (benches/divider.py): the same with the transistor ring and phase buffers, rows divider_count, divider_glitch | met at tt, ss, ff (README) |
 | F2 replica stops the ring and reverses the loop | vbp = vctrl turns the loads off in the upper window, Kvco negative | circuits/replica.spice (fixed swing, vctrl trims part of the tail); bench ring (benches/ring.py, `make f2f3`): tuning over the whole window, monotonic_errors, positive gain | met at tt, ss, ff (README) |
 | F3 sixteen bands can't cover both ss and ff | bank span too small | 5-bit bank in circuits/ring.spice; bench ring: rows range_low, range_high, band_overlap | met at tt, ss, ff (README) |
-| F4 relock after a 1/8 step misses 1 µs | zero at fc/5.5 | lpf zero at fc/3.5, C2 = C1/50 (circuits/lpf.spice); bench model (model/drumbeat_model.py on a plant measured at the corner, `make model`): rows relock_time (every 1/8 step the logic keeps in its band) and phase_margin (every ratio with the sampling delay); the logic's relock window comes with the logic | model built: relock 0.79 / 1.15 / 0.57 µs and margin 58.6 / 61.2 / 54.6° at tt / ss / ff (CI-6): relock at ss and margin at ff not met, as design review R10 and R11 found (signoff/pending; the corners' review mends them); logic not built |
+| F4 relock after a 1/8 step misses 1 µs | zero at fc/5.5 | lpf zero at fc/3.5, C2 = C1/50 (circuits/lpf.spice); bench model (model/drumbeat_model.py on a plant measured at the corner, `make model`): rows relock_time (every 1/8 step the logic keeps in its band) and phase_margin (every ratio with the sampling delay); the logic's relock window comes with the logic | model built: relock 0.77 / 1.09 / 0.57 µs and margin 58.6 / 61.2 / 54.6° at tt / ss / ff (CI-7): relock at ss and margin at ff not met, as design review R10 and R11 found (signoff/pending; the corners' review mends them); logic not built |
 | F5 register writes land on the divider's reload | ratio bits change at the reload | counter self-starting from any loaded value (bench counter, benches/counter.sp: a change of N while running, at the reload with 00000 and 11111 caught); the one-word write on ref's falling edge comes with the logic | counter met; logic not built (signoff/pending) |
 | F6 the lock detector can't see a leading feedback | sampling after ref misses fb leading | circuits/lockdet.spice measures the width of (up OR dn) against a replica of the PFD's reset delay plus the window; bench lockdet (benches/f6_lockdet.sp, `make f6`): fb leading and lagging by 0, ±60 ps, ±2 ns, own row lockdet_reads | met at tt, ss, ff (README) |
-| F7 the model in the logic bench had no source | logic bench without parameters | plant cases tests/cases/plant_tt.json, _ss, _ff (the model bench's plants) and three where calibration can't succeed (plant_above_fastest, plant_below_slowest, plant_no_gain), written by benches/plant_cases.py (`make plant-cases`); the logic bench runs on them when the logic is built | plant cases written (from the model bench's runs in CI-5, the same plants as CI-6's); logic not built (signoff/pending) |
+| F7 the model in the logic bench had no source | logic bench without parameters | plant cases tests/cases/plant_tt.json, _ss, _ff (the model bench's plants) and three where calibration can't succeed (plant_above_fastest, plant_below_slowest, plant_no_gain), written by benches/plant_cases.py (`make plant-cases`); the logic bench runs on them when the logic is built | plant cases written (from the model bench's runs in CI-5, the same plants as CI-7's); logic not built (signoff/pending) |
 | F8 the whole-transistor loop may pass 30 minutes | cost | measured first (docs/cost.md: 70 minutes at tt), so bench loop makes the specification's two runs (benches/drumbeat.py: settling with ring and dividers as one fitted bench model, benches/behav/vcodiv.spice; ten cycles on transistors at 16 + 0 and 15 + 7/8) | docs/cost.md |
 | F9 a wrong kit fact | nfet_01v8_lvt's limit is on width | every nfet_01v8_lvt in circuits/ has w ≥ 0.42 µm | held in the circuits |
 
@@ -27,7 +27,7 @@ that made them.
 | case | held for the plan? | what was done | state |
 |---|---|---|---|
 | 1 legal 1/8 steps walk the loop out of its band's window | yes: a band spans about ±8% over the window, six steps at N = 8 are +9.4% | rule written into the logic's description (rtl/README.md), as R6 amended it: the band search stores the band's counts at both ends of the window; a new target inside both ends by the keep margin keeps the band, any other starts a search; the model's relock row steps only where the band is kept (the margin a fifth of the band's span, as design review R23 amended the 3%) | model: the relock row keeps the rule (127-128 kept steps a corner); logic not built (signoff/pending) |
-| 2 the fractional-spur figure leaves out phase mismatch | yes: the plan's model reads no mismatch of the phases | bench model: the divider's per-phase delays from pll_core open loop at 800 MHz, nominal and five mismatch samples in one ngspice run (benches/phase_delays.py); the model's frac_spur_dbc is the worst over N at k = 1 and over the samples | met: -51.3 / -53.7 / -47.3 dBc at tt / ss / ff (stretch row, limit -40; CI-6) |
+| 2 the fractional-spur figure leaves out phase mismatch | yes: the plan's model reads no mismatch of the phases | bench model: the divider's per-phase delays from pll_core open loop at 800 MHz, nominal and five mismatch samples in one ngspice run (benches/phase_delays.py); the model's frac_spur_dbc is the worst over N at k = 1 and over the samples | met: -51.3 / -53.7 / -47.3 dBc at tt / ss / ff (stretch row, limit -40; CI-7) |
 | 3 the lock window had no value | yes: "the window" had no width in the plan | window set to 400 ps nominal, at least 250 ps over corners (circuits/lockdet.spice); bench lockdet measures both thresholds (own rows lock_window_lead, lock_window_lag); rule written into the logic's and model's descriptions | met at tt, ss, ff without mismatch (README); under mismatch not measured (signoff/pending: lock-window-mismatch) |
 
 ## Review of the first loop (R1..R9)
@@ -42,7 +42,7 @@ that made them.
 | R6 the 6% re-search rule left about 1% of tuning at ss | centre count and 6% rule | rule rewritten in rtl/README.md and model/README.md (counts at both ends of the window; the keep margin a fifth of the band's span since R23); the model's relock row (bench model) steps only where the band is kept; the logic bench's cases at a band's ends come with the logic | model built (relock row as F4 above); logic not built (signoff/pending) |
 | R7 CI fragile, would pass 120 minutes | the loop bench at ff passed its 60 minutes on a slower machine | runs no longer than their figures need, no in-core run, runs of a corner side by side, 12.5 ps steps at ff, searches that bracket the band in a few readings, the decks' cases in parallel parts (docs/failures.md, docs/cost.md: what each bench runs); every bench's time per corner in docs/cost.md from the last CI run and alone at ff; CI's own time; bench model measures only what the model's figures need (every band's centre and three bands' tuning shapes on the search deck, the pump by DC sweeps, the filter by one .ac, the noise at one band, five mismatch samples in one ngspice run) | met as R7 asks it: CI-4 took 47.2 minutes (2,834 s, within 60) and every bench run alone at ff is within a third of its bound (the loop bench at ff 13.3 minutes, within R7's 15); the times under CI's load are recorded in docs/cost.md, not gated; CI's CPU budget (design review R19, R21) is the next part's (signoff/pending: ci-cpu) |
 | R8 nothing showed inlock in the closed loop | the loop bench never read inlock | bench loop counts the reference cycles from 32 after the lock instant to the end where inlock is 0 (own row loop_inlock, max 0) | README |
-| R9 lock shown from one start only | 1 ns start with a cleared PFD | the logic releases the divider's reset on a ref edge when it closes the loop (rtl/README.md); the model's lock_time_us (bench model) starts, for every ratio, from the two extreme first errors that release leaves (the release 0 or 1 ns after the edge: the logic's flip-flop and buffer, assumed until the logic is built; the ring at either end of its cycle) | model: worst lock 0.88 / 1.30 / 0.92 µs at tt / ss / ff (CI-6; limit 3); logic not built (signoff/pending) |
+| R9 lock shown from one start only | 1 ns start with a cleared PFD | the logic releases the divider's reset on a ref edge when it closes the loop (rtl/README.md); the model's lock_time_us (bench model) starts, for every ratio, from the two extreme first errors that release leaves (the release 0 or 1 ns after the edge: the logic's flip-flop and buffer, assumed until the logic is built; the ring at either end of its cycle) | model: worst lock 0.88 / 1.30 / 0.92 µs at tt / ss / ff (CI-7; limit 3); logic not built (signoff/pending) |
 
 ## Departures from the plan's wording
 
