@@ -36,84 +36,89 @@
 
 * ---------------------------------------------------------------- helpers
 * inverter; default = minimum n, 2x p for balanced edges
+* Junctions and wires (schematic estimates until drawn): every fet carries its drain
+* and source areas, ad = as = 0.29 w and pd = ps = 2 (w + 0.29) for an end diffusion;
+* a diffusion shared inside a stack is split, 0.145 w and w + 0.29 to each device.
+* Each internal net that reaches a gate, a sub-block's pin or a passive carries
+* 0.4 fF a connection (cw_*, about 4 um of metal 1 a connection).
 .subckt counter_inv vdd vss a y wn=0.42 wp=0.84
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ pull-up, ~2x n for mobility
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ pull-down
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ pull-up, ~2x n for mobility
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ pull-down
 .ends counter_inv
 
 * NAND2: series n stack widened 2x to keep its fall equal to an inverter's
 .subckt counter_nand2 vdd vss a b y wn=0.84 wp=0.84
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMNA y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 2x
-XMNB m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 2x
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMNA y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ series pull-down, 2x
+XMNB m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ series pull-down, 2x
 .ends counter_nand2
 
 * NAND3: series n stack 3x
 .subckt counter_nand3 vdd vss a b c y wn=1.0 wp=0.84
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 3x-ish
-XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down
-XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ series pull-down, 3x-ish
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.145*(wn)} pd={1*(wn)+0.29} ps={1*(wn)+0.29} $ series pull-down
+XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ series pull-down
 .ends counter_nand3
 
 * NOR2: series p stack widened
 .subckt counter_nor2 vdd vss a b y wn=0.42 wp=1.26
-XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up, 3x n
-XMPB y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.145*(wp)} as={0.29*(wp)} pd={1*(wp)+0.29} ps={2*(wp)+0.58} $ series pull-up, 3x n
+XMPB y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.145*(wp)} pd={2*(wp)+0.58} ps={1*(wp)+0.29} $ series pull-up
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
 .ends counter_nor2
 
 * NOR3: series p stack of three
 .subckt counter_nor3 vdd vss a b c y wn=0.42 wp=1.68
-XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up, 4x n
-XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMPC y c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-XMNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.145*(wp)} as={0.29*(wp)} pd={1*(wp)+0.29} ps={2*(wp)+0.58} $ series pull-up, 4x n
+XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.145*(wp)} as={0.145*(wp)} pd={1*(wp)+0.29} ps={1*(wp)+0.29} $ series pull-up
+XMPC y c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.145*(wp)} pd={2*(wp)+0.58} ps={1*(wp)+0.29} $ series pull-up
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
 .ends counter_nor3
 
 * AOI22: y = !(a1 a2 + b1 b2); used as XOR (with both polarities) and as the
 * load multiplexer in front of each flop
 .subckt counter_aoi22 vdd vss a1 a2 b1 b2 y wn=0.84 wp=1.26
-XMP1 m a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMP2 m a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMP3 y b1 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMP4 y b2 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMN1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack, 2x
-XMN2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack, 2x
-XMN3 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack, 2x
-XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack, 2x
+XMP1 m a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMP2 m a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMP3 y b1 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMP4 y b2 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMN1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ 2-high n stack, 2x
+XMN2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ 2-high n stack, 2x
+XMN3 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ 2-high n stack, 2x
+XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ 2-high n stack, 2x
 .ends counter_aoi22
 
 * y = !(a4 + a3 + a2 a1 a0): "c < 7" from the state bits in one gate
 .subckt counter_lt7 vdd vss a4 a3 a2 a1 a0 y
-XMP4 p1 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 3-high p path, 4x
-XMP3 p2 a3 p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 3-high p path
-XMP2 y a2 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ parallel group of the AND term
-XMP1 y a1 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ parallel group of the AND term
-XMP0 y a0 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ parallel group of the AND term
-XMN4 y a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ single pull-down, minimum
-XMN3 y a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ single pull-down, minimum
-XMN2 y a2 m1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ 3-high AND chain, wider
-XMN1 m1 a1 m2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ 3-high AND chain
-XMN0 m2 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ 3-high AND chain
+XMP4 p1 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94 $ 3-high p path, 4x
+XMP3 p2 a3 p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ 3-high p path
+XMP2 y a2 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel group of the AND term
+XMP1 y a1 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel group of the AND term
+XMP0 y a0 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel group of the AND term
+XMN4 y a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ single pull-down, minimum
+XMN3 y a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ single pull-down, minimum
+XMN2 y a2 m1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ 3-high AND chain, wider
+XMN1 m1 a1 m2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ 3-high AND chain
+XMN0 m2 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ 3-high AND chain
 .ends counter_lt7
 
 * y = !(a + b (c + d)): the fdiv flop's input (a = rst, b = tcb, c = fdivb, d = c < 7)
 .subckt counter_o1a21 vdd vss a b c d y
-XMPA p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 3-high p path, wide
-XMPB y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ set path (tc = 1)
-XMPC p2 c p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ hold path (fdiv = 1 and c >= 7)
-XMPD y d p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ hold path
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ reset pull-down
-XMNB y b n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-high n path, 2x
-XMNC n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-high n path
-XMND n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-high n path
+XMPA p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 3-high p path, wide
+XMPB y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ set path (tc = 1)
+XMPC p2 c p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94 $ hold path (fdiv = 1 and c >= 7)
+XMPD y d p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ hold path
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset pull-down
+XMNB y b n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high n path, 2x
+XMNC n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high n path
+XMND n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high n path
 .ends counter_o1a21
 
 * TSPC positive-edge flip-flop, qb = !d sampled at ck's rising edge.
@@ -125,15 +130,18 @@ XMND n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-high n path
 * stage-2 n stack) and a narrower stage-3 n stack; behind the output inverter
 * it is under 10 mV on fdiv and tc (the deck flags any over 30% of vdd).
 .subckt counter_tspc vdd vss d ck qb
-XM1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ stage 1 p stack, 2-high, settles in half a period
-XM2 x ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ stage 1 clocked p
-XM3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ stage 1 n, minimum
-XM4 y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 $ precharge, half a period to charge
-XM5 y x y1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ stage 2 evaluate, wide: fast y fall keeps the qb dip small
-XM6 y1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ stage 2 clocked foot, wide
-XM7 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ stage 3 pull-up drives ~6 fF of logic
-XM8 qb y q1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 3 n stack, narrower than stage 2 (dip)
-XM9 q1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 3 clocked foot
+XM1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ stage 1 p stack, 2-high, settles in half a period
+XM2 x ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ stage 1 clocked p
+XM3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 1 n, minimum
+XM4 y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ precharge, half a period to charge
+XM5 y x y1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ stage 2 evaluate, wide: fast y fall keeps the qb dip small
+XM6 y1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ stage 2 clocked foot, wide
+XM7 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 3 pull-up drives ~6 fF of logic
+XM8 qb y q1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.07975 pd=1.68 ps=0.84 $ stage 3 n stack, narrower than stage 2 (dip)
+XM9 q1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.07975 as=0.1595 pd=0.84 ps=1.68 $ stage 3 clocked foot
+* estimated wire loads (0.4 fF a connection)
+cw_x x vss 1.2f $ wire load estimate, 3 connections
+cw_y y vss 1.6f $ wire load estimate, 4 connections
 .ends counter_tspc
 
 * ---------------------------------------------------------------- counter
@@ -216,4 +224,44 @@ Xffd vdd vss dfd clk fdb counter_tspc
 * fdiv into the PFD ~5 fF)
 Xotc vdd vss tcb tc counter_inv wn=0.84 wp=1.68
 Xofd vdd vss fdb fdiv counter_inv wn=0.84 wp=1.68
+* estimated wire loads (0.4 fF a connection)
+cw_b2 b2 vss 1.2f $ wire load estimate, 3 connections
+cw_b3 b3 vss 1.2f $ wire load estimate, 3 connections
+cw_b4 b4 vss 1.2f $ wire load estimate, 3 connections
+cw_bb2 bb2 vss 1.6f $ wire load estimate, 4 connections
+cw_bb3 bb3 vss 0.8f $ wire load estimate, 2 connections
+cw_bb4 bb4 vss 0.8f $ wire load estimate, 2 connections
+cw_c0 c0 vss 2.4f $ wire load estimate, 6 connections
+cw_c1 c1 vss 2f $ wire load estimate, 5 connections
+cw_c2 c2 vss 2.8f $ wire load estimate, 7 connections
+cw_c3 c3 vss 2.4f $ wire load estimate, 6 connections
+cw_c4 c4 vss 2f $ wire load estimate, 5 connections
+cw_cb0 cb0 vss 1.2f $ wire load estimate, 3 connections
+cw_cb1 cb1 vss 1.2f $ wire load estimate, 3 connections
+cw_cb2 cb2 vss 0.8f $ wire load estimate, 2 connections
+cw_cb3 cb3 vss 0.8f $ wire load estimate, 2 connections
+cw_cb4 cb4 vss 0.8f $ wire load estimate, 2 connections
+cw_ck ck vss 2.8f $ wire load estimate, 7 connections
+cw_ckb ckb vss 0.8f $ wire load estimate, 2 connections
+cw_d0 d0 vss 0.8f $ wire load estimate, 2 connections
+cw_d1 d1 vss 0.8f $ wire load estimate, 2 connections
+cw_d2 d2 vss 0.8f $ wire load estimate, 2 connections
+cw_d3 d3 vss 0.8f $ wire load estimate, 2 connections
+cw_d4 d4 vss 0.8f $ wire load estimate, 2 connections
+cw_dfd dfd vss 0.8f $ wire load estimate, 2 connections
+cw_dtc dtc vss 0.8f $ wire load estimate, 2 connections
+cw_dtcb dtcb vss 0.8f $ wire load estimate, 2 connections
+cw_fdb fdb vss 1.2f $ wire load estimate, 3 connections
+cw_illb illb vss 0.8f $ wire load estimate, 2 connections
+cw_ld ld vss 2.8f $ wire load estimate, 7 connections
+cw_ldb ldb vss 2.4f $ wire load estimate, 6 connections
+cw_lt7 lt7 vss 0.8f $ wire load estimate, 2 connections
+cw_rst rst vss 0.8f $ wire load estimate, 2 connections
+cw_t1 t1 vss 0.8f $ wire load estimate, 2 connections
+cw_t2 t2 vss 0.8f $ wire load estimate, 2 connections
+cw_tcb tcb vss 1.6f $ wire load estimate, 4 connections
+cw_x1 x1 vss 0.8f $ wire load estimate, 2 connections
+cw_x2 x2 vss 0.8f $ wire load estimate, 2 connections
+cw_x3 x3 vss 0.8f $ wire load estimate, 2 connections
+cw_x4 x4 vss 1.2f $ wire load estimate, 3 connections
 .ends counter

@@ -10,14 +10,23 @@
 * L = 0.15 um everywhere (speed); bodies to the rails.
 * circuits/pll_core.spice copies stages 1 and 2 (outbuf_load) onto ph1..ph7, so that
 * every phase carries the same load (design review R4): change them together.
+* Junctions and wires (schematic estimates until drawn): every fet carries its drain
+* and source areas, ad = as = 0.29 w and pd = ps = 2 (w + 0.29) for an end diffusion;
+* a diffusion shared inside a stack is split, 0.145 w and w + 0.29 to each device.
+* Each internal net that reaches a gate, a sub-block's pin or a passive carries
+* 0.4 fF a connection (cw_*, about 4 um of metal 1 a connection).
 .subckt outbuf vdd vss in out
-XP1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ stage 1: ~2.5 fF on ph0 together with XN1
-XN1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 1 n
-XP2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 $ stage 2: 3x
-XN2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 $ stage 2 n
-XP3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 $ stage 3: ~3x
-XN3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 $ stage 3 n
-XP4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 $ stage 4: drives 250 fF (rise ~80 ps), ~3x its gate cap
-XN4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 $ stage 4 n (fall ~70 ps)
+XP1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stage 1: ~2.5 fF on ph0 together with XN1
+XN1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ stage 1 n
+XP2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ stage 2: 3x
+XN2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ stage 2 n
+XP3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ stage 3: ~3x
+XN3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stage 3 n
+XP4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ stage 4: drives 250 fF (rise ~80 ps), ~3x its gate cap
+XN4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ stage 4 n (fall ~70 ps)
+* estimated wire loads (0.4 fF a connection)
+cw_a1 a1 vss 1.6f $ wire load estimate, 4 connections
+cw_a2 a2 vss 1.6f $ wire load estimate, 4 connections
+cw_a3 a3 vss 1.6f $ wire load estimate, 4 connections
 .ends outbuf
 

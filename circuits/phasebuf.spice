@@ -63,40 +63,56 @@
 * mean 35.9).
 * Devices: 1.8 V core fets; nfet_01v8_lvt for every NMOS (no geometry factor in
 * its threshold spread, unlike nfet_01v8 at small sizes), pfet_01v8 for PMOS.
+* Junctions and wires (schematic estimates until drawn): every fet carries its drain
+* and source areas, ad = as = 0.29 w and pd = ps = 2 (w + 0.29) for an end diffusion;
+* a diffusion shared inside a stack is split, 0.145 w and w + 0.29 to each device.
+* Each internal net that reaches a gate, a sub-block's pin or a passive carries
+* 0.4 fF a connection (cw_*, about 4 um of metal 1 a connection).
 .subckt phasebuf vdd vss inp inn outp outn
 * --- side a: inp -> outp
 XCa inp xa sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ coupling, about 133 fF: several times the first inverter's gate, so the ring's swing reaches xa with little loss
 XRa ya xa vss sky130_fd_pr__res_high_po w=0.35 l=45 $ self-bias of the first inverter, about 45 kOhm (see above)
-XP1a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 $ first inverter: wide, short; its trip point is its bias, so only its gain and edge shape matter
-XN1a ya xa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3 $ first inverter n: lvt (nfet_01v8 3 x 0.15 alone gave 1.2 ps of spacing sigma), l = 0.3 for area and less crowbar current
+XP1a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ first inverter: wide, short; its trip point is its bias, so only its gain and edge shape matter
+XN1a ya xa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first inverter n: lvt (nfet_01v8 3 x 0.15 alone gave 1.2 ps of spacing sigma), l = 0.3 for area and less crowbar current
 XDa ya ua sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ coupling into the second inverter, about 64 fF
 XSa za ua vss sky130_fd_pr__res_high_po w=0.35 l=20 $ self-bias of the second inverter, about 20 kOhm
-XP2a za ua vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ second inverter: at its own trip point, so its mismatch is divided by the first's gain
-XN2a za ua vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 $ second inverter n
-XP3a wa za vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 $ third inverter: drives the 4/2 output inverter
-XN3a wa za vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ third inverter n
-XP4a outp wa vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ output driver: against the selector's changing load (as the first cut's)
-XN4a outp wa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ output driver n
+XP2a za ua vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second inverter: at its own trip point, so its mismatch is divided by the first's gain
+XN2a za ua vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ second inverter n
+XP3a wa za vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third inverter: drives the 4/2 output inverter
+XN3a wa za vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third inverter n
+XP4a outp wa vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output driver: against the selector's changing load (as the first cut's)
+XN4a outp wa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output driver n
 XLA inp vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6.1 fF of load: the ring's span shared between the ss top and the ff bottom (see above)
 * --- side b: inn -> outn, matched to side a
 XCb inn xb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ coupling, as XCa
 XRb yb xb vss sky130_fd_pr__res_high_po w=0.35 l=45 $ self-bias, as XRa
-XP1b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 $ first inverter, as XP1a
-XN1b yb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3 $ first inverter n, as XN1a
+XP1b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ first inverter, as XP1a
+XN1b yb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first inverter n, as XN1a
 XDb yb ub sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ coupling, as XDa
 XSb zb ub vss sky130_fd_pr__res_high_po w=0.35 l=20 $ self-bias, as XSa
-XP2b zb ub vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ second inverter, as XP2a
-XN2b zb ub vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 $ second inverter n, as XN2a
-XP3b wb zb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 $ third inverter, as XP3a
-XN3b wb zb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ third inverter n, as XN3a
-XP4b outn wb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 $ output driver, as XP4a
-XN4b outn wb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 $ output driver n, as XN4a
+XP2b zb ub vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second inverter, as XP2a
+XN2b zb ub vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ second inverter n, as XN2a
+XP3b wb zb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third inverter, as XP3a
+XN3b wb zb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third inverter n, as XN3a
+XP4b outn wb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output driver, as XP4a
+XN4b outn wb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output driver n, as XN4a
 XLB inn vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ load, as XLA
 * --- weak cross-coupled pair on the second inverters' outputs: complementary
 * outputs, each edge a mean of the two sides (here rather than on the third
 * inverters' outputs: 2.51 against 2.65 ps of spacing sigma)
-XKAP zb za vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper za -> zb, a tenth of the second inverter
-XKAN zb za vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 $ keeper, weak n
-XKBP za zb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper zb -> za
-XKBN za zb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 $ keeper, weak n
+XKAP zb za vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper za -> zb, a tenth of the second inverter
+XKAN zb za vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak n
+XKBP za zb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper zb -> za
+XKBN za zb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak n
+* estimated wire loads (0.4 fF a connection)
+cw_ua ua vss 1.6f $ wire load estimate, 4 connections
+cw_ub ub vss 1.6f $ wire load estimate, 4 connections
+cw_wa wa vss 1.6f $ wire load estimate, 4 connections
+cw_wb wb vss 1.6f $ wire load estimate, 4 connections
+cw_xa xa vss 1.6f $ wire load estimate, 4 connections
+cw_xb xb vss 1.6f $ wire load estimate, 4 connections
+cw_ya ya vss 1.6f $ wire load estimate, 4 connections
+cw_yb yb vss 1.6f $ wire load estimate, 4 connections
+cw_za za vss 3.6f $ wire load estimate, 9 connections
+cw_zb zb vss 3.6f $ wire load estimate, 9 connections
 .ends phasebuf

@@ -21,34 +21,48 @@
 * divider is skewed by 0.08% to centre the three corners.
 * Note: in the loop, C1 sits behind the filter's 11 kOhm; vctrl itself reaches
 * vdd/2 quickly, C1 follows with R*C1 = 0.28 us.
+* Junctions and wires (schematic estimates until drawn): every fet carries its drain
+* and source areas, ad = as = 0.29 w and pd = ps = 2 (w + 0.29) for an end diffusion;
+* a diffusion shared inside a stack is split, 0.145 w and w + 0.29 to each device.
+* Each internal net that reaches a gate, a sub-block's pin or a passive carries
+* 0.4 fF a connection (cw_*, about 4 um of metal 1 a connection).
 .subckt preset vdd vss en vctrl
-XIp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      $ enb = NOT en, static: small
-XIn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15    $ inverter
+XIp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enb = NOT en, static: small
+XIn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
 * divider: r = vdd/2 (matched high-poly halves), about 9 uA
-XSd1 d1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15     $ divider switch: wide, its Ron (~0.3 kOhm) matched to the lower one
+XSd1 d1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ divider switch: wide, its Ron (~0.3 kOhm) matched to the lower one
 XRd1 d1 r vss sky130_fd_pr__res_high_po w=0.35 l=90.07     $ 90 kOhm upper half (0.08% longer: centres the corners)
 XRd2 r d2 vss sky130_fd_pr__res_high_po w=0.35 l=89.93     $ 90 kOhm lower half
-XSd2 d2 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      $ divider switch, as the upper one (same Ron)
+XSd2 d2 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ divider switch, as the upper one (same Ron)
 * reference current: long PMOS (on while en) into an NMOS diode, ~2.5 uA
-XPref nref enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 $ long: ~2.3 uA from vdd (value not critical; sets the on-current)
-XNref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2    $ reference diode; 2 um long (mirror accuracy), small gates: starts in ~20 ns
-XNm1 vb nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2       $ I into the PMOS diode (sink)
-XNm2 pm nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2       $ I into the PMOS mirror
-XPm1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2         $ PMOS mirror diode
-XPm2 va pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2         $ I into the NMOS diode (source); the sink/source mismatch x 45 kOhm moves r
+XPref nref enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: ~2.3 uA from vdd (value not critical; sets the on-current)
+XNref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode; 2 um long (mirror accuracy), small gates: starts in ~20 ns
+XNm1 vb nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I into the PMOS diode (sink)
+XNm2 pm nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I into the PMOS mirror
+XPm1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS mirror diode
+XPm2 va pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I into the NMOS diode (source); the sink/source mismatch x 45 kOhm moves r
 * replica diodes on r
-XNd nd va r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1        $ va = r + Vgs_n(I); 1 um long: little DIBL against the output
-XSn va en nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ closes the diode while en (drain side: no effect on Vgs); open when off
-XPd pd vb r vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1        $ vb = r - |Vgs_p(I)|; wide (weak inversion) so vb stays above ~0.1 V for the sink
-XSp vb enb pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       $ closes the diode while en; open when off (no path va-r-vb)
+XNd nd va r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ va = r + Vgs_n(I); 1 um long: little DIBL against the output
+XSn va en nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ closes the diode while en (drain side: no effect on Vgs); open when off
+XPd pd vb r vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ vb = r - |Vgs_p(I)|; wide (weak inversion) so vb stays above ~0.1 V for the sink
+XSp vb enb pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ closes the diode while en; open when off (no path va-r-vb)
 * output pair: 5x the diodes; drains through the enable switches
-XNo no va vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1   $ pulls vctrl up to r, 5 I at rest
-XPo po vb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1   $ pulls vctrl down to r, 5 I at rest
-XSo1 no enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15    $ enable switch: wide, does not limit the slewing current
-XSo2 po en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15     $ enable switch
+XNo no va vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pulls vctrl up to r, 5 I at rest
+XPo po vb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pulls vctrl down to r, 5 I at rest
+XSo1 no enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ enable switch: wide, does not limit the slewing current
+XSo2 po en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch
 * off state: output gates parked on the far side (va = vdd, vb = vss), so at
 * en the diodes pull them to their levels at once (tens of ns otherwise)
-XOa va en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      $ en = 0: va = vdd (output drain cut by XSo1)
-XOb vb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15   $ en = 0: vb = vss (output drain cut by XSo2)
-XOm pm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      $ en = 0: PMOS mirror fully off
+XOa va en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: va = vdd (output drain cut by XSo1)
+XOb vb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ en = 0: vb = vss (output drain cut by XSo2)
+XOm pm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: PMOS mirror fully off
+* estimated wire loads (0.4 fF a connection)
+cw_d1 d1 vss 0.8f $ wire load estimate, 2 connections
+cw_d2 d2 vss 0.8f $ wire load estimate, 2 connections
+cw_enb enb vss 2.8f $ wire load estimate, 7 connections
+cw_nref nref vss 2f $ wire load estimate, 5 connections
+cw_pm pm vss 2f $ wire load estimate, 5 connections
+cw_r r vss 1.6f $ wire load estimate, 4 connections
+cw_va va vss 2f $ wire load estimate, 5 connections
+cw_vb vb vss 2f $ wire load estimate, 5 connections
 .ends preset

@@ -62,47 +62,52 @@
 
 * ---------------------------------------------------------------- helpers
 * inverter; default: small n, 2x p for balanced edges
+* Junctions and wires (schematic estimates until drawn): every fet carries its drain
+* and source areas, ad = as = 0.29 w and pd = ps = 2 (w + 0.29) for an end diffusion;
+* a diffusion shared inside a stack is split, 0.145 w and w + 0.29 to each device.
+* Each internal net that reaches a gate, a sub-block's pin or a passive carries
+* 0.4 fF a connection (cw_*, about 4 um of metal 1 a connection).
 .subckt selector_inv vdd vss a y wn=0.5 wp=1.0
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ pull-up, 2x n for mobility
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ pull-down
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ pull-up, 2x n for mobility
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ pull-down
 .ends selector_inv
 
 * NAND2: series n stack widened
 .subckt selector_nand2 vdd vss a b y wn=0.84 wp=1.0
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMNA y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 2x
-XMNB m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, 2x
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMNA y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ series pull-down, 2x
+XMNB m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ series pull-down, 2x
 .ends selector_nand2
 
 * NAND3: series n stack; input a is next to the output (latest input there)
 .subckt selector_nand3 vdd vss a b c y wn=1.2 wp=1.0
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ parallel pull-up
-XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down, ~2.5x
-XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down
-XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ series pull-down
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ parallel pull-up
+XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ series pull-down, ~2.5x
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.145*(wn)} pd={1*(wn)+0.29} ps={1*(wn)+0.29} $ series pull-down
+XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ series pull-down
 .ends selector_nand3
 
 * NOR2: series p stack widened
 .subckt selector_nor2 vdd vss a b y wn=0.5 wp=2.0
-XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up, 4x n
-XMPB y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ series pull-up
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ parallel pull-down
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.145*(wp)} as={0.29*(wp)} pd={1*(wp)+0.29} ps={2*(wp)+0.58} $ series pull-up, 4x n
+XMPB y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.145*(wp)} pd={2*(wp)+0.58} ps={1*(wp)+0.29} $ series pull-up
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ parallel pull-down
 .ends selector_nor2
 
 * AOI22: y = !(a1 a2 + b1 b2)
 .subckt selector_aoi22 vdd vss a1 a2 b1 b2 y wn=0.64 wp=1.0
-XMP1 m a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMP2 m a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMP3 y b1 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMP4 y b2 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ 2-high p stack
-XMN1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
-XMN2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
-XMN3 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
-XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
+XMP1 m a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMP2 m a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMP3 y b1 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMP4 y b2 m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ 2-high p stack
+XMN1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ 2-high n stack
+XMN2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ 2-high n stack
+XMN3 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.145*(wn)} pd={2*(wn)+0.58} ps={1*(wn)+0.29} $ 2-high n stack
+XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.145*(wn)} as={0.29*(wn)} pd={1*(wn)+0.29} ps={2*(wn)+0.58} $ 2-high n stack
 .ends selector_aoi22
 
 * XOR2 y = a ^ b = !(a b + !a !b); minimum devices (off the fast paths)
@@ -110,6 +115,9 @@ XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ 2-high n stack
 Xia vdd vss a ab selector_inv wn=0.42 wp=0.64
 Xib vdd vss b bb selector_inv wn=0.42 wp=0.64
 Xo vdd vss a b ab bb y selector_aoi22
+* estimated wire loads (0.4 fF a connection)
+cw_ab ab vss 0.8f $ wire load estimate, 2 connections
+cw_bb bb vss 0.8f $ wire load estimate, 2 connections
 .ends selector_xor2
 
 * XNOR2 y = !(a ^ b) = !(a !b + !a b)
@@ -117,14 +125,17 @@ Xo vdd vss a b ab bb y selector_aoi22
 Xia vdd vss a ab selector_inv wn=0.42 wp=0.64
 Xib vdd vss b bb selector_inv wn=0.42 wp=0.64
 Xo vdd vss a bb ab b y selector_aoi22
+* estimated wire loads (0.4 fF a connection)
+cw_ab ab vss 0.8f $ wire load estimate, 2 connections
+cw_bb bb vss 0.8f $ wire load estimate, 2 connections
 .ends selector_xnor2
 
 * 2:1 transmission-gate multiplexer, y = s ? i1 : i0 (s, sb complementary)
 .subckt selector_mux2 i0 i1 s sb y vdd vss wn=0.6 wp=1.0
-XN0 i0 sb y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ path 0, n half
-XP0 i0 s y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ path 0, p half
-XN1 i1 s y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 $ path 1, n half
-XP1 i1 sb y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ path 1, p half
+XN0 i0 sb y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ path 0, n half
+XP0 i0 s y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ path 0, p half
+XN1 i1 s y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ path 1, n half
+XP1 i1 sb y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ path 1, p half
 .ends selector_mux2
 
 * 8:1 tree in Gray code: code (s2 s1 s0) = gray(p) selects i<p>.
@@ -138,6 +149,13 @@ Xd i7 i6 s0 s0b nd vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
 Xl na nb s1 s1b nl vdd vss selector_mux2 wn={0.6*w2} wp={1.0*w2}
 Xr nd nc s1 s1b nr vdd vss selector_mux2 wn={0.6*w2} wp={1.0*w2}
 Xy nl nr s2 s2b y vdd vss selector_mux2 wn={0.6*w3} wp={1.0*w3}
+* estimated wire loads (0.4 fF a connection)
+cw_na na vss 0.8f $ wire load estimate, 2 connections
+cw_nb nb vss 0.8f $ wire load estimate, 2 connections
+cw_nc nc vss 0.8f $ wire load estimate, 2 connections
+cw_nd nd vss 0.8f $ wire load estimate, 2 connections
+cw_nl nl vss 0.8f $ wire load estimate, 2 connections
+cw_nr nr vss 0.8f $ wire load estimate, 2 connections
 .ends selector_tree
 
 * Static master-slave flip-flop, async reset (q = 0 while rb = 0; r = !rb).
@@ -146,19 +164,25 @@ Xy nl nr s2 s2b y vdd vss selector_mux2 wn={0.6*w3} wp={1.0*w3}
 * in the slave's keeper, so the fast path ck -> slave TG -> c -> q is one TG and
 * one inverter. qb is one inverter after q.
 .subckt selector_dffr vdd vss d ck ckb rb q qb
-XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master input TG, on while ck = 0, minimum
-XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master input TG, p half
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, on while ck = 0, minimum
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, p half
 Xmb vdd vss a rb b selector_nand2 wn=1.26 wp=1.26
 Xmf vdd vss b af selector_inv wn=0.42 wp=0.42
-XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master keeper TG, on while ck = 1, minimum
-XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master keeper TG, p half
-XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 $ slave input TG, on while ck = 1: on the critical path, 3x
-XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ slave input TG, p half, turns on first (ckb falls first)
+XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, on while ck = 1, minimum
+XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, p half
+XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slave input TG, on while ck = 1: on the critical path, 3x
+XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ slave input TG, p half, turns on first (ckb falls first)
 Xsq vdd vss c q selector_inv wn=1.2 wp=2.4
 Xsf vdd vss q rb cf selector_nand2 wn=0.42 wp=0.42
-XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave keeper TG, on while ck = 0, minimum
-XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave keeper TG, p half
+XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper TG, on while ck = 0, minimum
+XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper TG, p half
 Xqb vdd vss q qb selector_inv wn=0.84 wp=1.68
+* estimated wire loads (0.4 fF a connection)
+cw_a a vss 2f $ wire load estimate, 5 connections
+cw_af af vss 1.2f $ wire load estimate, 3 connections
+cw_b b vss 1.6f $ wire load estimate, 4 connections
+cw_c c vss 2f $ wire load estimate, 5 connections
+cw_cf cf vss 1.2f $ wire load estimate, 3 connections
 .ends selector_dffr
 
 * MUX0's flop: selector_dffr with a second slave that stores the complement, so
@@ -171,41 +195,55 @@ Xqb vdd vss q qb selector_inv wn=0.84 wp=1.68
 * only 23 ps). The master's output inverter (af) feeds slave 2, sized like b's
 * NAND2. 30 transistors.
 .subckt selector_dffr2 vdd vss d ck ckb rb r q qb
-XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master input TG, on while ck = 0, minimum
-XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master input TG, p half
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, on while ck = 0, minimum
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, p half
 Xmb vdd vss a rb b selector_nand2 wn=1.26 wp=1.26
 Xmf vdd vss b af selector_inv wn=0.84 wp=1.68
-XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master keeper TG, on while ck = 1, minimum
-XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master keeper TG, p half
-XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ slave 1 TG (c = !d), n half: completes c's fall, off the critical path
-XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ slave 1 TG, p half: opens first (gb), critical path
+XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, on while ck = 1, minimum
+XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, p half
+XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave 1 TG (c = !d), n half: completes c's fall, off the critical path
+XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ slave 1 TG, p half: opens first (gb), critical path
 Xsq vdd vss c q selector_inv wn=0.84 wp=3.0
 Xsf vdd vss q rb cf selector_nand2 wn=0.42 wp=0.42
-XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave 1 keeper TG, on while ck = 0, minimum
-XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave 1 keeper TG, p half
-XTSN2 af ck c2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ slave 2 TG (c2 = d), n half, as slave 1
-XTSP2 af ckb c2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ slave 2 TG, p half, as slave 1
+XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave 1 keeper TG, on while ck = 0, minimum
+XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave 1 keeper TG, p half
+XTSN2 af ck c2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave 2 TG (c2 = d), n half, as slave 1
+XTSP2 af ckb c2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ slave 2 TG, p half, as slave 1
 Xsqb vdd vss c2 qb selector_inv wn=0.84 wp=3.0
 Xsf2 vdd vss qb r cf2 selector_nor2 wn=0.42 wp=0.84
-XTKN2 cf2 ckb c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave 2 keeper TG, minimum
-XTKP2 cf2 ck c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave 2 keeper TG, p half
+XTKN2 cf2 ckb c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave 2 keeper TG, minimum
+XTKP2 cf2 ck c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave 2 keeper TG, p half
+* estimated wire loads (0.4 fF a connection)
+cw_a a vss 2f $ wire load estimate, 5 connections
+cw_af af vss 2f $ wire load estimate, 5 connections
+cw_b b vss 1.6f $ wire load estimate, 4 connections
+cw_c c vss 2f $ wire load estimate, 5 connections
+cw_c2 c2 vss 2f $ wire load estimate, 5 connections
+cw_cf cf vss 1.2f $ wire load estimate, 3 connections
+cw_cf2 cf2 vss 1.2f $ wire load estimate, 3 connections
 .ends selector_dffr2
 
 * Same flop with async set (q = 1 while rb = 0; r = !rb)
 .subckt selector_dffs vdd vss d ck ckb r q qb
-XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master input TG, on while ck = 0, minimum
-XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master input TG, p half
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, on while ck = 0, minimum
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, p half
 Xmb vdd vss a r b selector_nor2 wn=0.5 wp=2.0
 Xmf vdd vss b af selector_inv wn=0.42 wp=0.42
-XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ master keeper TG, minimum
-XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ master keeper TG, p half
-XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ slave input TG, critical path, 2x
-XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ slave input TG, p half
+XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, minimum
+XTFP af ckb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, p half
+XTSN b ck c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input TG, critical path, 2x
+XTSP b ckb c vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slave input TG, p half
 Xsq vdd vss c q selector_inv wn=1.2 wp=2.4
 Xsf vdd vss q r cf selector_nor2 wn=0.42 wp=0.84
-XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ slave keeper TG, minimum
-XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ slave keeper TG, p half
+XTKN cf ckb c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper TG, minimum
+XTKP cf ck c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper TG, p half
 Xqb vdd vss q qb selector_inv wn=0.84 wp=1.68
+* estimated wire loads (0.4 fF a connection)
+cw_a a vss 2f $ wire load estimate, 5 connections
+cw_af af vss 1.2f $ wire load estimate, 3 connections
+cw_b b vss 1.6f $ wire load estimate, 4 connections
+cw_c c vss 2f $ wire load estimate, 5 connections
+cw_cf cf vss 1.2f $ wire load estimate, 3 connections
 .ends selector_dffs
 
 * Flat 8:1 transmission-gate multiplexer for MUX1 (look-ahead), one-hot
@@ -230,22 +268,39 @@ Xs4 vdd vss sb4 s4 selector_inv wn=0.42 wp=0.84
 Xs5 vdd vss sb5 s5 selector_inv wn=0.42 wp=0.84
 Xs6 vdd vss sb6 s6 selector_inv wn=0.42 wp=0.84
 Xs7 vdd vss sb7 s7 selector_inv wn=0.42 wp=0.84
-XN0 i0 s0 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ TG n half; output node carries 8 TGs (~12 fF)
-XP0 i0 sb0 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ TG p half, passes the rising edge that matters
-XN1 i1 s1 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP1 i1 sb1 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
-XN2 i2 s2 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP2 i2 sb2 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
-XN3 i3 s3 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP3 i3 sb3 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
-XN4 i4 s4 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP4 i4 sb4 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
-XN5 i5 s5 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP5 i5 sb5 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
-XN6 i6 s6 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP6 i6 sb6 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
-XN7 i7 s7 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ as TG 0
-XP7 i7 sb7 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ as TG 0
+XN0 i0 s0 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ TG n half; output node carries 8 TGs (~12 fF)
+XP0 i0 sb0 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG p half, passes the rising edge that matters
+XN1 i1 s1 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP1 i1 sb1 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+XN2 i2 s2 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP2 i2 sb2 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+XN3 i3 s3 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP3 i3 sb3 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+XN4 i4 s4 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP4 i4 sb4 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+XN5 i5 s5 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP5 i5 sb5 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+XN6 i6 s6 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP6 i6 sb6 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+XN7 i7 s7 y vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as TG 0
+XP7 i7 sb7 y vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as TG 0
+* estimated wire loads (0.4 fF a connection)
+cw_s0 s0 vss 0.8f $ wire load estimate, 2 connections
+cw_s1 s1 vss 0.8f $ wire load estimate, 2 connections
+cw_s2 s2 vss 0.8f $ wire load estimate, 2 connections
+cw_s3 s3 vss 0.8f $ wire load estimate, 2 connections
+cw_s4 s4 vss 0.8f $ wire load estimate, 2 connections
+cw_s5 s5 vss 0.8f $ wire load estimate, 2 connections
+cw_s6 s6 vss 0.8f $ wire load estimate, 2 connections
+cw_s7 s7 vss 0.8f $ wire load estimate, 2 connections
+cw_sb0 sb0 vss 1.2f $ wire load estimate, 3 connections
+cw_sb1 sb1 vss 1.2f $ wire load estimate, 3 connections
+cw_sb2 sb2 vss 1.2f $ wire load estimate, 3 connections
+cw_sb3 sb3 vss 1.2f $ wire load estimate, 3 connections
+cw_sb4 sb4 vss 1.2f $ wire load estimate, 3 connections
+cw_sb5 sb5 vss 1.2f $ wire load estimate, 3 connections
+cw_sb6 sb6 vss 1.2f $ wire load estimate, 3 connections
+cw_sb7 sb7 vss 1.2f $ wire load estimate, 3 connections
 .ends selector_mux8
 
 * ---------------------------------------------------------------- selector
@@ -352,4 +407,55 @@ Xtb1 vdd vss tc tcb selector_inv wn=0.64 wp=1.26
 Xl0 vdd vss tc k0 tcb e0 d0b selector_aoi22
 Xl1 vdd vss tc k1 tcb e1 d1b selector_aoi22
 Xl2 vdd vss tc k2 tcb e2 d2b selector_aoi22
+* estimated wire loads (0.4 fF a connection)
+cw_a0 a0 vss 1.2f $ wire load estimate, 3 connections
+cw_a0b a0b vss 0.8f $ wire load estimate, 2 connections
+cw_a1 a1 vss 1.2f $ wire load estimate, 3 connections
+cw_a1b a1b vss 0.8f $ wire load estimate, 2 connections
+cw_a2 a2 vss 1.2f $ wire load estimate, 3 connections
+cw_a2b a2b vss 0.8f $ wire load estimate, 2 connections
+cw_adv adv vss 1.2f $ wire load estimate, 3 connections
+cw_c0 c0 vss 1.6f $ wire load estimate, 4 connections
+cw_c0b c0b vss 0.8f $ wire load estimate, 2 connections
+cw_c1 c1 vss 1.2f $ wire load estimate, 3 connections
+cw_c1b c1b vss 0.8f $ wire load estimate, 2 connections
+cw_c2 c2 vss 0.8f $ wire load estimate, 2 connections
+cw_c2b c2b vss 0.8f $ wire load estimate, 2 connections
+cw_ckq ckq vss 3.2f $ wire load estimate, 8 connections
+cw_ckqb ckqb vss 2.8f $ wire load estimate, 7 connections
+cw_d0b d0b vss 0.8f $ wire load estimate, 2 connections
+cw_d1b d1b vss 0.8f $ wire load estimate, 2 connections
+cw_d2b d2b vss 0.8f $ wire load estimate, 2 connections
+cw_e0 e0 vss 0.8f $ wire load estimate, 2 connections
+cw_e1 e1 vss 0.8f $ wire load estimate, 2 connections
+cw_e2 e2 vss 0.8f $ wire load estimate, 2 connections
+cw_g g vss 1.6f $ wire load estimate, 4 connections
+cw_gb gb vss 2f $ wire load estimate, 5 connections
+cw_i1 i1 vss 0.8f $ wire load estimate, 2 connections
+cw_m0 m0 vss 1.2f $ wire load estimate, 3 connections
+cw_m0b m0b vss 0.8f $ wire load estimate, 2 connections
+cw_m1 m1 vss 1.2f $ wire load estimate, 3 connections
+cw_m1b m1b vss 0.8f $ wire load estimate, 2 connections
+cw_m2 m2 vss 1.2f $ wire load estimate, 3 connections
+cw_m2b m2b vss 0.8f $ wire load estimate, 2 connections
+cw_n0 n0 vss 0.8f $ wire load estimate, 2 connections
+cw_n1 n1 vss 0.8f $ wire load estimate, 2 connections
+cw_n2 n2 vss 0.8f $ wire load estimate, 2 connections
+cw_r r vss 3.6f $ wire load estimate, 9 connections
+cw_rb rb vss 2.4f $ wire load estimate, 6 connections
+cw_sa0 sa0 vss 0.8f $ wire load estimate, 2 connections
+cw_sa0b sa0b vss 1.2f $ wire load estimate, 3 connections
+cw_sa1 sa1 vss 1.6f $ wire load estimate, 4 connections
+cw_sa1b sa1b vss 1.2f $ wire load estimate, 3 connections
+cw_sa2 sa2 vss 1.6f $ wire load estimate, 4 connections
+cw_sa2b sa2b vss 2f $ wire load estimate, 5 connections
+cw_sxb sxb vss 1.2f $ wire load estimate, 3 connections
+cw_syb syb vss 1.2f $ wire load estimate, 3 connections
+cw_tcb tcb vss 1.6f $ wire load estimate, 4 connections
+cw_w10 w10 vss 0.8f $ wire load estimate, 2 connections
+cw_y0 y0 vss 1.2f $ wire load estimate, 3 connections
+cw_y1 y1 vss 0.8f $ wire load estimate, 2 connections
+cw_y1x y1x vss 0.8f $ wire load estimate, 2 connections
+cw_y2n y2n vss 0.8f $ wire load estimate, 2 connections
+cw_z z vss 1.6f $ wire load estimate, 4 connections
 .ends selector
