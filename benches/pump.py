@@ -16,9 +16,11 @@ bench (sky130_fd_sc_hd__clkbuf_4 for ref and fb, sky130_fd_sc_hd__buf_2 for ever
 and control bit, each through a short RC wire; design review R5) are copied from the kit
 into the work folder.
 
-Two ngspice sessions, each one process driven through its input pipe (ngspice -p):
+Two ngspice sessions (three at ff: the hot case's, below), each one process driven through
+its input pipe (ngspice -p):
 each search below is one session, never one process per point; the two load their decks
-side by side (two processes for those few seconds). A deck that ngspice refuses (a bad
+side by side (two processes for those few seconds; the hot case's loads while the pump
+session runs, after the ring session has ended). A deck that ngspice refuses (a bad
 netlist line, a missing file) ends the script at once with ngspice's own error lines and
 the failing values, before any run.
 
@@ -88,6 +90,25 @@ Figures (lines `name = number`):
   icp_<f>_ua (the slope of charge against offset: the pump's current as the filter
   sees it), static_phase_error_lock_<f>_ps, residual_offset_<f>_ps, ripple_<f>_m<m>_uv,
   spur_<f>_m<m>_dbc for f = 800 and 400; static_error_800_at_<mV>mv_ps; sim_seconds.
+  static_phase_error_hot_ps  (the ff corner's nominal run only) the hot case, the ff models
+                         at 1.89 V and 125 C (a crossing of the specification's ranges, where
+                         the parked preset's off devices leak most): the largest |zero-charge
+                         offset| over the nominal circuit and 30 mismatch samples (seeds
+                         1..30). A third session (HotPump): pump code 6, vctrl held by a
+                         source at 0.66 V (HOT_VCTRL: the keep rule's lowest resting point),
+                         ref and fb through kit buf_2 cells with 100 ps input edges, preset
+                         parked; a cycle's charge is the integral of the holding source's
+                         current, the net charge into vctrl from every block on it. The
+                         zero as for static_phase_error_ps, each sample's first run centred
+                         on the nominal zero. The samples are drawn in the one session, as
+                         benches/phase_delays.py draws its own: the kit's per-instance
+                         mismatch terms and sigmas (its KitMismatch), numpy's generator
+                         seeded with the seed, set by `alter` on every kit device of the
+                         blocks (the drivers stay nominal); seeds 1 and 2 must differ. For
+                         the record: static_phase_error_hot_nominal_ps, _mean_ps, _sigma_ps,
+                         _worst_ps, _worst_seed, hot_rest_current_na (the nominal run's
+                         current into vctrl besides the pump's, over a cycle), hot_runs,
+                         hot_seconds.
 A mismatch sample (SIGNOFF_SEED, or --seed) prints only the static error and its
 record lines for 800 MHz: its own ring (with the sample's mismatch) gives band, lock
 vctrl, Kvco and pump code, as the loop would find them; no 400 MHz end, no spur.
@@ -149,6 +170,22 @@ OFFSET_STEP = 40e-12    # fb at -, 0 and + this at the source in three reference
 SPUR_CYCLES = 4
 FAIL_STATIC = 99999.0
 FAIL_SPUR = 0.0
+# The hot case (run with the ff corner's nominal run): the ff models at 1.89 V and 125 C,
+# a crossing of the specification's ranges (1.8 V +-5%, -40 to 125 C), where the parked
+# preset's off devices leak most into vctrl and the ff corner's -40 C hides it
+HOT_CORNER = "ff"
+HOT_VDD = 1.89
+HOT_TEMP = 125
+# vctrl held at the lowest point where the loop can rest in its band: the band search
+# and the keep rule (the architecture, section Loop and budgets; design review R23) keep
+# a target only inside both of the band's end counts (at 0.45 V and vdd - 0.45 V) by a
+# fifth of the band's counted span, so at ff, 1.89 V, the loop rests no lower than about
+# 0.45 V + (1.89 V - 0.9 V) / 5 = 0.65 V on a straight tuning line, and at 0.66 V on the
+# ring's curve, where the keep rule still holds band 7 for 800 MHz
+HOT_VCTRL = 0.66
+HOT_CODE = 6            # the pump table's code that the model bench's plant is measured at
+HOT_EDGE = 100e-12      # ref and fdiv: kit buf_2 cells driven by 100 ps input edges
+HOT_SEEDS = tuple(range(1, 31))   # mismatch samples, fixed seeds, drawn in one session
 
 
 # ---------------------------------------------------------------- small helpers
@@ -536,11 +573,17 @@ shold vctrl vst hold 0 swhold
 
 
 class Pump:
+    """The pump session (pump_deck); HotPump below runs the hot case's deck through the
+    same methods. `qvec` is the current whose integral is a cycle's charge."""
+    name, edge, qvec = "pump", EDGE, "i(vam)"
+    vsource = "vstart"          # the source that sets vctrl's start (or holds it)
+    nodes = ["v(ref)", "v(fb)", "i(vam)", "v(vctrl)"]
+
     def __init__(self, setup, log):
         self.setup = setup
         self.log = log
-        deck = setup.workdir / "pump_pump.sp"
-        deck.write_text(pump_deck(setup))
+        deck = setup.workdir / f"pump_{self.name}.sp"
+        deck.write_text(self.deck_text())
         self.sp = Spice(deck, setup.workdir, log)
         v = setup.vdd
         # ref: fixed, 12 reference cycles of PWL (more than any run needs); sent without
@@ -548,10 +591,14 @@ class Pump:
         pts = [0.0, 0.0]
         for k in range(12):
             t = T_REF0 + k * TREF
-            pts += [t, 0.0, t + EDGE, v, t + TREF / 2, v, t + TREF / 2 + EDGE, 0.0]
+            pts += [t, 0.0, t + self.edge, v, t + TREF / 2, v, t + TREF / 2 + self.edge, 0.0]
         self.sp.send("alter @vrefs[pwl] = [ " + " ".join(f"{x:.6e}" for x in pts) + " ]")
         self.code = None
         self.runs = 0
+        self.last = None
+
+    def deck_text(self):
+        return pump_deck(self.setup)
 
     def set_code(self, code):
         v = self.setup.vdd
@@ -564,15 +611,16 @@ class Pump:
         waveforms and, per cycle, (pin offset, charge into vctrl)."""
         v = self.setup.vdd
         pts = [0.0, 0.0]
+        e = self.edge
         for k, off in enumerate(offsets):
             t = T_REF0 + k * TREF + off
-            pts += [t, 0.0, t + EDGE, v, t + TREF / 2, v, t + TREF / 2 + EDGE, 0.0]
+            pts += [t, 0.0, t + e, v, t + TREF / 2, v, t + TREF / 2 + e, 0.0]
         self.sp.cmd("alter @vfbs[pwl] = [ " + " ".join(f"{x:.6e}" for x in pts) + " ]\n"
-                    f"alter vstart dc = {vstart:.5f}")
+                    f"alter {self.vsource} dc = {vstart:.5f}")
         tstop = T_REF0 + (len(offsets) - 1) * TREF + TREF - T_PRE
-        d = self.sp.tran(PUMP_TMAX, tstop, f"pump_{tag}.raw",
-                         ["v(ref)", "v(fb)", "i(vam)", "v(vctrl)"])
+        d = self.sp.tran(PUMP_TMAX, tstop, f"{self.name}_{tag}.raw", self.nodes)
         self.runs += 1
+        self.last = d
         t = d["time"]
         er = crossings(t, d["v(ref)"], v / 2)
         ef = crossings(t, d["v(fb)"], v / 2)
@@ -585,18 +633,17 @@ class Pump:
             if len(r) != 1 or len(f) != 1:
                 raise RuntimeError(f"pump run {tag}: cycle {k} has {len(r)} ref and {len(f)} "
                                    f"fb edges")
-            q = integral(t, d["i(vam)"], a, b)
+            q = integral(t, d[self.qvec], a, b)
             cyc.append((f[0] - r[0], q))
         return d, cyc
 
-    def zero_offset(self, vstart, tag):
+    def zero_offset(self, vstart, tag, c=0.0):
         """Zero-charge offset at vstart: fb at c - OFFSET_STEP, c and c + OFFSET_STEP (at
-        the source) in three reference cycles, c = 0 first; the zero of the segment that
-        brackets it, or of the outer segment on its side (both points then lie on the
-        same straight part: the slope is I_up on one side of zero offset and I_dn on
-        the other). A zero outside the three points is measured again with c moved
-        there, up to ITERATIONS runs in all."""
-        c = 0.0
+        the source) in three reference cycles, c as given (0 by default) first; the zero
+        of the segment that brackets it, or of the outer segment on its side (both points
+        then lie on the same straight part: the slope is I_up on one side of zero offset
+        and I_dn on the other). A zero outside the three points is measured again with c
+        moved there, up to ITERATIONS runs in all."""
         for it in range(ITERATIONS):
             _, cyc = self.run(vstart, [c - OFFSET_STEP, c, c + OFFSET_STEP], f"{tag}_{it}")
             (o1, q1), (o0, q0), (o2, q2) = cyc
@@ -655,6 +702,119 @@ class Pump:
         self.sp.close()
 
 
+# ---------------------------------------------------------------- the hot case
+def hot_header(setup):
+    """The corner's header with the hot case's temperature and supply (the ff models
+    stay); fails unless the header has exactly one .temp and one .param vdd line."""
+    text = setup.header.read_text()
+    text, n1 = re.subn(r"^\.temp\s+\S+\s*$", f".temp {HOT_TEMP}", text, flags=re.M)
+    text, n2 = re.subn(r"^\.param vdd=\S+\s*$", f".param vdd={HOT_VDD}", text, flags=re.M)
+    if n1 != 1 or n2 != 1:
+        raise RuntimeError("hot case: the header has no single '.temp' and '.param vdd' "
+                           "line to set")
+    path = setup.workdir / "header_hot.spice"
+    path.write_text(text)
+    return path
+
+
+def hot_deck(setup, header):
+    code = "".join(f"vi{b} i{b}s 0 dc {HOT_VDD if (HOT_CODE >> b) & 1 else 0}\n"
+                   f"xdi{b} vddd i{b}s i{b} bitdrv\n" for b in range(4))
+    return f"""drumbeat pump bench, hot case: ff models, {HOT_VDD} V, {HOT_TEMP} C, vctrl held
+.include {header}
+.include {setup.netlist}
+.include {setup.stdcells}
+{BITDRV}
+* the blocks on vctrl and on the PFD's outputs, wired as in pll_core (one subcircuit, so
+* that each kit device's mismatch can be set by its instance path); vam reads the pump's
+* own current into vctrl
+.subckt hotcore vdd ref fb rstb en cp_en preset_en i0 i1 i2 i3 vctrl
+xbias vdd 0 en ib_cp ib_rep bias
+xrep  vdd 0 vctrl ib_rep vbp vbn replica
+xpfd  vdd 0 ref fb rstb up upb dn dnb pfd
+xcp   vdd 0 up upb dn dnb i0 i1 i2 i3 ib_cp cp_en out cp
+vam out vctrl 0
+xlpf  vctrl 0 lpf
+xpre  vdd 0 preset_en vctrl preset
+xld   vdd 0 ref up dn inlock lockdet
+cinl inlock 0 2f
+.ends hotcore
+vvdd vdd 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+* ref and fdiv (fb): PWL sources with {HOT_EDGE * 1e12:.0f} ps ramps into kit buf_2 cells and wires
+vrefs refs 0 pwl(0 0 1 0)
+vfbs fbs 0 pwl(0 0 1 0)
+xdref vddd refs ref bitdrv
+xdfb vddd fbs fb bitdrv
+* pump code {HOT_CODE}; en and cp_en high, preset_en low (the preset parked), rstb released
+* at {T_RSTB * 1e9:g} ns
+{code}ven ens 0 dc {{vdd}}
+xden vddd ens en bitdrv
+vcpen cpens 0 dc {{vdd}}
+xdcp vddd cpens cp_en bitdrv
+vrst rsts 0 pwl(0 0 {T_RSTB:.4e} 0 {T_RSTB + EDGE:.4e} {{vdd}})
+xdrst vddd rsts rstb bitdrv
+vpre pres 0 dc 0
+xdpre vddd pres preset_en bitdrv
+xh vdd ref fb rstb en cp_en preset_en i0 i1 i2 i3 vctrl hotcore
+* vctrl held: i(vvc) is the net current into vctrl from every block on it
+vvc vctrl 0 dc {HOT_VCTRL}
+.options method=trap reltol={PUMP_RELTOL:g}
+.save v(ref) v(fb) i(vvc) i(v.xh.vam)
+.end
+"""
+
+
+class HotPump(Pump):
+    """The hot case's session: vctrl held by vvc, the charge of a cycle is the net
+    charge into vctrl from every block on it (pump, parked preset, replica's input,
+    filter), ref and fb through kit buf_2 cells with HOT_EDGE ramps."""
+    name, edge, qvec = "hot", HOT_EDGE, "i(vvc)"
+    vsource = "vvc"
+    nodes = ["v(ref)", "v(fb)", "i(vvc)", "i(v.xh.vam)"]
+
+    def deck_text(self):
+        self.header = hot_header(self.setup)
+        return hot_deck(self.setup, self.header)
+
+
+def hot_case(hot, log):
+    """The static phase error at HOT_VCTRL, nominal and over HOT_SEEDS: the kit's mismatch
+    terms drawn and set by `alter` in the one session, as benches/phase_delays.py does
+    (KitMismatch: the kit's sigmas for each instance; numpy's generator seeded with the
+    seed; the drivers stay nominal). Returns (nominal zero, {seed: zero}, the nominal
+    run's current into vctrl besides the pump's, over a cycle)."""
+    from phase_delays import KitMismatch, kit_instances, mismatch_targets, draws, alter_lines
+    hot.sp.loaded()
+    hot.code = HOT_CODE
+    z0, _, skew = hot.zero_offset(HOT_VCTRL, "nominal")
+    d = hot.last
+    k = 1   # the middle cycle of the last run: the rest's charge = total - pump's
+    a = T_REF0 + k * TREF - T_PRE
+    q_rest = (integral(d["time"], d["i(vvc)"], a, a + TREF)
+              - integral(d["time"], d["i(v.xh.vam)"], a, a + TREF))
+    i_rest = q_rest / TREF
+    log(f"hot case nominal: zero-charge offset {z0 * 1e12:+.2f} ps at vctrl {HOT_VCTRL} V, "
+        f"the rest's current into vctrl {i_rest * 1e9:+.2f} nA")
+    deck_text = (hot.setup.workdir / f"pump_{hot.name}.sp").read_text()
+    devices = kit_instances([hot.setup.netlist.read_text(), deck_text], "hotcore", "xh")
+    targets = mismatch_targets(KitMismatch(hot.header), devices)
+    log(f"hot case: {len(devices)} kit devices, {len(targets)} mismatch terms, seeds "
+        f"{HOT_SEEDS[0]}..{HOT_SEEDS[-1]}")
+    before = np.zeros(len(targets))
+    zs = {}
+    for seed in HOT_SEEDS:
+        x = draws(targets, seed)
+        hot.sp.cmd("\n".join(alter_lines(targets, x, before)))
+        before = x
+        zs[seed], _, _ = hot.zero_offset(HOT_VCTRL, f"seed{seed}", c=z0 - skew)
+        log(f"hot case seed {seed}: zero-charge offset {zs[seed] * 1e12:+.2f} ps")
+    if len(zs) >= 2 and abs(zs[HOT_SEEDS[0]] - zs[HOT_SEEDS[1]]) < 1e-15:
+        raise RuntimeError(f"hot case: seeds {HOT_SEEDS[0]} and {HOT_SEEDS[1]} give the same "
+                           "offset: the mismatch did not take")
+    return z0, zs, i_rest
+
+
 # ---------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -676,8 +836,11 @@ def main():
     fig = {"static_phase_error_ps": FAIL_STATIC}
     if not sample:
         fig["ref_spur_dbc"] = FAIL_SPUR
+    hot_run = setup.corner == HOT_CORNER and not sample
+    if hot_run:
+        fig["static_phase_error_hot_ps"] = FAIL_STATIC
     ok = True
-    ring = pump = None
+    ring = pump = hot = None
     try:
         log(f"corner {setup.corner}, vdd {vdd}, "
             + (f"mismatch sample, seed {setup.seed}" if sample else "nominal (no mismatch)"))
@@ -692,6 +855,11 @@ def main():
         ring_runs = ring.runs
         ring.close()
         ring = None
+        if hot_run:
+            if abs(vdd - HOT_VDD) > 1e-9:
+                raise RuntimeError(f"hot case: corner {setup.corner} has vdd {vdd}, not "
+                                   f"{HOT_VDD}")
+            hot = HotPump(setup, log)     # loads while the pump session runs
         spurs = []
         for f_t, n in (TARGETS[:1] if sample else TARGETS):
             band, v_lock, kvco, code = ends[f_t]
@@ -725,7 +893,23 @@ def main():
             sp, m, tag = max(spurs)
             log(f"largest spur: {sp:.2f} dBc at m = {m}, the {tag} MHz end")
             fig["ref_spur_dbc"] = sp
-        log(f"ngspice runs: ring {ring_runs}, pump {pump.runs}")
+        pump.close()
+        pump_runs = pump.runs
+        pump = None
+        if hot_run:
+            t_hot = time.time()
+            z0, zs, i_rest = hot_case(hot, log)
+            vals = np.array([zs[x] for x in HOT_SEEDS])
+            worst = max(HOT_SEEDS, key=lambda x: abs(zs[x]))
+            print(f"static_phase_error_hot_nominal_ps = {z0 * 1e12:.2f}\n"
+                  f"hot_rest_current_na = {i_rest * 1e9:.3f}\n"
+                  f"static_phase_error_hot_mean_ps = {vals.mean() * 1e12:.2f}\n"
+                  f"static_phase_error_hot_sigma_ps = {vals.std(ddof=1) * 1e12:.2f}\n"
+                  f"static_phase_error_hot_worst_ps = {zs[worst] * 1e12:.2f}\n"
+                  f"static_phase_error_hot_worst_seed = {worst}\n"
+                  f"hot_runs = {hot.runs}\nhot_seconds = {time.time() - t_hot:.1f}")
+            fig["static_phase_error_hot_ps"] = max(abs(z0), *np.abs(vals)) * 1e12
+        log(f"ngspice runs: ring {ring_runs}, pump {pump_runs}")
         log(f"static_phase_error_ps: at the 800 MHz lock vctrl {ends[800e6][1]:.4f} V and "
             f"pump code {ends[800e6][3]}" + (", this sample's own ring and pump" if sample
                                             else ""))
@@ -733,7 +917,7 @@ def main():
         log(f"failed: {type(e).__name__}: {e}")
         ok = False
     finally:
-        for sess in (ring, pump):
+        for sess in (ring, pump, hot):
             if sess is not None:
                 sess.close()
     print(f"sim_seconds = {time.time() - t_start:.1f}")
