@@ -445,3 +445,26 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   grow by far, or the control must leave the bias lines.
 - **Relock 1.09 us at ss and margin 54.6 deg at ff**, as design review R10 and R11 predicted
   (fc/fz with R C1, the parked preset's 0.45 pF on vctrl): the corners' review, circuits.
+
+## The parked preset's leak at ff, 1.89 V, 125 °C (static phase error)
+
+### preset (circuits/preset.spice) and the pump bench's hot case
+- **The parked preset leaked 0.73 µA into vctrl at ff, 1.89 V, 125 °C.** With en low its
+  output gates were parked on the far side, so XNo and XPo were fully on with their sources on
+  vctrl, and only the short drain switches (Vgs = 0) stood between the rails and vctrl; the
+  same inverted channels put about 0.5 pF on vctrl (design review R10). The pump bench ran ff
+  at -40 °C only, where the leak is pA, and the leakage row gave ss alone (8.5 nA). The bench's
+  hot case (ff models at 1.89 V and 125 °C, vctrl 0.66 V, 30 mismatch samples) read 198.5 ps
+  worst, -155.4 ps nominal (the leak's -133.8 ps and the pump's own -21.6 ps). Fix: the enable
+  switches sit between the output pair's sources and vctrl, off with their gates at the far
+  rail (Vgs ≤ -0.45 V), and the pair's sources are parked at the rails behind them: -0.16 nA
+  and about 27 fF off; the hot case 47.8 ps worst.
+- **The moved switches' inner nodes floated.** With the switches off and the parked pair at
+  zero current, the pair's sources had no DC footing at -40 °C, and the model bench's operating
+  point of pll_core less its ring side failed (singular matrix). Fix: two minimum switches park
+  them at the rails while en is low.
+- **Copying the switches into the diodes' sources slowed the start.** Replicating the switches'
+  drop in the bias diodes shared va's and vb's charge through the bias resistor at en (va fell
+  from 1.71 to 0.91 V within 1 ns), and vctrl with the filter settled in 1,237 ns instead of
+  882. Left out: the diodes keep their drain-side switches, and the drop moves the on-state
+  residual by about 1 mV.
