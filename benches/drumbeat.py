@@ -180,7 +180,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 from waveforms import read_raw  # noqa: E402
-from run_deck import instances as instance_lines, load_refused  # noqa: E402
+from run_deck import drop_dangling_loads, instances as instance_lines, load_refused  # noqa: E402
 
 CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
          "lpf", "preset", "lockdet", "outbuf"]
@@ -810,6 +810,7 @@ def settle_core(setup, table_v, table_f, n_eff):
     if sorted(set(dropped)) != sorted(SETTLE_BEHAV) or len(dropped) != 7:
         raise RuntimeError(f"pll_core: expected ring, 4 phasebuf, selector and counter "
                            f"instances to replace, found {dropped}")
+    out = drop_dangling_loads(out)
     model = (ROOT / "benches" / "behav" / "vcodiv.spice").read_text()
     # the end segments carried on to 0 V and vdd, floored at 1% of the lowest
     tv, tf = list(table_v), [f / n_eff for f in table_f]

@@ -168,7 +168,26 @@ def pll_core_less(off, nets, who):
         out.extend(inst)
     if sorted(dropped) != sorted(off):
         raise RuntimeError(f"pll_core: expected one instance each of {off}, found {dropped}")
-    return head, out, tail
+    return head, drop_dangling_loads(out), tail
+
+
+def drop_dangling_loads(block):
+    """pll_core's lines with each wire load (a C element to vss) left out whose net no kept
+    instance and no port of pll_core reaches: a net whose blocks were all cut would hold a
+    capacitor only, and ngspice's operating point fails on it (singular matrix)."""
+    reached = set()
+    for inst, words in instances(block):
+        if words and words[0].lower().startswith(".subckt"):
+            reached |= {w.lower() for w in words[2:]}
+        elif words and words[0].lower().startswith("x"):
+            reached |= {w.lower() for w in words[1:-1]}
+    out = []
+    for inst, words in instances(block):
+        if words and words[0].lower().startswith("c") and len(words) >= 4 and \
+                words[2].lower() == "vss" and words[1].lower() not in reached:
+            continue
+        out.extend(inst)
+    return out
 
 
 def main():
