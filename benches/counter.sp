@@ -40,9 +40,11 @@ counter and outbuf bench: /N count, tc, fdiv timing, recovery, power
 *   part 1: count cases at 1 GHz, power-up cases 1, 2 and 3;
 *   part 2: count cases at 400 MHz, power, outbuf;
 *   part 3: recovery, power-up case 4.
-* Cost (2026-12-21): in parts 278 s (tt, load 6-8), 262 s (ss, load 6-8) and 308 s
-* (ff, load 7) wall, 667 / 623 / 756 CPU s; the deck before its parts and KLU took
-* 652 / 657 / 823 CPU s and 882 / 742 / 886 s wall (one process, load 6-10).
+* Cost: as one process (--serial, 2026-12-22, circuits with junction areas, load
+* 4-9) 205 / 205 / 243 CPU s at tt / ss / ff (the circuits before the junction
+* areas: 228 / 222 / 267 CPU s, the same day); in parts (2026-12-21, before
+* the junction areas) 278 s (tt, load 6-8), 262 s (ss, load 6-8) and 308 s
+* (ff, load 7) wall, 667 / 623 / 756 CPU s.
 .include header.spice
 .include cells.spice
 * which part of the bench this process runs (written by benches/run_deck.py)

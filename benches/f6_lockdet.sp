@@ -33,10 +33,11 @@
 * 0 when not found); the runner takes their mean and moves it to the pins with
 * part 1's pin_skew_ps, and prints 0 when they are 0 or part 1's lockdet_errors is
 * 99 (as this deck does when run as one part).
-* Cost (2026-12-21): in parts 108 s (tt, load 5), 165 s (ss, load 8) and 134 s (ff,
-* load 6) wall, 275 / 307 / 295 CPU s; as one process (part 0) 281 CPU s at tt
-* (load 6), where the deck before its parts, with alterparam and reset before each
-* run, took 368 CPU s (load 7-11).
+* Cost: as one process (--serial, 2026-12-22, circuits with junction areas, load
+* 4-9) 98 / 101 / 103 CPU s at tt / ss / ff (the circuits before the junction areas:
+* 90 / 88 / 102, the same day); in parts (2026-12-21, before the junction areas)
+* 108 s (tt, load 5), 165 s (ss, load 8) and 134 s (ff, load 6) wall, 275 / 307 /
+* 295 CPU s.
 .include header.spice
 .include cells.spice
 * which part of the bench this process runs (written by benches/run_deck.py)

@@ -27,12 +27,15 @@
 * a state flop's input is therefore driven by an inverting gate (AOI22), so its
 * QB is the true state bit; the tc and fdiv flops store the complement.
 * Dynamic nodes hold at most half a clk period (1.43 ns at 350 MHz): the deck
-* runs 400 MHz at every corner (ss is 125 C, the leakiest); ff at 125 C counted
-* right at 350 and 200 MHz too.
+* runs 400 MHz at every corner (ss is 125 C, the leakiest); ff at 125 C counts
+* right at 350 and 200 MHz too (the deck's count cases, 2026-12-22).
 * Devices: 1.8 V core fets, L = 0.15 um (speed: the path must close at 1 GHz at
 * ss, 1.71 V 125 C). Critical path c0 -> NOR2 -> INV -> NOR3 -> INV -> AOI22
-* (xor) -> AOI22 (load mux) -> flop D: six gates; at ss it counts right up to
-* 1.25 GHz (fails at 1.43 GHz). 228 transistors, 8 TSPC flip-flops.
+* (xor) -> AOI22 (load mux) -> flop D: six gates. With the junction areas and
+* wire loads (the deck's count cases at other clocks, 2026-12-22) it counts right
+* at 1.05 GHz at ss and at 0.9 GHz at ss, 1.71 V, -40 C; above that N = 16 divides
+* by 8 (1.11 GHz at ss, 1 GHz at -40 C: after the reload to 16, bit 3's borrow
+* b2 -> b3 -> x3 comes late and 16 steps to 7). 228 transistors, 8 TSPC flip-flops.
 
 * ---------------------------------------------------------------- helpers
 * inverter; default = minimum n, 2x p for balanced edges
@@ -146,8 +149,10 @@ cw_y y vss 1.6f $ wire load estimate, 4 connections
 
 * ---------------------------------------------------------------- counter
 .subckt counter vdd vss clk n0 n1 n2 n3 n4 rstb fdiv tc
-* clock buffer for the 6 state/ill flops (~30 fF of ck). clk_sw sees this
-* buffer plus the tc and fdiv flops' clock gates: ~10 fF in all (measured).
+* clock buffer for the 6 state/ill flops (about 24 fF on ck besides the buffer's
+* own drains). clk_sw sees this buffer plus the tc and fdiv flops' clock gates:
+* about 9.4 fF in all (both at tt, 1 GHz, charge per rising edge: scratch decks,
+* 2026-12-22).
 Xck1 vdd vss clk ckb counter_inv wn=0.42 wp=0.84
 Xck2 vdd vss ckb ck counter_inv wn=1.5 wp=3.0
 
@@ -201,7 +206,8 @@ Xm4 vdd vss ld n4 ldb x4 d4 counter_aoi22
 * The two output flops (tc, fdiv) take clk itself, not the buffered ck, and
 * each drives its port through one inverter: clk -> TSPC -> INV is their whole
 * launch path (short and the same every cycle). They store the complement
-* (qb = !tc, !fdiv). Clocked ~50 ps before the state flops: their inputs come
+* (qb = !tc, !fdiv). Clocked about 145 ps (tt; 195 at ss) before the state flops
+* (clk to ck at vdd/2: scratch deck, 2026-12-22): their inputs come
 * from the state flops, so that skew costs setup on short paths only, and
 * the state flops' hold on ld (tc flop + NAND3 + AOI22 later) is kept.
 * terminal count, predicted: tc_next = rstb & (c == 2) = rstb & !c0 & c1 & !c2 & !c3 & !c4

@@ -9,7 +9,7 @@
 * Current steering after the cascodes: sources and cascodes stay on, so their
 * nodes never move and nothing is shared with out at a switch edge (a first
 * cut with the switches between sources and cascodes lost 7-14 fC a cycle to
-* the cascodes' floating source nodes: 70-140 ps of static offset).
+* the cascodes' floating source nodes: 70-140 ps of static offset, 2026-12-20).
 * vbuf is held at out (= vctrl) by a unity-gain buffer (rail-to-rail input:
 * an NMOS-input and a PMOS-input OTA into one node), so pc and nc sit at
 * vctrl in both states. When both sides dump, up's current flows through vbuf
@@ -50,8 +50,8 @@ XPrc ib  vcp pr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=0.5
 * --- NMOS reference: 40 uA from a PMOS stack copy (4x the reference) into an
 * NMOS wide-swing diode. XPr's own error is common to up and dn; the copy and the
 * NMOS diode set dn against up, so each has 16 fingers (with 4, a mismatch sample
-* put dn 7% under up; with 16 and the 40 uA buffer, three samples' zero-charge
-* offsets of -56, +52 and +43 ps became -11, +24 and +16 ps: pump bench, tt).
+* put dn 7% under up; with 16 and the 40 uA buffer, three samples' offsets of -56,
+* +52, +43 ps became -11, +24, +16 ps: pump bench, tt, 2026-12-21, no junction areas).
 XPn  pn1 ib  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 mult=16 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ copy of the reference stack, 16 fingers: 40 uA
 XPns pn2 vss pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ code switch replica
 XPnc vbn vcp pn2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=8 mult=8 ad=1.16 as=0.58 pd=8.58 ps=4.29 $ cascode, 5 uA/finger
@@ -107,7 +107,8 @@ XSd4 vbuf dn  nc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=
 * charge at every switch edge (pc and nc move between vbuf and out): its output
 * impedance, 1/(gm_n + gm_p), sets the static error under mismatch. At 10 uA a
 * side (about 5 kOhm) a mismatch sample's 4.6 uA imbalance put vbuf 24 mV off
-* out, and the zero-charge offset at -56 ps (pump bench, tt): 40 uA a side.
+* out, and the zero-charge offset at -56 ps (pump bench, tt, 2026-12-21, before the
+* junction areas): 40 uA a side.
 XBn1 bd1  out  bt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n pair, + input (low Vt: works down to ~0.5 V); 4 fingers: gm, matching
 XBn2 vbuf vbuf bt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n pair, - input = output
 XBn3 bd1  bd1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, diode (low Vt: keeps bd1 high, input range to ~1.6 V)

@@ -9,10 +9,11 @@
 * (lockdet_win), clocks a flip-flop that samples x: still high = error wider
 * than the window. The result is registered on ref's falling edge (mid-cycle,
 * clear of the pulses in lock): inlock = 1 means |error| < window.
-* Window (threshold where inlock flips, benches/f6_lockdet.sp, lead/lag):
-* 419/429 ps at tt, 577/595 ps at ss, 298/302 ps at ff: it scales with the
-* gates' speed, and is set a little above 400 ps at tt so that the fast corner
-* keeps ~50 ps above the 250 ps floor for mismatch. Logic devices minimum length unless noted.
+* Window (threshold where inlock flips, lead/lag; schematic with junction areas
+* and wire loads, benches/f6_lockdet.sp --serial, 2026-12-22): 422/431 ps at tt,
+* 593/616 ps at ss, 299/312 ps at ff: it scales with the gates' speed, and is set
+* a little above 400 ps at tt so that the fast corner keeps ~50 ps above the 250 ps
+* floor for mismatch. Logic devices minimum length unless noted.
 * Junctions and wires (schematic estimates until drawn): every fet carries its drain
 * and source areas, ad = as = 0.29 w and pd = ps = 2 (w + 0.29) for an end diffusion;
 * a diffusion shared inside a stack is split, 0.145 w and w + 0.29 to each device.
@@ -81,19 +82,19 @@ XM2n out x1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 cw_x1 x1 vss 1.6f $ wire load estimate, 4 connections
 .ends lockdet_rdly
 
-* The window: four inverters of 0.5 um length (slow per stage, few stages; the
+* The window: four inverters of 0.445 um length (slow per stage, few stages; the
 * same kind of device as the PFD, so it follows the corner as the PFD does).
-* Threshold = replica (~140 ps) + window (~540 ps) + flip-flop - the PFD's
-* minimum width of x (~290 ps): ~420 ps at tt.
+* Threshold = replica (~195 ps) + window (~615 ps) + flip-flop - the PFD's
+* minimum width of x (~395 ps): ~425 ps at tt (scratch deck at tt, 2026-12-22).
 .subckt lockdet_win vdd vss in out
-XW1p w1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter (~130 ps each at tt)
-XW1n w1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
-XW2p w2 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter
-XW2n w2 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
-XW3p w3 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter
-XW3n w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
-XW4p out w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter, 0.55 long: trims the window to ~420 ps
-XW4n out w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
+XW1p w1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.445 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter (~150 ps each at tt); l = 0.445 sets the window near 420 ps at tt with the junctions and wire loads
+XW1n w1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.445 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
+XW2p w2 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.445 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter
+XW2n w2 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.445 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
+XW3p w3 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.445 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter
+XW3n w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.445 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
+XW4p out w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.445 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ window inverter
+XW4n out w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.445 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ window inverter
 * estimated wire loads (0.4 fF a connection)
 cw_w1 w1 vss 1.6f $ wire load estimate, 4 connections
 cw_w2 w2 vss 1.6f $ wire load estimate, 4 connections

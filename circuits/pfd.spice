@@ -8,8 +8,9 @@
 * Weak keepers hold a and b, so the cell is static at every corner (no node
 * relies on charge for the 10 ns half period). rst = NOT(rstb AND NOT(up AND dn
 * delayed)): both rising makes a reset pulse after pfd_rdly, which sets the
-* minimum up/dn width (about 265 ps at tt) so the pump's switches turn fully on
-* before release (no dead zone). rstb = 0 holds rst high: up = dn = 0.
+* minimum up/dn width (370 ps at tt, 459 at ss, 304 at ff: benches/f6_lockdet.sp
+* --serial, schematic with junction areas, 2026-12-22) so the pump's switches turn
+* fully on before release (no dead zone). rstb = 0 holds rst high: up = dn = 0.
 * Outputs: up from an inverter of b, upb from a pass gate of b (delay matched
 * to that inverter), each buffered by two inverters: the pair cross in step.
 * Loop sign: ref leading makes up (ref clocks the up side).
@@ -41,8 +42,8 @@ cw_rst rst vss 2f $ wire load estimate, 5 connections
 cw_uq uq vss 1.2f $ wire load estimate, 3 connections
 .ends pfd
 
-* Reset delay: two inverters (with the loop's gates, about 265 ps of
-* minimum up/dn width at tt). lockdet_rdly in lockdet.spice is a copy of these
+* Reset delay: two inverters (with the loop's gates, 370 ps of minimum up/dn
+* width at tt). lockdet_rdly in lockdet.spice is a copy of these
 * devices and sizes: keep them the same.
 .subckt pfd_rdly vdd vss in out
 XM1p x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay inverter, p/n 2:1 for equal edges

@@ -16,7 +16,8 @@
 * drawn ring will have, until the layout is extracted: 40 fF on each output
 * (about 300 um of routing to the next stage, the bank and the phase buffer),
 * 5 fF on each tail, 20 fF on vbp and on vbn. With them the schematic runs at
-* about 0.68 of the bare schematic at code 0 and 0.92 at code 31 (tt, vdd/2),
+* about 0.72 of the bare schematic at code 0 and 0.92 at code 31 (tt, vctrl at
+* vdd/2, loaded by the four phase buffers: scratch deck, 2026-12-22),
 * where the bank dominates (the architecture: an extracted ring runs at 0.45 to
 * 0.8 of its bare schematic; the bare schematic here already has its junctions
 * from ad/as/pd/ps).
