@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all build test run model plant-cases loop-full review f1 f2f3 f6 counter cp-match divider phases pump loop-behav plots clean
+.PHONY: all build test run model plant-cases loop-full review f1 f2f3 f6 counter cp-match divider divider-crossings phases pump loop-behav plots clean
 
 all: build
 
@@ -58,6 +58,12 @@ cp-match:
 # The block benches of signoff/drumbeat.toml at one corner (SEED=N: one mismatch sample).
 divider:
 	$(PYTHON) benches/divider.py --corner $(CORNER)
+# The divider at the crossings of the specification's supply and temperature ranges: tt, ss
+# and ff transistors x {1.71, 1.89} V x {-40, 125} C, 15 + 7/8 near 800 MHz and 8 + 7/8 near
+# 400 MHz, each from a dead register pair (benches/divider_crossings.py; about 40 CPU-minutes).
+# Results are recorded in docs/failures.md and the README.
+divider-crossings:
+	$(PYTHON) benches/divider_crossings.py --out build/run/divider_crossings
 phases:
 	$(PYTHON) benches/phases.py --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 pump:

@@ -66,8 +66,10 @@ Steps:
                      ph(p) falling (advance_margin_ps) and the architecture's budget at
                      800 MHz, 3T/8 - 100 ps (370 ps)
   mux1_path_ps       worst delay from clk_sw falling to MUX1's register stepping after an
-                     advance, and mux1_margin_ps, the least time from that step to MUX0's
-                     phase rising again (y1 must leave it before; design review R3's fix)
+                     advance, and mux1_margin_ps, the least time from that step to clk_sw
+                     rising again (the AND's clk_sw input: y1 must leave MUX0's phase
+                     before; design review R3's fix); mux1_phase_margin_ps, the least time
+                     from that step to MUX0's phase rising again (clk_sw rises after it)
   period_error_ps    largest |period - (N + k/8) T| over the judged periods, in ps (the
                      selector's and the phases' per-step errors; the count allows T/16)
   ring_mhz_*, band_*, vctrl_*, n_*: the frequencies and codes used; run_seconds_*.
@@ -121,6 +123,16 @@ FREQS = {"800": 805e6, "400": 400e6}
 RUNS = {"800": dict(freq="800", n=8, k_seq=[7, 7, 7, 1, 2, 3, 4, 5, 6, 0], p0=2, ahead=5),
         "400a": dict(freq="400", n=8, k_seq=[7, 7, 7, 1, 2, 3], p0=1, ahead=4),
         "400b": dict(freq="400", n=8, k_seq=[4, 4, 4, 5, 6, 0], p0=3, ahead=5)}
+# The crossing run, at corner ss only: the same
+# ss transistor models and ss R and C at 1.71 V and -40 C (the slow-and-cold crossing of the
+# specification's 1.8 V +-5% and -40 to 125 C, which signoff's corners don't run), N + k/8 =
+# 15 + 7/8 with the ring deck at 800 MHz (pll_core's ring at 799-800 MHz there), four
+# reference cycles from the dead pair MUX1 = MUX0 + 5 (periods 3
+# and 4 judged: 14 advances).
+CROSS = {"cold": dict(vdd=1.71, temp=-40, corner="ss")}
+FREQS["cold"] = 800e6
+RING_GAIN["cold"] = 0.27
+RUNS["cold"] = dict(freq="cold", n=15, k_seq=[7, 7, 7, 7], p0=2, ahead=5)
 GRAY = [0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100]
 FAIL = {"count_errors": 99, "min_pulse_ps": 0, "dead_state_errors": 99}
 
@@ -172,26 +184,57 @@ class Setup:
 
         self.tmax_ff = self.corner == "ff"
 
+    def crossing(self, name, vdd, temp):
+        """The same process models and R and C at another supply and temperature: a copy
+        of this setup whose header has `.temp` and `.param vdd` rewritten, working in the
+        sub-folder `name`. Fails (RuntimeError) unless each line is found once."""
+        import copy
+        text = pathlib.Path(self.header).read_text()
+        text, n1 = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", text, flags=re.M)
+        text, n2 = re.subn(r"^\.param vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text,
+                           flags=re.M)
+        if n1 != 1 or n2 != 1:
+            raise RuntimeError(f"crossing {name}: the header has no single '.temp' and "
+                               "'.param vdd=' line to rewrite")
+        c = copy.copy(self)
+        c.workdir = self.workdir / name
+        c.workdir.mkdir(parents=True, exist_ok=True)
+        (c.workdir / ".spiceinit").write_text("set num_threads=1\n")
+        (c.workdir / "header.spice").write_text(text)
+        c.header = str(c.workdir / "header.spice")
+        c.vdd = float(vdd)
+        c.temp = temp
+        return c
+
     def includes(self, core=None):
         core = core or ROOT / "circuits" / "pll_core.spice"
         return (f".include {self.header}\n.include {self.netlist}\n"
                 f".include {core}\n.include {STDCELLS}\n")
 
 
+CPU = {}                # CPU seconds of the ngspice processes, by work folder's name
+
+
 def run_ngspice(deck_text, name, workdir):
-    """Write `name`.sp into workdir and run ngspice -b there; returns seconds taken.
-    Raises RuntimeError on a non-zero exit or an error line in the log."""
+    """Write `name`.sp into workdir and run ngspice -b there; returns seconds taken (wall).
+    Its CPU seconds (user + system) add to CPU[workdir's name]. Raises RuntimeError on a
+    non-zero exit or an error line in the log."""
     (workdir / f"{name}.sp").write_text(deck_text)
     t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                       text=True, errors="replace")
+    with open(workdir / f"{name}.out", "w+") as out:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
+                             stderr=subprocess.STDOUT, text=True, errors="replace")
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        log = out.read()
     secs = time.time() - t0
-    log = r.stdout + r.stderr
+    CPU[workdir.name] = CPU.get(workdir.name, 0.0) + ru.ru_utime + ru.ru_stime
     (workdir / f"{name}.log").write_text(log)
     bad = re.search(r"^\s*(Error|error)\b.*$|Timestep too small.*$|could not find.*$", log,
                     re.M)
-    if r.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {name}.sp (exit {r.returncode}): "
+    if p.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {name}.sp (exit {p.returncode}): "
                            f"{bad.group(0) if bad else log[-400:]}")
     return secs
 
@@ -625,8 +668,9 @@ def analyse(setup, case, d, log):
                 if mg is not None:
                     margin = mg if margin is None else min(margin, mg)
     # MUX1's step after an advance: clk_sw falling -> MUX1's register switched, and the
-    # time left before MUX0's (new) phase rises again, when y1 would pass it once more
-    m_path, m_margin = None, None
+    # time left before clk_sw rises again (the AND's input; y1 would then pass MUX0's new
+    # phase once more) and before that phase rises again
+    m_path, m_margin, m_pmargin = None, None, None
     if t_a is not None:
         for i in range(3):
             mv = d[f"v(xpll.xsel.m{i})"]
@@ -639,12 +683,15 @@ def analyse(setup, case, d, log):
                 if not len(f):
                     continue
                 nr = ph_r[p_a][ph_r[p_a] > f[-1]]     # its first rise after clk_sw fell
-                if not len(nr):
+                cr = ck_r[ck_r > f[-1]]                # clk_sw's next rise
+                if not len(nr) or not len(cr):
                     continue
                 m_path = max(m_path or 0, tm - f[-1])
-                m_margin = (nr[0] - tm) if m_margin is None else min(m_margin, nr[0] - tm)
+                m_margin = (cr[0] - tm) if m_margin is None else min(m_margin, cr[0] - tm)
+                m_pmargin = (nr[0] - tm) if m_pmargin is None else min(m_pmargin, nr[0] - tm)
     res["mux1_path_ps"] = None if m_path is None else m_path * 1e12
     res["mux1_margin_ps"] = None if m_margin is None else m_margin * 1e12
+    res["mux1_phase_margin_ps"] = None if m_pmargin is None else m_pmargin * 1e12
     exp_adv = sum(p[3] for p in judged if p[3] is not None)
     log(f"case {case}: {count} advances timed in the judged periods (sum of k: {exp_adv})")
     if count != exp_adv:
@@ -660,12 +707,19 @@ def main():
     ap.add_argument("--corner", help="development run at this corner (else signoff's)")
     ap.add_argument("--seed", type=int, help="mismatch sample (MC_MM_SWITCH=1, this seed)")
     ap.add_argument("--out", help="work folder of a development run")
-    ap.add_argument("--cases", default="800,400", help="ring frequencies to run (development)")
+    ap.add_argument("--cases", default=None, help="ring frequencies to run (development; "
+                    "default 800,400, and cold at corner ss)")
     args = ap.parse_args()
     setup = Setup(args)
-    freqs = [c for c in args.cases.split(",") if c]
+    if args.cases is None:
+        freqs = ["800", "400"] + [c for c in CROSS if CROSS[c]["corner"] == setup.corner]
+    else:
+        freqs = [c for c in args.cases.split(",") if c]
     if any(c not in FREQS for c in freqs):
         sys.exit(f"divider: cases are {list(FREQS)}")
+    for c in freqs:
+        if c in CROSS and CROSS[c]["corner"] != setup.corner:
+            sys.exit(f"divider: case {c} runs at corner {CROSS[c]['corner']}")
     runs = [r for r in RUNS if RUNS[r]["freq"] in freqs]
     notes = open(setup.workdir / "divider_notes.txt", "w")
     t_start = time.time()
@@ -679,18 +733,29 @@ def main():
     ok = True
     results = {}
     bands = {}
+    # each case's models: the corner's, or a crossing's (the corner's process models and
+    # R and C at the crossing's supply and temperature)
+    setups = {}
+    for f in freqs:
+        if f in CROSS:
+            x = CROSS[f]
+            setups[f] = setup.crossing(f, x["vdd"], x["temp"])
+            log(f"case {f}: the corner's models at {x['vdd']} V, {x['temp']} C")
+        else:
+            setups[f] = setup
 
     def one_run(case):
         freq = RUNS[case]["freq"]
         band, vctrl, f_deck = bands[freq]
-        d, secs = core_run(setup, case, band, vctrl, f_deck, log)
-        r = analyse(setup, case, d, log)
+        d, secs = core_run(setups[freq], case, band, vctrl, f_deck, log)
+        r = analyse(setups[freq], case, d, log)
         r.update(band=band, vctrl=vctrl, f_deck=f_deck, seconds=secs)
         return r
 
-    # band and vctrl for each frequency (side by side), then every run side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futs = {f: pool.submit(find_band, setup, f, FREQS[f], log) for f in freqs}
+    # band and vctrl for each frequency (side by side), then every run side by side, at
+    # most three ngspice processes at once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(3, len(runs))) as pool:
+        futs = {f: pool.submit(find_band, setups[f], f, FREQS[f], log) for f in freqs}
         for f, fu in futs.items():
             try:
                 bands[f] = fu.result()
@@ -706,27 +771,30 @@ def main():
             except (RuntimeError, ValueError, FileNotFoundError, StopIteration) as e:
                 log(f"case {case} failed: {e}")
                 ok = False
+    main_freqs = [f for f in freqs if f not in CROSS]
+    main_runs = [r for r in runs if RUNS[r]["freq"] in main_freqs]
     fig = {}
-    if ok and len(results) == len(runs):
+    if main_runs and all(r in results for r in main_runs):
         # every k of 0..7 counted right in some judged period, at each frequency
         uncovered = 0
-        for f in freqs:
-            seen = set().union(*(results[r]["seen_k"] for r in runs if RUNS[r]["freq"] == f))
+        for f in main_freqs:
+            seen = set().union(*(results[r]["seen_k"] for r in main_runs
+                                 if RUNS[r]["freq"] == f))
             miss = [k for k in range(8) if k not in seen]
             if miss:
                 log(f"case {f}: no right judged period with k = {miss}")
             uncovered += len(miss)
-        fig["count_errors"] = sum(r["count_errors"] for r in results.values()) + uncovered
-        pulses = [r["min_pulse_ps"] for r in results.values()]
+        fig["count_errors"] = sum(results[r]["count_errors"] for r in main_runs) + uncovered
+        pulses = [results[r]["min_pulse_ps"] for r in main_runs]
         fig["min_pulse_ps"] = min(pulses) if None not in pulses else FAIL["min_pulse_ps"]
         if None in pulses:
             ok = False
-        fig["dead_state_errors"] = sum(r["dead_state_error"] for r in results.values())
-    else:
+        fig["dead_state_errors"] = sum(results[r]["dead_state_error"] for r in main_runs)
+    elif main_runs:
         fig = dict(FAIL)
     for case, r in results.items():
         for key in ("ring_mhz", "advance_path_ps", "advance_margin_ps", "mux1_path_ps",
-                    "mux1_margin_ps", "period_error_ps"):
+                    "mux1_margin_ps", "mux1_phase_margin_ps", "period_error_ps"):
             val = r.get(key)
             print(f"{key}_{case} = {val:.2f}" if val is not None else f"{key}_{case} = -1")
             if val is None:
@@ -736,12 +804,37 @@ def main():
         print(f"vctrl_{case} = {r['vctrl']:.4f}")
         print(f"ring_deck_mhz_{case} = {r['f_deck'] / 1e6:.2f}")
         print(f"run_seconds_{case} = {r['seconds']:.0f}")
+        print(f"cpu_seconds_{case} = {CPU.get('core_' + case, 0):.0f}")
+    for f in freqs:
+        print(f"ring_search_cpu_seconds_{f} = {CPU.get('ring_' + f, 0):.0f}")
     if "800" in results and results["800"].get("ring_mhz"):
         t8 = 1e6 / results["800"]["ring_mhz"] * 1e-12
         print(f"advance_budget_ps_800 = {(3 * t8 / 8 - 100e-12) * 1e12:.1f}")
-    for key in ("count_errors", "min_pulse_ps", "dead_state_errors"):
-        v = fig.get(key, FAIL[key])
-        print(f"{key} = {v:.1f}" if key == "min_pulse_ps" else f"{key} = {int(v)}")
+    if main_runs:
+        for key in ("count_errors", "min_pulse_ps", "dead_state_errors"):
+            v = fig.get(key, FAIL[key])
+            print(f"{key} = {v:.1f}" if key == "min_pulse_ps" else f"{key} = {int(v)}")
+    # a crossing's own figures, judged as the corner's: count_errors_<case> (its judged
+    # periods off by more than T/16, or missing), min_pulse_<case>_ps (narrowest clk_sw
+    # pulse over them), dead_state_errors_<case> (period 3 wrong after the dead-pair start)
+    for c in CROSS:
+        if c not in freqs:
+            continue
+        r = results.get(c)
+        print(f"vdd_{c} = {CROSS[c]['vdd']}")
+        print(f"temp_{c} = {CROSS[c]['temp']}")
+        if r is None:
+            vals = (FAIL["count_errors"], FAIL["min_pulse_ps"], FAIL["dead_state_errors"])
+            ok = False
+        else:
+            pulse = r["min_pulse_ps"]
+            if pulse is None:
+                pulse = FAIL["min_pulse_ps"]
+                ok = False
+            vals = (r["count_errors"], pulse, r["dead_state_error"])
+        print(f"count_errors_{c} = {int(vals[0])}")
+        print(f"min_pulse_{c}_ps = {vals[1]:.1f}")
+        print(f"dead_state_errors_{c} = {int(vals[2])}")
     print(f"bench_seconds = {time.time() - t_start:.0f}")
     sys.exit(0 if ok else 1)
 
