@@ -595,14 +595,16 @@ def ring_deck_lines(setup):
     for name, nodes, sub, par in muxes + loads:
         new = []
         for n in (x.lower() for x in nodes):
-            if n in pmap:
+            if n in outs:
+                # a net the copied gates drive themselves (clk_sw too, where a buffer on
+                # the tree's output drives the port): its own net in the deck
+                new.append(f"sel_{n}")
+            elif n in pmap:
                 new.append(pmap[n])
                 if pmap[n] not in phnets | {"vdd", "vss"}:
                     raise RuntimeError(f"ring deck: the selector's {name} uses its port {n}")
             elif n in SELECTOR_STATE:
                 new.append(SELECTOR_STATE[n])
-            elif n in outs:
-                new.append(f"sel_{n}")
             else:
                 raise RuntimeError(f"ring deck: no level for the selector's net {n} "
                                    f"({name}); the selector cell has changed: update "
