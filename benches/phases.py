@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """drumbeat-ring's phases bench: the spacing of the eight ring phases at the selector's
-inputs, at 800 MHz (rows phase_spacing, 30 mismatch samples at tt, and
-phase_spacing_corners, tt, ss and ff without mismatch).
+inputs, with the ring at 800 MHz and at 400 MHz (row phase_spacing, 30 mismatch samples at
+tt, its figure the worse of the two; own rows phase_spacing_400, the 400 MHz figure of the
+same samples, and phase_spacing_corners, tt, ss and ff without mismatch).
 
     python3 benches/phases.py                          # in signoff (command bench)
     python3 benches/phases.py --corner tt [--seed N]   # by hand; --seed N: mismatch sample N
@@ -14,56 +15,69 @@ script writes the header itself (benches/run_deck.py's header(), with MC_MM_SWIT
 build/run/phases/<corner>[-seedN].
 
 Steps:
- 1. Band and vctrl (benches/phases_ring.sp, one ngspice session): bias, replica, ring and
-    the four phase buffers, cut from pll_core (ring_core) inside the same frame as the
-    main run (benches/phases_frame.sp), so that a mismatch sample draws the same values
-    for these blocks in both decks and the ring starts from the same kick. At vctrl =
-    vdd/2 (a higher code is slower) the band a binary search over the five band bits
-    would pick, the largest code at or above 800 MHz or the next if nearer, found by
-    bracketing the code with readings placed where 1/f, straight in the code, reaches
-    1/800 MHz (two or three readings where the binary search took five or six and read
-    one code twice); then vctrl inside the control window 0.45 V .. vdd - 0.45 V
-    until the ring is within 0.2% of 800 MHz: a first trim by a typical gain
-    (d ln f / d vctrl = RING_GAIN), then secant steps. Each reading is 9 ns, the
-    frequency over three periods from 3 ns (benches/phases_ring.sp has the details).
- 2. Main run (benches/phases.sp): pll_core with every block that touches a phase, the
-    ring or the divider as transistors (phases_core leaves out pfd, cp, lpf, preset and
-    lockdet, which act only on vctrl, ref, fdiv, up and dn: vctrl is forced, ref held
-    low and the supply ideal; --whole keeps them), loop open, codes through kit buffers
-    (design review R5), the divider running at N + k/8 = 8 + 7/8, each phase loaded as
-    in pll_core (the selector's inputs, outbuf on ph0, outbuf_load on ph1..ph7: design
-    review R4). Edges of ph0..ph7 inside pll_core (the selector's inputs) and of the
-    ring's differential outputs, at vdd/2 and 0 V, linearly interpolated; max step
-    10 ps (5 ps moved no spacing by more than 0.16 ps, 20 ps by up to 0.8 ps).
+ 1. Bands and vctrl (benches/phases_ring.sp, one ngspice session, one netlist load, for
+    both frequencies): bias, replica, ring and the four phase buffers, cut from pll_core
+    (ring_core) inside the same frame as the main runs (benches/phases_frame.sp), so that
+    a mismatch sample draws the same values for these blocks in every deck and the ring
+    starts from the same kick. For each frequency, at vctrl = vdd/2 (a higher code is
+    slower) the band a binary search over the five band bits would pick, the largest code
+    at or above the target or the next if nearer, found by bracketing the code with
+    readings placed where 1/f, straight in the code, reaches 1/target (two to four
+    readings where the binary search took five or six); then vctrl inside the control
+    window 0.45 V .. vdd - 0.45 V until the ring deck is within 0.2% of 800 MHz or 0.3% of
+    400 MHz: a first trim by a typical gain (TARGETS' gain), then secant steps. Where the
+    window's end is reached with the ring still short of the target (a sample whose ring
+    can't reach it in that band), the band moves one code towards it and is trimmed
+    again. Readings: 9 ns at a 25 ps step, three periods from 3 ns (800 MHz); 14 ns at a
+    50 ps step, two periods from 5 ns (400 MHz).
+ 2. Two main runs (benches/phases.sp), side by side as two ngspice processes where the
+    bench may use two cores (else one after the other): pll_core with every block that
+    touches a phase, the ring or the divider as transistors (phases_core leaves out pfd,
+    cp, lpf, preset and lockdet, which act only on vctrl, ref, fdiv, up and dn: vctrl is
+    forced, ref held low and the supply ideal; --whole keeps them), loop open, codes
+    through kit buffers (design review R5), the divider running at N + k/8 = 8 + 7/8, each
+    phase loaded as in pll_core (the selector's inputs, outbuf on ph0, outbuf_load on
+    ph1..ph7: design review R4), one run with step 1's 800 MHz band and vctrl, one with
+    its 400 MHz ones. Edges of ph0..ph7 inside pll_core (the selector's inputs) and of the
+    ring's differential outputs, at vdd/2 and 0 V, linearly interpolated; max step 10 ps
+    (at 800 MHz 5 ps moved no spacing by more than 0.16 ps, 20 ps by up to 0.8 ps).
+    Each run lasts reset plus N + 8 ring periods: the figure takes one used edge of
+    each phase (main's docstring), and the ring's own spacings are averaged over the
+    15 periods after reset (their standard error, ring_sem_*_ps, stays under 0.03 ps).
     Why k = 7 and which edges count: see main's docstring.
-Figures (lines `name = number`):
-  spacing_error_ps       worst |spacing - T/8| over the eight adjacent pairs ph0->ph1, ...,
+Figures (lines `name = number`); F is 800 or 400, the ring's frequency of the run:
+  spacing_error_ps       the worse of spacing_error_800_ps and spacing_error_400_ps (row
+                         phase_spacing)
+  spacing_error_F_ps     worst |spacing - T/8| over the eight adjacent pairs ph0->ph1, ...,
                          ph7->ph0, rising edges, each phase taken at the edge the divider
                          passes (main's docstring); T the ring's mean period in the run
-  spacing_error_fall_ps  the same for falling edges (for the record; at a step MUX1 still
-                         rests on the phase MUX0 has just reached, so those falling edges
-                         carry both multiplexers' loads)
-  spacing_N_ps           each rising-edge spacing ph(N) -> ph(N+1), N = 0..7 (record)
-  spacing_ring_error_ps  worst |spacing - T/8| of the ring's own differential crossings,
+  spacing_error_fall_ps, spacing_error_fall_F_ps  the same for falling edges (for the
+                         record; at a step MUX1 still rests on the phase MUX0 has just
+                         reached, so those falling edges carry both multiplexers' loads)
+  spacing_N_F_ps         each rising-edge spacing ph(N) -> ph(N+1), N = 0..7 (record)
+  spacing_ring_error_F_ps  worst |spacing - T/8| of the ring's own differential crossings,
                          averaged over every period after T_RSTB (the ring's share)
-  ring_periods, ring_sem_ps  the periods averaged for the ring's spacings and the largest
-                         standard error of one of them (numerical noise: well under 1 ps)
-  spacing_static_error_ps  all eight phases at once, averaged over the periods from rstb's
-                         rise until MUX0 first moves (MUX0 resting on ph0, MUX1 on ph1: k = 0's state): the
-                         selector's static loads included (record)
-  static_periods         the periods averaged for it
-  f_ring_mhz             1/T in the main run; band_code, vctrl_v: step 1's choice
-  advances               the moves of MUX0 seen in the run (7 or more)
-  sim_seconds            the main run's wall time
+  ring_periods_F, ring_sem_F_ps  the periods averaged for the ring's spacings and the
+                         largest standard error of one of them (numerical noise: well under 1 ps)
+  spacing_static_error_F_ps  all eight phases at once, averaged over the periods from rstb's
+                         rise until MUX0 first moves (MUX0 resting on ph0, MUX1 on ph1: k = 0's
+                         state): the selector's static loads included (record)
+  static_periods_F       the periods averaged for it
+  f_ring_F_mhz           1/T in the main run; band_code_F, vctrl_F_v: step 1's choice
+  advances_F             the moves of MUX0 seen in the run (7 or more)
+  sim_F_seconds          the main run's wall time
+  cpu_seconds            user and system CPU of every ngspice run of the bench
 Every figure is from transistors (no bench model). A figure that could not be measured
-(no oscillation, a missing edge, MUX0 not stepping through all eight phases, a ring off
-800 MHz by more than 1%, an ngspice error) makes spacing_error_ps = 999 or the script exit
-non-zero.
+(no oscillation, a missing edge, MUX0 not stepping through all eight phases, a ring off its
+target by more than 1%, an ngspice error) makes that frequency's figures and
+spacing_error_ps 999 and the script exit non-zero.
 """
 import argparse
+import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -73,24 +87,32 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from waveforms import read_raw, crossings  # noqa: E402
-from run_deck import instances, pll_core_block, pll_core_less  # noqa: E402
+from run_deck import drop_dangling_loads, instances, pll_core_block, pll_core_less  # noqa: E402
 
 CELLS = ["bias", "replica", "ring", "phasebuf", "selector", "counter", "pfd", "cp",
          "lpf", "preset", "lockdet", "outbuf"]
-F_TARGET = 800e6        # the spacing is specified at 800 MHz
-TOL_SEARCH = 0.002      # step 1 trims vctrl until the ring deck is this close
-TOL_MAIN = 0.01         # the main run's ring must be within 1% of 800 MHz
-TMAX_RING = 25e-12      # step 1's time step (T/50)
-T_RING = 9e-9           # step 1's runs; frequency over three periods from T_RING_FROM,
-T_RING_FROM = 3e-9      # read on the ring's own differential output (o0p - o0n); the ring
-                        # starts within two periods (before 2026-12-21: 11 and 5 ns; band 6
-                        # at tt read from 2.5 to 15 ns moved by under 0.03%)
-RING_FIRST = 6          # step 1's first band reading: the band at tt without mismatch, near
-                        # which the 30 mismatch samples fall; any code gives the same band
+# The ring frequencies of the row (the specification: the spacing with the ring at 400 MHz
+# and at 800 MHz), each with step 1's settings:
+#   tol     step 1 trims vctrl until the ring deck is this close to the target
+#   tmax    step 1's time step (T/50)
+#   tstop, tfrom, nper   step 1's runs: the frequency over nper periods from tfrom, read on
+#           the ring's own differential output (o0p - o0n); the ring starts within two
+#           periods of the kick (800 MHz, before 2026-12-21: 11 and 5 ns; band 6 at tt read
+#           from 2.5 to 15 ns moved by under 0.03%); a ring slower than about
+#           (nper + 1) / (tstop - tfrom) reads 0 Hz (slower than the target)
+#   first   step 1's first band reading: the band at tt without mismatch, near which the
+#           30 mismatch samples fall; any code gives the same band
+#   gain    step 1's first trim: d ln f / d vctrl (1/V; 0.25 tt, 0.29 ff near 800 MHz;
+#           0.33 near 400 MHz); the secant steps after it need no guess
+TARGETS = {
+    "800": dict(f=800e6, tol=0.002, tmax=25e-12, tstop=9e-9, tfrom=3e-9, nper=3, first=6,
+                gain=0.26),
+    "400": dict(f=400e6, tol=0.003, tmax=50e-12, tstop=14e-9, tfrom=5e-9, nper=2, first=23,
+                gain=0.33),
+}
+TOL_MAIN = 0.01         # each main run's ring must be within 1% of its target
 RING_CZERO = 12.5       # step 1: 1/f ~ code + RING_CZERO at vdd/2 (the bank's shape: 12.3
                         # at tt, about 13 at ff near 800 MHz), for a prediction from one reading
-RING_GAIN = 0.26        # step 1's first trim: d ln f / d vctrl (1/V; 0.25 tt, 0.29 ff near
-                        # 800 MHz); the secant steps after it need no guess
 FAIL = 999.0
 N_DIV, K_DIV = 8, 7     # the divider as in use at 8 + 7/8 (see main's docstring)
 T_RSTB = 7.8e-9         # rstb high from here (benches/phases_frame.sp); the phase buffers'
@@ -108,8 +130,6 @@ TMAX = 10e-12           # main run's max step: T/125; 25 ps moved spacings by up
 OFF_PATH = ("pfd", "cp", "lpf", "preset", "lockdet")
 PHASE_NETS = {f"ph{i}" for i in range(8)} | {f"o{i}{s}" for i in range(4) for s in "pn"} | \
     {"vbp", "vbn", "clk_sw", "tc"}
-
-
 
 
 def phases_core(setup):
@@ -147,6 +167,7 @@ def ring_core(setup):
         if words and words[0].lower() == ".ends":
             out += [f"cph{k} ph{k} vss 15f" for k in range(8)]
         out.extend(inst)
+    out = drop_dangling_loads(out)
     if sorted(kept) != sorted(["bias", "replica", "ring"] + ["phasebuf"] * 4):
         raise RuntimeError(f"pll_core: expected bias, replica, ring and four phasebuf "
                            f"first, found {kept}")
@@ -156,14 +177,14 @@ def ring_core(setup):
     return path
 
 
-def write_frame(setup, band, vctrl, whole):
-    """benches/phases_frame.sp filled in: the same drivers for both decks."""
+def write_frame(setup, name, band, vctrl, whole):
+    """benches/phases_frame.sp filled in: the same drivers for every deck."""
     text = (ROOT / "benches" / "phases_frame.sp").read_text()
     for key, val in {"VCTRL": f"{vctrl:.5f}", "CODES": drivers(band, whole)}.items():
         if f"@{key}@" not in text:
             raise RuntimeError(f"benches/phases_frame.sp has no field @{key}@")
         text = text.replace(f"@{key}@", val)
-    path = setup.workdir / "phases_frame.spice"
+    path = setup.workdir / f"phases_frame_{name}.spice"
     path.write_text(text)
     return path
 
@@ -218,58 +239,87 @@ class Setup:
             f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
 
 
-def run_ngspice(setup, template, name, fields, allow=None):
-    """Fill benches/<template> and run it in the work folder; raise on an error (other
-    than lines matching `allow`, which the deck expects)."""
+def start_ngspice(setup, template, name, fields, blocks=None):
+    """Fill benches/<template> and start ngspice on it in the work folder (a Popen whose
+    output goes to <name>.log). `blocks`: the text between the template's lines *@SEARCH@
+    and *@END@ written once for each dict of fields in the list."""
     text = (ROOT / "benches" / template).read_text()
+    if blocks is not None:
+        a, b = text.index("*@SEARCH@\n"), text.index("*@END@\n")
+        body = text[a + len("*@SEARCH@\n"):b]
+        filled = []
+        for bf in blocks:
+            part = body
+            for key, val in bf.items():
+                if f"@{key}@" not in part:
+                    raise RuntimeError(f"benches/{template}'s search block has no field @{key}@")
+                part = part.replace(f"@{key}@", str(val))
+            filled.append(part)
+        text = text[:a] + "".join(filled) + text[b + len("*@END@\n"):]
     for key, val in fields.items():
         if f"@{key}@" not in text:
             raise RuntimeError(f"benches/{template} has no field @{key}@")
         text = text.replace(f"@{key}@", str(val))
-    left = re.findall(r"@[A-Z]+@", text)
+    left = re.findall(r"@[A-Z0-9]+@", text)
     if left:
         raise RuntimeError(f"benches/{template}: fields left unfilled: {left}")
     deck = setup.workdir / f"{name}.sp"
     deck.write_text(text)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.workdir, capture_output=True,
-                       text=True, errors="replace")
-    log = r.stdout + r.stderr
-    (setup.workdir / f"{name}.log").write_text(log)
+    out = open(setup.workdir / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.workdir, stdout=out,
+                            stderr=subprocess.STDOUT, text=True, errors="replace")
+
+
+def finish_ngspice(setup, name, proc, allow=None):
+    """Wait for a run of start_ngspice; raise on an error (other than lines matching
+    `allow`, which the deck expects). Returns its output."""
+    rc = proc.wait()
+    log = (setup.workdir / f"{name}.log").read_text(errors="replace")
     checked = log if allow is None else re.sub(allow, "", log, flags=re.M)
     bad = re.search(r"^\s*(Error|error)\b.*$|Timestep too small.*$|could not find.*$|"
                     r"singular matrix.*$", checked, re.M | re.I)
-    if r.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {name}.sp (exit {r.returncode}): "
+    if rc != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {name}.sp (exit {rc}): "
                            f"{bad.group(0) if bad else log[-500:]}")
     return log
 
 
-def find_band_and_vctrl(setup, log, whole):
-    """Step 1 (benches/phases_ring.sp, one ngspice session): the band and vctrl that put
-    the ring deck within TOL_SEARCH of 800 MHz. Returns (band, vctrl, f)."""
-    frame = write_frame(setup, 0, setup.vdd / 2, whole)
-    text = run_ngspice(setup, "phases_ring.sp", "ring",
-                       {"HEADER": setup.header, "NETLIST": setup.netlist,
-                        "CORE": ring_core(setup), "STDCELLS": setup.stdcells,
-                        "FRAME": frame, "TOL": TOL_SEARCH, "FIRST": RING_FIRST,
-                        "CZERO": RING_CZERO, "GAIN": RING_GAIN,
-                        "TMAX": TMAX_RING, "TSTOP": T_RING, "TFROM": T_RING_FROM},
-                       # a slow band gives fewer than four edges after TFROM: read as 0 Hz
-                       allow=r"^Error: measure +t[ab] +when\(WHEN\) : out of interval$")
-    for m in re.finditer(r"^phases_point = (\S+) band (\S+) vctrl (\S+) f (\S+)", text, re.M):
-        f = float(m[4])
-        log(f"ring deck: band {int(float(m[2])):2d}, vctrl {float(m[3]):.4f} V: " +
-            (f"{f / 1e6:8.2f} MHz" if f > 0 else "fewer than four edges (slower than about "
-             f"{4 / (T_RING - T_RING_FROM) / 1e6:.0f} MHz)"))
-    got = {k: float(v) for k, v in re.findall(r"^phases_(band|vctrl|fdeck) = (\S+)", text, re.M)}
-    if len(got) != 3:
-        raise RuntimeError("the band search printed no result")
-    band, vctrl, f = int(round(got["band"])), got["vctrl"], got["fdeck"]
-    if abs(f / F_TARGET - 1) > TOL_SEARCH:
-        raise RuntimeError(f"band {band}: vctrl within 0.45 V .. vdd - 0.45 V does not bring "
-                           f"the ring within {TOL_SEARCH:.2%} of 800 MHz (last {f / 1e6:.2f} "
-                           f"MHz at {vctrl:.4f} V)")
-    return band, vctrl, f
+def find_bands_and_vctrl(setup, log, whole):
+    """Step 1 (benches/phases_ring.sp, one ngspice session, one netlist load): for each
+    target of TARGETS the band and vctrl that put the ring deck within its tolerance.
+    Returns {name: (band, vctrl, f)}."""
+    frame = write_frame(setup, "ring", 0, setup.vdd / 2, whole)
+    blocks = [{"NAME": n, "FT": c["f"], "TOL": c["tol"], "FIRST": c["first"],
+               "CZERO": RING_CZERO, "GAIN": c["gain"], "TMAX": c["tmax"],
+               "TSTOP": c["tstop"], "TFROM": c["tfrom"], "NPER": c["nper"],
+               "RISEB": c["nper"] + 1} for n, c in TARGETS.items()]
+    proc = start_ngspice(setup, "phases_ring.sp", "ring",
+                         {"HEADER": setup.header, "NETLIST": setup.netlist,
+                          "CORE": ring_core(setup), "STDCELLS": setup.stdcells,
+                          "FRAME": frame}, blocks)
+    # a slow band gives too few edges after tfrom: read as 0 Hz
+    text = finish_ngspice(setup, "ring", proc,
+                          allow=r"^Error: measure +t[ab] +when\(WHEN\) : out of interval$")
+    for m in re.finditer(r"^phases_point = (\S+) (\S+) band (\S+) vctrl (\S+) f (\S+)",
+                         text, re.M):
+        c, f = TARGETS[m[1]], float(m[5])
+        log(f"ring deck, {m[1]} MHz: band {int(float(m[3])):2d}, vctrl {float(m[4]):.4f} V: " +
+            (f"{f / 1e6:8.2f} MHz" if f > 0 else "too few edges (slower than about "
+             f"{(c['nper'] + 1) / (c['tstop'] - c['tfrom']) / 1e6:.0f} MHz)"))
+    out = {}
+    for n, c in TARGETS.items():
+        got = {k: float(v) for k, v in
+               re.findall(rf"^phases_{n}_(band|vctrl|fdeck) = (\S+)", text, re.M)}
+        if len(got) != 3:
+            raise RuntimeError(f"the band search for {n} MHz printed no result")
+        band, vctrl, f = int(round(got["band"])), got["vctrl"], got["fdeck"]
+        if abs(f / c["f"] - 1) > c["tol"]:
+            raise RuntimeError(f"{n} MHz: no band within reach brings the ring within "
+                               f"{c['tol']:.2%} of {n} MHz with vctrl inside 0.45 V .. "
+                               f"vdd - 0.45 V (last band {band}, {f / 1e6:.2f} MHz at "
+                               f"{vctrl:.4f} V)")
+        out[n] = (band, vctrl, f)
+    return out
 
 
 def drivers(band, whole):
@@ -380,9 +430,15 @@ def main():
     ap.add_argument("--corner", help="run by hand at this corner (else signoff's)")
     ap.add_argument("--seed", type=int, help="mismatch sample with this seed (by hand)")
     ap.add_argument("--out", help="work folder of a run by hand")
-    ap.add_argument("--band", type=int, help="skip step 1: this band (with --vctrl)")
-    ap.add_argument("--vctrl", type=float, help="skip step 1: this vctrl (with --band)")
-    ap.add_argument("--tmax", type=float, default=TMAX, help="main run's max step (s)")
+    ap.add_argument("--fix", action="append", metavar="F:BAND:VCTRL",
+                    help="skip step 1: target F (800 or 400) at this band and vctrl (all "
+                    "targets run must be given)")
+    ap.add_argument("--freqs", default=",".join(TARGETS),
+                    help="targets to run (development; spacing_error_ps needs both)")
+    ap.add_argument("--tmax", type=float, default=TMAX, help="main runs' max step (s)")
+    ap.add_argument("--serial", action="store_true",
+                    help="run the two main runs one after the other (else side by side "
+                    "where the process may use two cores)")
     ap.add_argument("--try-cell", action="append", metavar="CELL=FILE",
                     help="by hand only: take CELL from FILE instead of circuits/ (design trials)")
     ap.add_argument("--whole", action="store_true",
@@ -397,57 +453,105 @@ def main():
         notes.flush()
         print("# " + msg)
 
+    names = [n for n in a.freqs.split(",") if n]
+    if not names or any(n not in TARGETS for n in names):
+        sys.exit(f"phases: --freqs takes names from {list(TARGETS)}")
     ok = True
-    figs = {"spacing_error_ps": FAIL, "spacing_error_fall_ps": FAIL}
+    figs = {n: {} for n in names}
+    procs, tstops, ends = {}, {}, {}
     t_all = time.time()
     try:
         log(f"corner {setup.corner}, vdd {vdd}, mismatch seed {setup.seed or 'none'}")
-        if a.band is not None and a.vctrl is not None:
-            band, vctrl, f_deck = a.band, a.vctrl, F_TARGET
+        if a.fix:
+            found = {}
+            for item in a.fix:
+                n, band, vctrl = item.split(":")
+                found[n] = (int(band), float(vctrl), TARGETS[n]["f"])
+            if any(n not in found for n in names):
+                sys.exit("phases: --fix must give every target run")
         else:
-            band, vctrl, f_deck = find_band_and_vctrl(setup, log, a.whole)
-        log(f"step 1: band {band}, vctrl {vctrl:.4f} V")
-        print(f"band_code = {band}\nvctrl_v = {vctrl:.4f}")
-        frame = write_frame(setup, band, vctrl, a.whole)
+            found = find_bands_and_vctrl(setup, log, a.whole)
         save = " ".join([f"v(xpll.ph{i})" for i in range(8)] +
                         [f"v(xpll.o{i}{s})" for i in range(4) for s in "pn"] +
                         ["v(xpll.clk_sw)", "v(xpll.tc)"] +
                         [f"v(xpll.xsel.a{i})" for i in range(3)])
         core = ROOT / "circuits" / "pll_core.spice" if a.whole else phases_core(setup)
-        # reset, then about N - 1 periods to tc, seven advancing periods (each T + T/8),
-        # ph7's first used rising and falling edges, and about one period of margin; the
-        # edges after that were never used (before 2026-12-21: N + 13 periods)
-        tstop = T_RSTB + (N_DIV + 8) / f_deck
-        t0 = time.time()
-        run_ngspice(setup, "phases.sp", "phases",
-                    {"HEADER": setup.header, "NETLIST": setup.netlist, "CORE": core,
-                     "STDCELLS": setup.stdcells, "FRAME": frame, "SAVE": save, "STEPS": int(20 * tstop / a.tmax),
-                     "TMAX": a.tmax, "TSTOP": f"{tstop:.4e}"})
-        secs = time.time() - t0
-        print(f"sim_seconds = {secs:.1f}")
-        d = read_raw(setup.workdir / "phases.raw")
-        t = d["time"]
-        if t[-1] < tstop * 0.999:
-            raise RuntimeError(f"main run stopped at {t[-1] * 1e9:.2f} ns (step limit)")
-        figs.update(measure(d, vdd, log))
+        side = not a.serial and len(os.sched_getaffinity(0)) >= 2
+        for n in names:
+            band, vctrl, f_deck = found[n]
+            log(f"step 1, {n} MHz: band {band}, vctrl {vctrl:.4f} V")
+            figs[n]["band_code"] = band
+            figs[n]["vctrl_v"] = round(vctrl, 4)
+            frame = write_frame(setup, n, band, vctrl, a.whole)
+            # reset, then about N - 1 periods to tc, seven advancing periods (each T + T/8),
+            # ph7's first used rising and falling edges, and about one period of margin
+            # (a whole number of max steps: with the end half a step past the last one,
+            # ngspice can stop there with "Timestep too small")
+            tstop = tstops[n] = math.ceil((T_RSTB + (N_DIV + 8) / f_deck) / a.tmax) * a.tmax
+            fields = {"HEADER": setup.header, "NETLIST": setup.netlist, "CORE": core,
+                      "STDCELLS": setup.stdcells, "FRAME": frame, "SAVE": save,
+                      "STEPS": int(20 * tstop / a.tmax), "TMAX": a.tmax,
+                      "TSTOP": f"{tstop:.6e}", "RAW": f"phases_{n}.raw"}
+            procs[n] = (time.time(), start_ngspice(setup, "phases.sp", f"phases_{n}", fields))
+            if not side:
+                procs[n][1].wait()
+                ends[n] = time.time()
+        for n in names:
+            try:
+                finish_ngspice(setup, f"phases_{n}", procs[n][1])
+                figs[n]["sim_seconds"] = round(ends.get(n, time.time()) - procs[n][0], 1)
+                d = read_raw(setup.workdir / f"phases_{n}.raw")
+                if d["time"][-1] < tstops[n] * 0.999:
+                    raise RuntimeError(f"main run stopped at {d['time'][-1] * 1e9:.2f} ns "
+                                       "(step limit)")
+                figs[n].update(measure(d, vdd, lambda m: log(f"{n} MHz: {m}")))
+                f_main = figs[n]["f_ring_mhz"] * 1e6
+                if abs(f_main / TARGETS[n]["f"] - 1) > TOL_MAIN:
+                    raise RuntimeError(f"the ring runs at {f_main / 1e6:.2f} MHz in pll_core, "
+                                       f"over {TOL_MAIN:.0%} from {n} MHz: the figures are "
+                                       "not at the specified frequency")
+            except (RuntimeError, ValueError, KeyError, FileNotFoundError, IndexError) as e:
+                log(f"{n} MHz failed: {e}")
+                figs[n]["spacing_error_ps"] = figs[n]["spacing_error_fall_ps"] = FAIL
+                ok = False
     except (RuntimeError, ValueError, KeyError, FileNotFoundError, IndexError) as e:
         log(f"failed: {e}")
         ok = False
+    finally:
+        for _, proc in procs.values():
+            if proc.poll() is None:
+                proc.kill()
+                proc.wait()
+    worst = {}
     for key in ("spacing_error_ps", "spacing_error_fall_ps"):
-        if figs[key] >= FAIL:
+        vals = [figs[n].get(key, FAIL) for n in TARGETS if n in figs]
+        worst[key] = max(vals) if len(vals) == len(TARGETS) else FAIL
+        if worst[key] >= FAIL:
             ok = False
-    f_main = figs.get("f_ring_mhz")
-    if f_main is not None and abs(f_main * 1e6 / F_TARGET - 1) > TOL_MAIN:
-        log(f"the ring runs at {f_main:.2f} MHz in pll_core, over {TOL_MAIN:.0%} from "
-            "800 MHz: the figures are not at the specified frequency")
-        ok = False
-    for key, val in figs.items():
-        if key not in ("spacing_error_ps", "spacing_error_fall_ps"):
-            print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
-    print(f"spacing_error_ps = {figs['spacing_error_ps']:.3f}")
-    print(f"spacing_error_fall_ps = {figs['spacing_error_fall_ps']:.3f}")
+    for n in names:
+        for key, val in figs[n].items():
+            if key in ("spacing_error_ps", "spacing_error_fall_ps"):
+                continue
+            print(f"{per_freq(key, n)} = {val:.4g}" if isinstance(val, float)
+                  else f"{per_freq(key, n)} = {val}")
+    for n in names:
+        for key in ("spacing_error_ps", "spacing_error_fall_ps"):
+            print(f"{per_freq(key, n)} = {figs[n].get(key, FAIL):.3f}")
+    print(f"spacing_error_ps = {worst['spacing_error_ps']:.3f}")
+    print(f"spacing_error_fall_ps = {worst['spacing_error_fall_ps']:.3f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {ru.ru_utime + ru.ru_stime:.1f}")
     log(f"whole bench {time.time() - t_all:.1f} s")
     sys.exit(0 if ok else 1)
+
+
+def per_freq(key, n):
+    """A figure's name for target n: the frequency before the unit (spacing_error_400_ps,
+    f_ring_400_mhz), or after the name where it has none (band_code_400)."""
+    for unit in ("_ps", "_mhz", "_v", "_seconds"):
+        if key.endswith(unit):
+            return key[:-len(unit)] + f"_{n}" + unit
+    return f"{key}_{n}"
 
 
 def measure(d, vdd, log):

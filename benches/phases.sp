@@ -1,11 +1,12 @@
-drumbeat-ring phases bench: pll_core open loop at 800 MHz, the eight phases at the selector
+drumbeat-ring phases bench: pll_core open loop at 800 or 400 MHz, the eight phases at the selector
 * Run by benches/phases.py, which fills the fields in at-signs (band and vctrl found by its step 1,
-* the run's length and time step) and runs it in its work folder.
+* the run's length and time step, the raw file's name) and runs it in its work folder, once for
+* each ring frequency (two processes side by side).
 *
 * pll_core (the script's phases_core: every block that touches a phase, the ring or the
 * divider, as transistors from signoff's cell netlist; pfd, cp, lpf, preset and lockdet
 * left out, or kept with --whole), loop open: ref held low, cp_en and preset_en low,
-* vctrl forced at the value that puts the ring at 800 MHz in the chosen band (step 1).
+* vctrl forced at the value that puts the ring at the run's frequency in the chosen band (step 1).
 * The divider runs as in use at N + k/8 = 8 + 7/8: after reset the counter reaches tc,
 * the sequencer loads k = 7 and MUX0 steps ph0 -> ph1 -> ... -> ph7 in seven
 * consecutive clk_sw periods. Each phase is loaded as in pll_core: the selector's MUX0
@@ -25,6 +26,6 @@ set num_threads=1
 set filetype=binary
 stop after @STEPS@
 tran @TMAX@ @TSTOP@ 0 @TMAX@
-write phases.raw @SAVE@
+write @RAW@ @SAVE@
 .endc
 .end

@@ -1,9 +1,9 @@
 * drumbeat-ring phases bench: the frame around pll_core, shared by benches/phases.sp (the
-* main run) and benches/phases_ring.sp (step 1, the band search). Not a deck: the script
+* main runs) and benches/phases_ring.sp (step 1, the band search). Not a deck: the script
 * fills the fields in at-signs and both decks include it after the cells, so that both
 * instantiate the same devices in the same order up to the phase buffers, and a mismatch
 * sample (one .option seed) draws the same values for bias, replica, ring and phase
-* buffers in both: the band and vctrl found in step 1 hold for the ring of the main run.
+* buffers in both: the band and vctrl found in step 1 hold for the ring of the main runs.
 *
 * Codes and controls enter through kit buffers and a short wire (design review R5):
 * sky130_fd_sc_hd__buf_2 for each code and control bit, sky130_fd_sc_hd__clkbuf_4 for ref
