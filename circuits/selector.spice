@@ -40,25 +40,32 @@
 * set (NAND/NOR in the loops): MUX0's register may go unclocked for a long time
 * (k = 0), so no dynamic storage.
 * Devices: 1.8 V core fets, L = 0.15 um throughout (speed at ss).
-* Critical path (budget 3T/8 - 100 ps = 370 ps at ss, 800 MHz): ph(p+1) ->
-* MUX1's flat TG (y1) -> NAND3 (gb falls) -> slave TG p half of MUX0's flop ->
-* skewed inverter -> select line (both lines of the changed bit) -> tree switch;
-* advance must reach the NAND3 before y1 (it leads ph(p+1) by 64-103 ps at the
-* first advance of a period, the latest). With the transistor ring and phase
-* buffers driving (benches/divider.py, ss, 805 MHz): y1 ~50 ps, gb 115-155 ps,
-* select lines swapped 250-319 ps, the worst on bit 0 (four tree muxes); ph(p)
-* falls about 510 ps after ph(p+1) rises. The first cut took 409 ps there (its
-* 251-296 ps came from 40 ps ideal edges).
-* MUX0's outputs see only the tree and one minimum inverter each (the successor
+* Critical path: ph(p+1) -> MUX1's flat TG (y1) -> NAND3 (gb falls) -> slave TG
+* p half of MUX0's flop -> skewed inverter -> select line (both lines of the
+* changed bit) -> tree switch, done while ph(p) is still high; y0 (the tree's
+* rising output, three TGs) is the AND's last input in most advances, and
+* advance leads y1 at the first advance of a period. Schematic, with junction
+* areas and wire loads, transistor ring and phase buffers driving
+* (benches/divider.py, 2026-12-23): worst ph(p+1) rising -> select line swapped
+* 452 ps, 26 ps before ph(p) falls at the phase node (ss, 1.71 V, 125 C, 803 MHz);
+* at ss, 1.71 V, -40 C (799 MHz) 488 ps, 18 ps after ph(p) falls there, while the
+* tree's output still holds it (its falling edge lags the phase by ~130 ps): the
+* period comes out right (15 + 7/8, narrowest clk_sw pulse 416 ps) with no margin
+* left on this path.
+* MUX0's outputs see only the tree and one small inverter each (the successor
 * logic's copy, R3).
-* MUX1's path: clk_sw falling -> ckq -> flop -> m; after an advance m must be in
-* MUX0's master before g can rise (y0 rising, about 160 ps after MUX0's phase
-* rises again, T/2 after it fell): 263 ps after clk_sw fell, 35 ps before that
-* phase rises, at ss, 805 MHz; the decoder and flat TG then move y1 to ph(p+2)
-* before y0 rises.
-* 468 transistors (the first cut had 464). Power at 800 MHz, tt, N = 8, k = 3,
-* from driven ideal phases: 0.30 mW (the first cut: 0.28 mW; scratch run of the
-* f1 deck's stimulus with the selector on its own supply).
+* MUX1's path: clk_sw falling -> ckq -> flop -> m; after an advance the successor
+* (a -> gray(a + 1), 180-400 ps at ss) must be in MUX1's masters before
+* clk_sw falls, and m must step before y0 rises again (else g may fire on the
+* stale y1 before MUX0's flops hold the new code). Same runs: m stepped 359 ps
+* after clk_sw fell and 340 ps before clk_sw rose again (ss, 125 C, 803 MHz;
+* 363 / 449 ps at -40 C); on the F1 deck at ss (800 MHz, N = 8, 2026-12-23) the
+* successor settled 200 ps or more before MUX1 sampled and m stepped 91 ps or more
+* before y0 rose.
+* 468 transistors. Power at 800 MHz, tt, N = 8, k = 3, from driven ideal phases:
+* not measured on these sizes (0.30 mW with the successor logic and the flops'
+* master TGs at minimum size; scratch run of the f1 deck's stimulus with the
+* selector on its own supply).
 
 * ---------------------------------------------------------------- helpers
 * inverter; default: small n, 2x p for balanced edges
@@ -164,8 +171,8 @@ cw_nr nr vss 0.8f $ wire load estimate, 2 connections
 * in the slave's keeper, so the fast path ck -> slave TG -> c -> q is one TG and
 * one inverter. qb is one inverter after q.
 .subckt selector_dffr vdd vss d ck ckb rb q qb
-XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, on while ck = 0, minimum
-XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, p half
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input TG, on while ck = 0; 2x minimum: MUX1's setup after an advance
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input TG, p half, as the n half
 Xmb vdd vss a rb b selector_nand2 wn=1.26 wp=1.26
 Xmf vdd vss b af selector_inv wn=0.42 wp=0.42
 XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, on while ck = 1, minimum
@@ -225,8 +232,8 @@ cw_cf2 cf2 vss 1.2f $ wire load estimate, 3 connections
 
 * Same flop with async set (q = 1 while rb = 0; r = !rb)
 .subckt selector_dffs vdd vss d ck ckb r q qb
-XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, on while ck = 0, minimum
-XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, p half
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input TG, on while ck = 0; 2x minimum: MUX1's setup after an advance
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input TG, p half, as the n half
 Xmb vdd vss a r b selector_nor2 wn=0.5 wp=2.0
 Xmf vdd vss b af selector_inv wn=0.42 wp=0.42
 XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, minimum
@@ -323,13 +330,14 @@ Xo2 vdd vss i1 clk_sw selector_inv wn=1.5 wp=3.0
 Xt1 vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m0 m0b m1 m1b m2 m2b y1 selector_mux8
 
 * g = clk_sw AND MUX1 AND advance. clk_sw is taken at the tree output y0, before
-* the output inverters: at 800 MHz ss, y0 (3 TGs) is ~130 ps behind ph(p) and y1
-* (1 TG) ~35 ps behind ph(p+1), which is only T/8 = 156 ps later; through two
-* more inverters clk_sw would arrive with y1 and delay g. y1 sits next to the
-* output (late input); y0 sits at the bottom of the stack, where its load on
-* the tree output does not depend on advance (with y0 in the middle, clk_sw's
-* rise was 14 ps later while advance = 1; now 4 ps). gb clocks only MUX0's 3
-* flops (~25 fF) and one inverter: g, MUX0's ck.
+* the output inverters: y0 (3 TGs, slow rising edge) lags ph(p) more than y1
+* (1 TG) lags ph(p+1), which is only T/8 = 156 ps later, so y0 is already the
+* AND's last input in most advances (y1 leads it by ~170 ps on the F1 deck at
+* ss, 800 MHz); through two more inverters clk_sw would delay g further. y0
+* sits at the bottom of the stack, where its load on the tree output does not
+* depend on advance (with y0 in the middle, clk_sw's rise was 14 ps later while
+* advance = 1; at the bottom 4 ps). gb clocks only MUX0's 3 flops (~25 fF) and
+* one inverter: g, MUX0's ck.
 * NAND3: n stack 3.0 um (y1 -> gb is the first part of the advance path), p
 * 1.0 um (gb's rise only ends g; smaller drains on gb)
 Xg1 vdd vss y1 adv y0 gb selector_nand3 wn=3.0 wp=1.0
@@ -350,24 +358,27 @@ Xa2 vdd vss m2 g gb rb r a2 a2b selector_dffr2
 * ckq/ckqb are sized for the six flops they clock (first try: q = !m, m one
 * more inverter on, and the sequencer's 0.64/1.26 um clock inverters: MUX1
 * stepped 396 ps after clk_sw fell, 55 ps after MUX0's phase rose, at ss, 805 MHz).
-* The successor reads copies of a (one minimum inverter on each q, then one
+* The successor reads copies of a (one small inverter on each q, then one
 * more), so MUX0's select lines, the critical path, carry one small gate each.
 * gray successor of (a2 a1 a0): n0 = !(a2 ^ a1);
 *   n1 = a2 ? X : Y, n2 = a2 ? Y : X, with X = a1 !a0, Y = a1 + a0
 * (000 001 011 010 110 111 101 100 -> 001 011 010 110 111 101 100 000);
 * AOI22s of Xb = !X and Yb = !Y give n1 and n2 true, one AOI22 before the flops.
-* All minimum size: a changes on g's rise, about T/2 before the flops sample.
-Xca0 vdd vss a0 sa0b selector_inv wn=0.42 wp=0.42
-Xca1 vdd vss a1 sa1b selector_inv wn=0.42 wp=0.42
-Xca2 vdd vss a2 sa2b selector_inv wn=0.42 wp=0.42
-Xcb0 vdd vss sa0b sa0 selector_inv wn=0.42 wp=0.84
-Xcb1 vdd vss sa1b sa1 selector_inv wn=0.42 wp=0.84
-Xcb2 vdd vss sa2b sa2 selector_inv wn=0.42 wp=0.84
-Xsx vdd vss sa1 sa0b sxb selector_nand2 wn=0.42 wp=0.42
-Xsy vdd vss sa1 sa0 syb selector_nor2 wn=0.42 wp=0.84
-Xn0 vdd vss sa2 sa1b sa2b sa1 n0 selector_aoi22 wn=0.42 wp=0.64
-Xn1 vdd vss sa2 sxb sa2b syb n1 selector_aoi22 wn=0.42 wp=0.64
-Xn2 vdd vss sa2 syb sa2b sxb n2 selector_aoi22 wn=0.42 wp=0.64
+* Sized for speed, not minimum: a changes 110-230 ps after g rises and clk_sw
+* falls ~800 ps after g at ss, 800 MHz; with minimum devices the slowest output
+* (n2's fall after a: 101 -> 100, through Xsy's series p stack) missed MUX1's
+* sampling edge there.
+Xca0 vdd vss a0 sa0b selector_inv wn=0.64 wp=1.26 $ small load on the select line; p 3x for sa0b's rise into its gates
+Xca1 vdd vss a1 sa1b selector_inv wn=0.64 wp=1.26 $ as Xca0
+Xca2 vdd vss a2 sa2b selector_inv wn=0.64 wp=1.26 $ as Xca0
+Xcb0 vdd vss sa0b sa0 selector_inv wn=0.84 wp=1.68 $ successor speed (MUX1's setup after an advance)
+Xcb1 vdd vss sa1b sa1 selector_inv wn=0.84 wp=1.68 $ as Xcb0
+Xcb2 vdd vss sa2b sa2 selector_inv wn=0.84 wp=1.68 $ as Xcb0
+Xsx vdd vss sa1 sa0b sxb selector_nand2 wn=0.84 wp=0.84 $ successor speed
+Xsy vdd vss sa1 sa0 syb selector_nor2 wn=0.64 wp=1.68 $ successor speed: series p stack for syb's rise
+Xn0 vdd vss sa2 sa1b sa2b sa1 n0 selector_aoi22 wn=0.84 wp=2.52 $ 2-high stacks: n's edges into the master TG
+Xn1 vdd vss sa2 sxb sa2b syb n1 selector_aoi22 wn=0.84 wp=2.52 $ as Xn0
+Xn2 vdd vss sa2 syb sa2b sxb n2 selector_aoi22 wn=0.84 wp=2.52 $ as Xn0
 Xm0 vdd vss n0 ckq ckqb r m0 m0b selector_dffs
 Xm1 vdd vss n1 ckq ckqb rb m1 m1b selector_dffr
 Xm2 vdd vss n2 ckq ckqb rb m2 m2b selector_dffr
@@ -404,9 +415,9 @@ Xy2 vdd vss c2 w10 y2n selector_xnor2
 Xe2 vdd vss y2n z e2 selector_nor2
 * load multiplexers !d_i = !(tc k_i + !tc e_i)
 Xtb1 vdd vss tc tcb selector_inv wn=0.64 wp=1.26
-Xl0 vdd vss tc k0 tcb e0 d0b selector_aoi22
-Xl1 vdd vss tc k1 tcb e1 d1b selector_aoi22
-Xl2 vdd vss tc k2 tcb e2 d2b selector_aoi22
+Xl0 vdd vss tc k0 tcb e0 d0b selector_aoi22 wn=0.64 wp=2.0 $ p stack 2x: d0b's rise after tc falls (clk_sw's fall follows ~360 ps later at ss, -40 C)
+Xl1 vdd vss tc k1 tcb e1 d1b selector_aoi22 wn=0.64 wp=2.0 $ as Xl0
+Xl2 vdd vss tc k2 tcb e2 d2b selector_aoi22 wn=0.64 wp=2.0 $ as Xl0
 * estimated wire loads (0.4 fF a connection)
 cw_a0 a0 vss 1.2f $ wire load estimate, 3 connections
 cw_a0b a0b vss 0.8f $ wire load estimate, 2 connections

@@ -446,6 +446,47 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
 - **Relock 1.09 us at ss and margin 54.6 deg at ff**, as design review R10 and R11 predicted
   (fc/fz with R C1, the parked preset's 0.45 pF on vctrl): the corners' review, circuits.
 
+
+## The divider at ss, 1.71 V, -40 °C (junction areas and wire loads)
+
+### benches
+- **Cut-down cores held a capacitor alone on a net.** Once pll_core carried wire loads
+  between blocks, a bench that leaves blocks out (the model's loop parts, the phases bench)
+  kept a wire load whose every block was cut, and ngspice's operating point failed (singular
+  matrix). Fix: a cut-down core leaves out a wire load whose net no kept block reaches
+  (benches/run_deck.py, drop_dangling_loads).
+
+### lockdet
+- **The lock window grew to 557 / 564 ps at tt.** The window inverters' and the reset
+  replica's own junctions and wires slowed them (787 / 807 ps at ss). Fix: the four window
+  inverters at l = 0.445 µm (from 0.5 and 0.55): 422 / 431 ps at tt, 593 / 616 at ss,
+  299 / 312 at ff.
+
+### selector
+- **The divider lost phase advances at ss, 1.71 V, -40 °C.** MUX0's transmission-gate tree
+  passes a rising phase edge slowly there (the n halves stop near 0.6 V; the ss p halves
+  finish it): about 250-295 ps against 128 ps for a falling edge, and upsizing the tree gained
+  under 20 ps (self-loading). y0 reached the AND after y1, g came about 380 ps after
+  ph(p+1), the select lines swapped after ph(p) fell, and the minimum-size successor logic
+  (about 460 ps) let MUX1's register reload the old value: from a dead-pair start MUX1 stuck
+  at MUX0 and every advance was lost (15.000 periods at k = 7). The same netlists also lost
+  advances at ss, 125 °C in the loop bench's run ten_frac (15.748, 15.613, ...) and in the F1
+  deck at ss (two periods short). Attempts (the divider bench's cold case): clk_sw from the
+  tree's fast falling edge (the tree on the complement phases and one inverter) with MUX1's
+  flops on an early clock from the tree's output and larger flops, successor logic and
+  NAND3 mended the cold case and the divider bench at tt, ss and ff, but F1 at ss still lost
+  advances (3) and the dead pairs fired g once with the AND's input falling slowly; a
+  qualifier from a second, flat copy of MUX0 brought MUX1's deadline forward and lost
+  advances again. The cause of F1's and ten_frac's misses: after an advance, MUX1's reload
+  at clk_sw's fall sampled the old successor (the minimum-size successor logic, its slowest
+  output through a NOR2's series p stack, did not settle with the added loads), so MUX1 =
+  MUX0 and the next g wasted an advance; at -40 °C the sequencer also missed its first count
+  (its load AOI22's output rose late after tc fell). Fix (sizes only, 468 transistors): the
+  successor logic, MUX1's and the sequencer's master input switches and the load AOI22s' p
+  stacks upsized. The divider divides right at tt, ss and ff, at the cold crossing and at the
+  eight crossings run (ss, 1.71 V, 125 °C at 15 + 7/8 among them), but at ss, 1.71 V, -40 °C
+  the advance path ends 18 ps after ph(p) falls and holds only through the tree's lag.
+
 ## The parked preset's leak at ff, 1.89 V, 125 °C (static phase error)
 
 ### preset (circuits/preset.spice) and the pump bench's hot case
@@ -468,3 +509,26 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   from 1.71 to 0.91 V within 1 ns), and vctrl with the filter settled in 1,237 ns instead of
   882. Left out: the diodes keep their drain-side switches, and the drop moves the on-state
   residual by about 1 mV.
+
+## Phase spacing with the ring at 400 MHz
+
+### phase buffers and the phases bench
+- **Phase spacing over 10 ps at 400 MHz under mismatch.** The phases bench ran the ring at
+  800 MHz only; with the ring at 400 MHz (each sample's own band, 30 samples at tt) seeds 7
+  and 9 gave 11.2 and 10.7 ps, and at 800 MHz seed 7 gave 11.6 ps once the junctions and wire
+  loads were in (9.1 ps without mismatch). Cause: each phase followed one single-ended ring
+  edge, the rising one, which the stage's symmetric load pulls up and whose mismatch share
+  grows with the period (10.5 ps at 400 MHz for seed 7 on the ring's own waveforms, 6.9 at
+  800); the buffers' own delay spread (about 2 ps σ at 400 MHz) and, at 800 MHz, the
+  selector's load and MUX1's kick on a weak output stage added to it. Attempt 1 (kept):
+  keepers between the two sides as strong as the second inverter, so each phase's edge is the
+  mean of the ring's rising edge on one side and its falling edge on the other, and a 6/3
+  output driver from a 3/3 pre-driver (0.87 mW more for the four at 800 MHz, tt): seed 7
+  2.76 / 6.24 ps, seed 9 3.20 / 4.49 ps at 800 / 400 MHz, but six of 30 samples still over
+  10 ps at 400 MHz (worst 13.95 ps). In seeds 15, 19 and 26 the ring alone gives 10.6-12.6 ps
+  (an ideal follower of both sides' mean), most likely the ring's input pair (5/0.15 µm):
+  its offset moves both outputs' switching alike and converts to time through an input slope
+  that halves at 400 MHz. Not yet run to 30 samples: the pair at 10/0.3 µm with the bank's
+  fixed pad cut to give the load back (one sample: seed 19 10.98 to 8.93 ps), and the buffers'
+  second inverter and keepers at four times their area (their delay spread about 1.5 ps σ
+  against 2.0, estimated from paired samples).
