@@ -29,11 +29,9 @@
 * decoder): a step p -> p+1 changes exactly one select bit, so exactly one tree
 * switch moves, between two subtrees that carry ph(p) and ph(p+1), both high. A
 * transmission-gate tree holds its output while a switch moves (no static-1
-* hazard as in an AND-OR mux). Every one of the 8 codes is a valid single phase,
-* so there is no empty or multi-hot power-up state.
-* Power-up without rstb: the first falling edge of clk_sw sets MUX1 = MUX0 + 1;
-* the sequencer's 8 states all count down to 0 and are reloaded at tc. So the
-* pattern is right from the second reference cycle on.
+* hazard as in an AND-OR mux). rstb must be held low after power-up: MUX0's
+* dual-slave flops can wake with q = qb, and the divider then stays stopped until
+* a reset.
 * rstb = 0 (asynchronous): MUX0 = ph0, MUX1 = ph1, sequencer empty (advance = 0).
 *
 * Flip-flops: static transmission-gate master-slave with asynchronous reset or
