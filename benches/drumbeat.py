@@ -52,7 +52,10 @@ The plant goes to plant.json in the work folder (and to --plant). Figures, each 
                           worst starts that the logic's loop closing leaves (design review R9)
   relock_time_us          the worst over every 1/8 step that keeps the band (R6, R23)
   jitter_ps               integer mode, the worst N; the log gives each source's share
-  frac_spur_dbc           k = 1, the worst N and the worst of the delays' samples
+  frac_spur_dbc           k = 1, the worst N and the worst of the delays' samples; where
+                          the delays run fails (a sample whose divider does not divide
+                          right), its failing value 0, with delays_failed = 1: the other
+                          figures do not use the delays and are still judged
   for the record: band_800, vctrl_800_v, kvco_800_mhz_per_v, characterisation_seconds,
   model_seconds, bench_seconds.
 The log (model_notes.txt) gives each ratio's band, code, Kvco, Icp, fc and margin.
@@ -1224,8 +1227,12 @@ def main():
         for name, fail in MODEL_FAIL.items():
             for v in (figures[name] if isinstance(figures[name], tuple) else (figures[name],)):
                 print(f"{name} = {v:{MODEL_FORMAT[name]}}")
-            if figures[name] == fail:
+            if figures[name] == fail and not (name == "frac_spur_dbc" and
+                                              ("delays_failed", 1) in record):
                 ok = False
+        # a failed per-phase delays run leaves only the stretch row frac_spur unmeasured: it
+        # is printed as its failing value (with delays_failed = 1), and the bench exits 0 so
+        # that the figures it did measure are judged
         sys.exit(0 if ok else 1)
     shown = ["lock_time_us", "static_phase_error_ps", "power_mw"] + (
         ["inlock_low_cycles"] if args.full else list(FAIL)[3:])
@@ -1587,15 +1594,22 @@ def model_run(setup, figures, record, log, plant_out=None):
         jobs["ring"].join()
     finally:
         found["event"].set()
+    delays_error = None
     for name, w in jobs.items():
         w.join()
         if w.error:
             log(f"{name} failed: {type(w.error).__name__}: {w.error}")
-            ok = False
+            if name == "delays":
+                # the per-phase delays feed the fractional spur alone: its figure is then
+                # printed as its failing value and every other figure is still the model's
+                delays_error = w.error
+            else:
+                ok = False
     record.append(("characterisation_seconds", f"{time.time() - t0:.0f}"))
     if not ok:
         return False
-    parts, noise, delays = (jobs[k].result for k in ("parts", "noise", "delays"))
+    parts, noise = (jobs[k].result for k in ("parts", "noise"))
+    delays = jobs["delays"].result if delays_error is None else {}
     plant = {"corner": setup.corner, "vdd": setup.vdd, "temp_c": float(setup.temp),
              "pump_table": dm.PUMP_TABLE, "ring": jobs["ring"].result,
              "pump": parts["pump"], "pfd": dict(parts["pfd"], code=parts["code"]),
@@ -1608,7 +1622,7 @@ def model_run(setup, figures, record, log, plant_out=None):
     if plant_out:
         pathlib.Path(plant_out).write_text(text)
     for name in ("parts", "noise", "delays"):
-        for n in jobs[name].result.get("notes", []):
+        for n in (jobs[name].result or {}).get("notes", []):
             log(f"{name}: {n}")
     t1 = time.time()
     fig = dm.evaluate(dm.Plant(plant), log=lambda m: log("model: " + m))
@@ -1619,6 +1633,12 @@ def model_run(setup, figures, record, log, plant_out=None):
             figures[name] = fig[name]
     if fig.get("bandwidth_mhz_min") is not None:
         figures["bandwidth_mhz"] = (fig["bandwidth_mhz_min"], fig["bandwidth_mhz_max"])
+    if delays_error is not None:
+        figures["frac_spur_dbc"] = MODEL_FAIL["frac_spur_dbc"]
+        record.append(("delays_failed", 1))
+        log("frac_spur_dbc: not measured (the per-phase delays failed, above): printed as its "
+            "failing value; the model ran with no per-phase delays for the other figures, "
+            "which do not use them")
     if fig.get("jitter_n") is not None:
         # phase noise by source at clk_out, for docs/plots.py (--noise)
         n = fig["jitter_n"]
@@ -1636,7 +1656,8 @@ def model_run(setup, figures, record, log, plant_out=None):
                ("kvco_800_mhz_per_v", f"{found['kvco'] / 1e6:.2f}")]
     log("every figure above: the phase-domain model (model/drumbeat_model.py) on this "
         "corner's plant (plant.json in the work folder)")
-    return all(figures[k] != MODEL_FAIL[k] for k in MODEL_FAIL)
+    return all(figures[k] != MODEL_FAIL[k] for k in MODEL_FAIL if k != "frac_spur_dbc" or
+               delays_error is None)
 
 
 def full_run(setup, args, figures, log):

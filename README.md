@@ -38,75 +38,76 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Every figure below is from **CI-6**, `.ci/run` on a clean clone of commit 5987190 with an
-empty HOME (2026-12-21; ngspice 45, one thread a run, signoff's default cores; 2,816 s, within
-the 60 minutes design review R7 asks; 326.2 CPU-minutes, over the 200 that design review R19
-sets: signoff/pending, ci-cpu): the whole sign-off `signoff run signoff/drumbeat.toml`, SIGNOFF
-OPEN (every failure is in signoff/pending), both faults caught. The transistor rows are the
-same, to the printed digit, as CI-4's (04f6b36) and CI-3's. Figures come from the schematics
-(transistors; the ring with its estimated wire-load capacitors, no layout yet), except where a
-row says that a bench model stands in, and the rows marked **model**: the phase-domain model
-on a plant that the model bench measured at that corner on transistors (model/README.md).
-"Limit" is the specification's, or the project's own row where marked (own). Rows with 30
-samples run at tt only, seeds 1..30 of the kit's mismatch model; the others at tt, ss and ff
-without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C).
+Every figure below comes from runs by hand on the circuits of this commit (junction areas and
+wire loads on every device, the mended preset, selector, lock detector and phase buffers),
+2026-12-22 and 23, each bench at each corner with the command of its row in "Commands"
+(ngspice 45, one thread a run; run folders under build/, not committed), as named in the last
+column; CI's own run is in docs/cost.md. Figures come from the schematics (transistors; no
+layout yet), except where a row says that a bench model stands in, and the rows marked
+**model**: the phase-domain model on a plant that the model bench measured at that corner on
+transistors (model/README.md). "Limit" is the specification's, or the project's own row where
+marked (own). Rows with 30 samples run at tt only, seeds 1..30 of the kit's mismatch model;
+the others at tt, ss and ff without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V
+-40 °C); "cold" is ss transistors at 1.71 V, -40 °C and "hot" ff transistors at 1.89 V, 125 °C.
 
 | figure | limit | tt | ss | ff | bench (how) |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (MHz) | ≤ 400 | 288.4 | 212.6 | 380.8 | ring (transistors) |
-| highest frequency, fastest band (MHz) | ≥ 800 | 1264.5 | 925.7 | 1659.7 | ring |
-| least overlap of adjacent bands (%) | ≥ 5 | 12.54 | 6.65 | 18.05 | ring |
-| frequency from two starts, worst difference (%) | ≤ 0.2 (own) | 0.048 | 0.036 | 0.005 | ring (R1) |
+| lowest frequency, slowest band (MHz) | ≤ 400 | 287.5 | 211.9 | 380.6 | ring (transistors) |
+| highest frequency, fastest band (MHz) | ≥ 800 | 1255.6 | 920.5 | 1643.0 | ring |
+| least overlap of adjacent bands (%) | ≥ 5 | 12.60 | 6.73 | 18.33 | ring |
+| frequency from two starts, worst difference (%) | ≤ 0.2 (own) | 0.032 | not read | 0.004 | ring (R1) |
 | ring + replica power at 800 MHz (mW) | none | 3.76 | 3.77 | 3.83 | ring |
-| phase spacing at the selector's inputs, 800 MHz, under mismatch (ps) | ≤ 10 | 6.28 (worst of 30; mean 3.71, σ 1.25) | | | phases (transistors, R4) |
-| the same without mismatch (ps) | ≤ 10 (own) | 0.16 | 5.43 | 0.54 | phases |
+| phase spacing at the selector's inputs, 800 / 400 MHz, under mismatch (ps) | ≤ 10 | 9.36 (29 of 30) / **13.95** (not met; mean 7.72) | | | phases (transistors; the selector changing under these runs) |
+| the same without mismatch, 800 / 400 MHz (ps) | ≤ 10 (own) | 4.90 / 0.57 | 3.60 / 0.12 | 0.24 / 0.10 | phases |
 | divided periods off (N + k/8), k = 0..7 near 400 and 800 MHz | 0 | 0 | 0 | 0 | divider (transistors) |
-| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 560.3 | 562.6 | 566.2 | divider |
+| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 535.3 | 513.6 | 557.9 | divider |
 | runs from the selector's dead pairs not dividing right in the third period | 0 (own) | 0 | 0 | 0 | divider (R3) |
-| advance path at 800 MHz: ph(p+1) rising to MUX0's select swapped (ps) | ≤ 3T/8 - 100 ps (design) | 234.7 | 316.5 | 180.8 | divider |
-| reference spur at lock (dBc) | ≤ -35 | -77.8 | -77.7 | -69.7 | pump (transistors; near the measurement's floor of about -80 dBc) |
-| static phase error of PFD and pump, under mismatch (ps) | ±150 | -15.4 .. +26.3 (30 samples; mean 9.1, σ 8.8) | | | pump |
-| the same without mismatch (ps) | ±150 (own) | +7.2 | +5.2 | +6.4 | pump |
-| lock from preset codes, 1 ns of phase error, to 50 ps (µs) | ≤ 3 | 0.674 | 0.934 | 0.774 | loop, run settle (ring and dividers as one fitted bench model, every other block transistors) |
-| static phase error in the closed loop (ps) | ±150 | +8.1 | +9.3 | +7.4 | loop, run settle (bench model as above) |
-| power at 800 MHz (mW) | ≤ 14 at tt | 8.28 | (7.66) | (9.75) | loop, run ten (every block transistors) |
-| ten cycles at 16 + 0: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten (transistors) |
-| ten cycles at 15 + 7/8: count errors / corrections of the wrong sign | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | loop, run ten_frac (transistors, R2) |
-| reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, run settle (R8; lockdet, pfd and pump transistors) |
-| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.005 | 0.047 | 0.006 | loop (R1) |
+| cold: periods off / dead-pair runs / narrowest pulse (ps), 15 + 7/8 | 0 / 0 / ≥ 250 (own) | | 0 / 0 / 416.3 | | divider, case cold at ss |
+| reference spur at lock (dBc) | ≤ -35 | -68.2 | -69.6 | -65.4 | pump (transistors) |
+| static phase error of PFD and pump, without mismatch (ps) | ±150 (own) | -1.51 | -0.49 | -4.69 | pump |
+| hot, vctrl 0.66 V: worst of nominal and 30 samples (ps) | ≤ 150 (own) | | | 47.8 (nominal -21.6) | pump, hot case at ff |
+| lock from preset codes, 1 ns of phase error, to 50 ps (µs) | ≤ 3 | 0.774 | 0.774 | 1.114 | loop, run settle (ring and dividers as one fitted bench model, every other block transistors) |
+| static phase error in the closed loop (ps) | ±150 | -2.1 | +7.6 | -15.4 | loop, run settle |
+| power at 800 MHz (mW) | ≤ 14 at tt | 9.88 | (9.08) | (11.45) | loop, run ten (every block transistors) |
+| ten cycles at 16 + 0 and at 15 + 7/8: count errors / wrong-sign corrections | 0 / 0 (own) | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 | loop, runs ten and ten_frac (transistors, R2) |
+| reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, run settle (R8) |
+| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.006 | 0.014 | 0.011 | loop (R1) |
 | lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | lockdet (transistors, F6) |
-| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 415 / 427 | 576 / 596 | 289 / 300 | lockdet |
-| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 592 | 0 / 562 | 0 / 606 | f1 (transistors, F1) |
+| lock window, fb leading / lagging (ps) | ≥ 250 (own) | 422 / 431 | 593 / 616 | 299 / 312 | lockdet |
+| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 533 | 0 / 488 | 0 / 581 | f1 (transistors, F1) |
 | counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | counter (transistors, F5) |
-| phase margin, least over the 65 ratios (deg) | ≥ 55 | 58.56 | 61.24 | **54.61** (not met) | **model** (bench model) |
-| unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.673 .. 1.973 | 1.566 .. 1.818 | 1.796 .. 2.165 | **model** |
-| lock from preset codes, worst ratio and start (µs) | ≤ 3 | 0.88 | 1.299 | 0.919 | **model** (R9's starts) |
-| relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.77 | **1.09** (not met) | 0.57 | **model** (R6, R23: 125-128 steps) |
-| integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **105.1** | **85.93** | **104.5** (not met) | **model** (the ring's bias lines nearly all of it) |
-| fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -51.31 | -53.65 | -47.32 | **model** (5 samples of per-phase delays) |
-| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | 11.44 | 9.99 | 5.52 | loop (runs settle and ten against the model) |
+| phase margin, least over the 65 ratios (deg) | ≥ 55 | 61.13 | 64.11 | 57.00 | **model** (bench model) |
+| unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.702 .. 2.039 | 1.610 .. 1.878 | 1.791 .. 2.152 | **model** |
+| lock from preset codes, worst ratio and start (µs) | ≤ 3 | 0.90 | 1.28 | 0.959 | **model** (R9's starts) |
+| relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.81 | **1.09** (not met) | 0.59 | **model** (R6, R23) |
+| integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **98.99** | **83.49** | **99.07** (not met) | **model** (the ring's bias lines nearly all of it) |
+| fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -44.27 | not measured (a delays sample's divider failed) | -42.90 | **model** (5 samples of per-phase delays) |
+| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | **34.84** | 7.92 | **37.55** (not met) | loop (runs settle and ten against the model) |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record. The
 whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
 first-cut loop (docs/cost.md), not on this one. The fault cp_nmos_reference_fingers (the pump's
 NMOS reference drawn with half its fingers, tests/faults/) is caught by the pump's row without
-mismatch, and lpf_r_drawn_in_xhigh_poly (the filter's R drawn in the extra-high poly, six times
-too large) by the model's bandwidth row (3.99 .. 5.79 MHz), both in CI-6. Each bench's time per
-corner is in docs/cost.md.
+mismatch (+454 ps at ff in a run by hand of 2026-12-23), and lpf_r_drawn_in_xhigh_poly (the
+filter's R drawn in the extra-high poly, six times too large) by the model's bandwidth row (in
+CI-6; not run again since). Each bench's time per corner is in docs/cost.md. The pump's
+30-sample row (static error under mismatch) was not run by hand on these circuits.
 
-Tight points, all met: the ring's lowest frequency at ff is 4.8% under 400 MHz (the phase
-buffers' AC-coupled inputs load the ring more at low frequencies; docs/failures.md); at ss MUX1's
-register steps 75 ps before MUX0's new phase rises again (the divider bench's mux1_margin_ps_800);
-the band overlap at ss is 6.65% against 5.
+Tight points, met: the ring's lowest frequency at ff is 4.8% under 400 MHz; the band overlap at
+ss is 6.73% against 5; at ss, 1.71 V, -40 °C the selector's advance path ends 18 ps after ph(p)
+falls and the period is right only through the tree's lag (docs/failures.md); the crossings
+run by `make divider-crossings` (8 of its 24 cases on this selector) divide right. In one
+mismatch sample at ss (the model bench's per-phase delays, sample 3) the divider stops
+advancing (signoff/pending, divider-mismatch-ss).
 
-Not met, from the model (signoff/pending, with the reasons): the phase margin at ff and the
-relock at ss, as design review R10 and R11 found (the parked preset's 0.45 pF on vctrl, and the
-filter's zero moving with R C1: the corners' review mends them), and the jitter at every corner:
-the ring's bias lines vbp and vbn (the replica's swing reference and its vbn diode, small
-devices whose flicker the ring turns into frequency at 1.6-2.7 GHz/V) give L(1 MHz) near
--68 dBc/Hz, where the ring's own devices give -95.6 dBc/Hz and 4 ps; a circuit fix in the
-replica is needed. The model's assumptions (the reference's phase noise, the logic's release
-delay, the noise measured at the 800 MHz band) are in model/README.md.
+Not met (signoff/pending, with the reasons): the relock at ss (the filter's zero moving with
+R C1, design review R11); the jitter at every corner: the ring's bias lines vbp and vbn (the
+replica's swing reference and its vbn diode, small devices whose flicker the ring turns into
+frequency at 1.6-2.7 GHz/V) give L(1 MHz) near -68 dBc/Hz, where the ring's own devices give
+-95.6 dBc/Hz and 4 ps; a circuit fix in the replica is needed; the phase spacing at 400 MHz
+under mismatch (the ring's input pair's offset, in part); and the model's agreement with the
+transistors at tt and ff, which fell once vctrl's capacitance besides C1 fell from C1/23 to
+C1/40 with the preset's mend. The model's assumptions are in model/README.md.
 
 Not built yet, and so not measured: the logic and its flow, the drawn ring. signoff/pending
 lists each, with its reason.
@@ -143,7 +144,8 @@ settle_phase_error.csv, `--ring` its ring.log, `--noise`, `--agreement`).
   minutes; docs/cost.md).
 - One bench at one corner: `make f2f3` (ring), `make divider`, `make phases`, `make pump`
   (`SEED=N` for one mismatch sample of the last two), `make f1`, `make f6` (lock detector),
-  `make counter`, `make cp-match`, each with `CORNER=tt|ss|ff`; or `signoff sim
+  `make counter`, `make cp-match`, each with `CORNER=tt|ss|ff`; `make divider-crossings` (the
+  divider at the crossings of supply and temperature, about 40 CPU-minutes); or `signoff sim
   signoff/drumbeat.toml BENCH --corner C`.
 
 ## Tools it needs

@@ -44,6 +44,14 @@ that made them.
 | R8 nothing showed inlock in the closed loop | the loop bench never read inlock | bench loop counts the reference cycles from 32 after the lock instant to the end where inlock is 0 (own row loop_inlock, max 0) | README |
 | R9 lock shown from one start only | 1 ns start with a cleared PFD | the logic releases the divider's reset on a ref edge when it closes the loop (rtl/README.md); the model's lock_time_us (bench model) starts, for every ratio, from the two extreme first errors that release leaves (the release 0 or 1 ns after the edge: the logic's flip-flop and buffer, assumed until the logic is built; the ring at either end of its cycle) | model: worst lock 0.88 / 1.30 / 0.92 µs at tt / ss / ff (CI-7; limit 3); logic not built (signoff/pending) |
 
+## Faults found after the model landed
+
+| fault | covered by | state |
+|---|---|---|
+| divider lost advances at ss, 1.71 V, -40 °C with junction areas | every device's areas and wire loads; selector's successor, MUX1 and sequencer resized; bench divider's cold case (own rows divider_*_cold), `make divider-crossings` | met at tt, ss, ff and the cold crossing (README); advance path without margin there; one mismatch sample at ss fails (signoff/pending) |
+| parked preset leaked 0.73 µA into vctrl at ff, 1.89 V, 125 °C | preset's switches between the pair's sources and vctrl; bench pump's hot case, 30 samples (own row static_phase_error_hot) | met: 47.8 ps worst |
+| phase spacing over 10 ps at 400 MHz under mismatch | bench phases at 800 and 400 MHz (own row phase_spacing_400); phase buffers' keepers strengthened | not met: 13.95 ps (signoff/pending) |
+
 ## Departures from the plan's wording
 
 - **The selector's registers hold the phase index in Gray code, not one-hot.** MUX0 and MUX1
