@@ -647,6 +647,20 @@ class Pump:
         for it in range(ITERATIONS):
             _, cyc = self.run(vstart, [c - OFFSET_STEP, c, c + OFFSET_STEP], f"{tag}_{it}")
             (o1, q1), (o0, q0), (o2, q2) = cyc
+            far = (max(q1, q0, q2) < 0 or min(q1, q0, q2) > 0) and o1 < o0 < o2
+            if not (q1 < q0 < q2) and far and it + 1 < ITERATIONS:
+                # far from the zero the three cycles' charges can sit within vctrl's drift
+                # of each other: move c by their mean over the code's nominal Icp, measure again
+                z = o0 - (q1 + q0 + q2) / 3 / (ICP_LSB * (self.code + 1))
+                self.log(f"code {self.code}, vctrl {vstart:.4f} V: charge " +
+                         ", ".join(f"{q * 1e15:+.3f} fC at {o * 1e12:+.2f} ps" for o, q in cyc) +
+                         f" (pins), not rising: next try near {z * 1e12:+.2f} ps by the "
+                         "nominal Icp")
+                c = z - (o0 - c)
+                if abs(c) > MAX_OFFSET:
+                    raise RuntimeError(f"pump at {vstart:.3f} V: no zero-charge offset within "
+                                       f"+-{MAX_OFFSET * 1e9:g} ns (estimate {z * 1e12:.0f} ps)")
+                continue
             if not (o1 < o0 < o2 and q1 < q0 < q2):
                 raise RuntimeError(f"pump at {vstart:.3f} V: charge does not rise with the "
                                    f"offset: " + ", ".join(f"{q * 1e15:+.3f} fC at "

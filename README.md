@@ -95,8 +95,11 @@ CI-6; not run again since). Each bench's time per corner is in docs/cost.md. The
 
 Tight points, met: the ring's lowest frequency at ff is 4.8% under 400 MHz; the band overlap at
 ss is 6.73% against 5; at ss, 1.71 V, -40 °C the selector's advance path ends 18 ps after ph(p)
-falls and the period is right only through the tree's lag (docs/failures.md); the crossings
-run by `make divider-crossings` (8 of its 24 cases on this selector) divide right. In one
+falls and the period is right only through the tree's lag (docs/failures.md); `make
+divider-crossings` (tt, ss and ff transistors at 1.71 and 1.89 V, -40 and 125 °C, 15 + 7/8 near
+800 MHz and 8 + 7/8 near 400 MHz, from dead pairs; a run by hand of 2026-12-23, 1,871 CPU-s)
+divides right in all 24 cases, narrowest clk_sw pulse 416.3 ps, advance margin -18.5 ps at ss,
+1.71 V, -40 °C and at least 32.6 ps elsewhere. In one
 mismatch sample at ss (the model bench's per-phase delays, sample 3) the divider stops
 advancing (signoff/pending, divider-mismatch-ss).
 

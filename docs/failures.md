@@ -484,8 +484,10 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   (its load AOI22's output rose late after tc fell). Fix (sizes only, 468 transistors): the
   successor logic, MUX1's and the sequencer's master input switches and the load AOI22s' p
   stacks upsized. The divider divides right at tt, ss and ff, at the cold crossing and at the
-  eight crossings run (ss, 1.71 V, 125 °C at 15 + 7/8 among them), but at ss, 1.71 V, -40 °C
-  the advance path ends 18 ps after ph(p) falls and holds only through the tree's lag.
+  24 crossings of `make divider-crossings` (2026-12-23), but at ss, 1.71 V, -40 °C the
+  advance path ends 18 ps after ph(p) falls and holds only through the tree's lag, and in one
+  mismatch sample at ss (the model bench's per-phase delays, sample 3) the divider stops at
+  ph4 (signoff/pending, divider-mismatch-ss).
 
 ## The parked preset's leak at ff, 1.89 V, 125 °C (static phase error)
 

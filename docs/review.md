@@ -44,11 +44,49 @@ that made them.
 | R8 nothing showed inlock in the closed loop | the loop bench never read inlock | bench loop counts the reference cycles from 32 after the lock instant to the end where inlock is 0 (own row loop_inlock, max 0) | README |
 | R9 lock shown from one start only | 1 ns start with a cleared PFD | the logic releases the divider's reset on a ref edge when it closes the loop (rtl/README.md); the model's lock_time_us (bench model) starts, for every ratio, from the two extreme first errors that release leaves (the release 0 or 1 ns after the edge: the logic's flip-flop and buffer, assumed until the logic is built; the ring at either end of its cycle) | model: worst lock 0.88 / 1.30 / 0.92 µs at tt / ss / ff (CI-7; limit 3); logic not built (signoff/pending) |
 
+## Reviews of the corners, their fixes and the model (R10..R38)
+
+These findings change the plan; the issues that carry them (the corners' circuits and checks,
+CI on two cores with the model's repairs, the low-noise bias) are not built yet, so most stand
+open in signoff/pending under their own rows or the rows they touch. What covers each today:
+
+| finding | covered by | state |
+|---|---|---|
+| R10 the parked preset loads vctrl with about 0.5 pF | the preset's switches between its output pair's sources and vctrl (circuits/preset.spice): about 27 fF off; bench model reads the capacitance on vctrl (loop_parts) | 0.55-0.69 pF besides C1 (C1/40, not C1/50: signoff/pending, vctrl-capacitance) |
+| R11 a fixed filter zero can't hold margin at ff and relock at ss | not built (Icp·R held, the fast gear) | relock at ss not met (signoff/pending) |
+| R12 nothing sets vctrl to the window's ends | not built (preset levels lo, hi) | open |
+| R13 the range is not run at the crossings | bench divider's cold case and `make divider-crossings` (the divider only); the ring's range not run there | open for the ring |
+| R14 phase spacing under mismatch at tt only | not built (the 30 samples run at tt) | open |
+| R15 two findings printed and never judged | not built | open |
+| R16 every bench's own .spiceinit hides signoff's | not built (benches/corner.py's benches begin with signoff's; the others not) | open |
+| R17 the measurement code has no tests | not built | open |
+| R18 a pump mismatch sample mixes two draws | not built | open |
+| R19 CI would not finish on 2 cores | not built | signoff/pending, ci-cpu |
+| R20 clk_out above 800 MHz during a search | not built (the clock gate) | open |
+| R21 the CPU budget alone does not end CI on 2 cores | not built (cores from the affinity mask) | signoff/pending, ci-cpu |
+| R22 a follower can't reach the window's ends | not built | open |
+| R23 the 3% keep margin is too thin | the keep margin a fifth of the band's counted span in model/README.md, rtl/README.md and the model's relock row; the pump bench's hot case at the rule's lowest resting point | model: met; logic not built |
+| R24 a dead fast gear passes every row | not built (no fast gear yet) | open |
+| R25 the ring's bias lines set the jitter | not built (the low-noise bias) | jitter not met (signoff/pending) |
+| R26 the phase margin wraps | not built | open |
+| R27 the plant cases are stale | plant cases regenerated from the model bench's plants on these circuits (make plant-cases); `make test` does not run them yet | open in part |
+| R28 the model's agreement figure can't see the ring | not built | open |
+| R29 the fractional spur takes edges out of order | not built | open |
+| R30 the transistor loop runs at an unused pump code | not built | open |
+| R31 the model fault reruns runs its row does not need | not built | open |
+| R32 figures name a run that did not make them | the README's figures name their runs | README |
+| R33 the ff margin verdict lies in the interpolation | not built | open |
+| R34 CI can't land on fewer than 8 cores | not built | signoff/pending, ci-cpu |
+| R35 the replica loop's own devices give about 43 ps | not built (the low-noise bias) | open |
+| R36 the replica's tracking lag is missing from the margin | not built | open |
+| R37 the cores are counted twice | not built | signoff/pending, ci-cpu |
+| R38 the budgets and the 2-core bound do not fit | not built | signoff/pending, ci-cpu |
+
 ## Faults found after the model landed
 
 | fault | covered by | state |
 |---|---|---|
-| divider lost advances at ss, 1.71 V, -40 °C with junction areas | every device's areas and wire loads; selector's successor, MUX1 and sequencer resized; bench divider's cold case (own rows divider_*_cold), `make divider-crossings` | met at tt, ss, ff and the cold crossing (README); advance path without margin there; one mismatch sample at ss fails (signoff/pending) |
+| divider lost advances at ss, 1.71 V, -40 °C with junction areas | every device's areas and wire loads; selector's successor, MUX1 and sequencer resized; bench divider's cold case (own rows divider_*_cold), `make divider-crossings` | met at tt, ss, ff and the 24 crossings (README); advance path without margin at ss, cold; one mismatch sample at ss fails (signoff/pending) |
 | parked preset leaked 0.73 µA into vctrl at ff, 1.89 V, 125 °C | preset's switches between the pair's sources and vctrl; bench pump's hot case, 30 samples (own row static_phase_error_hot) | met: 47.8 ps worst |
 | phase spacing over 10 ps at 400 MHz under mismatch | bench phases at 800 and 400 MHz (own row phase_spacing_400); phase buffers' keepers strengthened | not met: 13.95 ps (signoff/pending) |
 
