@@ -1,5 +1,46 @@
 # Cost of the benches (design review F8, R7)
 
+## The last CI runs, pinned to 4 cores (2026-12-23)
+
+`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME and CI=true, on this
+machine (8 cores, four of them given to CI; signoff's default -j, the affinity mask's 4).
+
+- **CI-10a**, commit abdf638: 3,857 s (64.3 minutes, within the 90 that a 4-core run is
+  allowed), **240.0 CPU-minutes** (236.6 user + 3.4 system), SIGNOFF FAIL: the spec check
+  OPEN (35 of 46 items passed, every other one pending), but the fault cp_nmos_reference_fingers
+  was not caught: under it the pump bench at ss exited 1 (its zero-charge search met three
+  cycles that did not rise, far from the zero), and a crash is no catch. Mended in 8dcab6e.
+- **CI-10b**, commit 8dcab6e: see below, once it has run.
+
+Each bench's wall time per corner in CI-10a, from its run folder's header to its last output,
+with three other benches beside it on 4 cores (seconds; the 30 samples at tt: range and mean):
+
+| bench | bound (min) | tt | ss | ff | 30 samples at tt |
+|---|---|---|---|---|---|
+| ring | 30 | 196 | 233 | 308 | |
+| phases | 30 | 117 | 107 | 99 | 59-253 (mean 108; now 800 and 400 MHz a sample) |
+| divider | 45 | 292 | 385 (with the cold case) | 265 | |
+| pump | 30 | 92 | 68 | 192 (with the hot case) | 13-29 (mean 17) |
+| model | 45 | 591 | 576 | 1,263 | |
+| loop | 60 | 535 | 617 | 878 | |
+| lockdet | 30 | 122 | 162 | 148 | |
+| f1 | 40 | 234 | 240 | 275 | |
+| counter | 30 | 178 | 142 | 164 | |
+
+CPU-minutes at each bench's slowest corner, from runs by hand on these circuits (user +
+system of the bench's processes, 2026-12-22 and 23), against the bound's 1.5 times: ring about
+4 at ff (one session, wall 4.1 minutes) against 30; phases 1.5-2.4 a sample against 30;
+divider about 7 at ss (four pll_core runs of 1.2-1.6 and four ring searches) against 45;
+pump 3.0 at ff against 30; model 8.8 at ff against 45; loop 15.2 at ff against 60; lockdet
+1.7 at ff (serial) against 30; f1 3.7 at ff against 40; counter 4.1 at ff (serial) against 30.
+Every bound holds at least 1.5 times its bench's CPU-minutes.
+
+The faults' reruns (the pump bench and the model bench at three corners each) took 738 s.
+CI's CPU time (240 CPU-minutes) is over the 120 for the analog benches that the architecture
+sets (signoff/pending, ci-cpu); on a 2-core machine it would take about two hours.
+
+## Earlier runs
+
 Each bench's time per corner in the last CI run, **CI-6**: `.ci/run` on a clean clone of
 commit 5987190 with an empty HOME, 2026-12-21, signoff's default cores on this machine (8
 cores). Times are wall-clock seconds from signoff's start of a bench's run at that corner (its
