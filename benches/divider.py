@@ -137,6 +137,17 @@ GRAY = [0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100]
 FAIL = {"count_errors": 99, "min_pulse_ps": 0, "dead_state_errors": 99}
 
 
+def crossing_values(r):
+    """A crossing run's judged figures (count_errors, min_pulse_ps, dead_state_errors) and
+    whether it measured them: a failed run (None) or one with no clk_sw pulse gives FAIL's
+    values in their place."""
+    if r is None:
+        return (FAIL["count_errors"], FAIL["min_pulse_ps"], FAIL["dead_state_errors"]), False
+    if r["min_pulse_ps"] is None:
+        return (r["count_errors"], FAIL["min_pulse_ps"], r["dead_state_error"]), False
+    return (r["count_errors"], r["min_pulse_ps"], r["dead_state_error"]), True
+
+
 # ---------------------------------------------------------------- waveforms
 def gray_index(bits):
     """(b2, b1, b0) Gray code -> phase index."""
@@ -820,21 +831,12 @@ def main():
     for c in CROSS:
         if c not in freqs:
             continue
-        r = results.get(c)
         print(f"vdd_{c} = {CROSS[c]['vdd']}")
         print(f"temp_{c} = {CROSS[c]['temp']}")
-        if r is None:
-            vals = (FAIL["count_errors"], FAIL["min_pulse_ps"], FAIL["dead_state_errors"])
-            ok = False
-        else:
-            pulse = r["min_pulse_ps"]
-            if pulse is None:
-                pulse = FAIL["min_pulse_ps"]
-                ok = False
-            vals = (r["count_errors"], pulse, r["dead_state_error"])
-        print(f"count_errors_{c} = {int(vals[0])}")
-        print(f"min_pulse_{c}_ps = {vals[1]:.1f}")
-        print(f"dead_state_errors_{c} = {int(vals[2])}")
+        (count, pulse, dead), measured = crossing_values(results.get(c))
+        ok = ok and measured
+        print(f"count_errors_{c} = {int(count)}\nmin_pulse_{c}_ps = {pulse:.1f}\n"
+              f"dead_state_errors_{c} = {int(dead)}")
     print(f"bench_seconds = {time.time() - t_start:.0f}")
     sys.exit(0 if ok else 1)
 

@@ -38,8 +38,7 @@ for _c, _v in CASES.items():
     divider.FREQS[_c] = _v["freq"]
     divider.RING_GAIN[_c] = _v["gain"]
     divider.RUNS[_c] = dict(freq=_c, n=_v["n"], k_seq=[7, 7, 7, 7], p0=2, ahead=5)
-FIGS = ("count_errors", "min_pulse_ps", "dead_state_error", "advance_margin_ps",
-        "mux1_margin_ps", "ring_mhz")
+MORE = ("advance_margin_ps", "mux1_margin_ps", "ring_mhz")    # beside the judged three
 
 
 def one(setup, case, log):
@@ -90,19 +89,13 @@ def main():
             except (RuntimeError, ValueError, FileNotFoundError, StopIteration) as e:
                 log(f"{name} {c} failed: {e}")
                 r = None
-            vals = {}
-            if r is None or r.get("min_pulse_ps") is None:
+            (count, pulse, dead), measured = divider.crossing_values(r)
+            vals = dict(count_errors=count, min_pulse_ps=pulse, dead_state_errors=dead)
+            vals.update({k: (r.get(k) if r and r.get(k) is not None else -1) for k in MORE})
+            if not measured or count or dead or pulse < 250:
                 failed += 1
-                vals = dict(count_errors=99, min_pulse_ps=0, dead_state_error=99,
-                            advance_margin_ps=-1, mux1_margin_ps=-1, ring_mhz=-1)
-            else:
-                vals = {k: (r.get(k) if r.get(k) is not None else -1) for k in FIGS}
-                if vals["count_errors"] or vals["dead_state_error"] or \
-                        vals["min_pulse_ps"] < 250:
-                    failed += 1
-            for k in FIGS:
-                key = "dead_state_errors" if k == "dead_state_error" else k
-                print(f"{name}_{c}_{key} = {vals[k]:.1f}", flush=True)
+            for k, v in vals.items():
+                print(f"{name}_{c}_{k} = {v:.1f}", flush=True)
     print(f"crossings_failed = {failed}")
     print(f"cpu_seconds = {sum(divider.CPU.values()):.0f}")
     print(f"wall_seconds = {time.time() - t0:.0f}")

@@ -368,6 +368,38 @@ cw out 0 10f
 .ends clkdrv
 """
 
+# en and cp_en high from the start, rstb released at T_RSTB, preset_en low: each through a
+# kit buffer and wire (both decks)
+CONTROLS = f"""ven ens 0 dc {{vdd}}
+xden vddd ens en bitdrv
+vcpen cpens 0 dc {{vdd}}
+xdcp vddd cpens cp_en bitdrv
+vrst rsts 0 pwl(0 0 {T_RSTB:.4e} 0 {T_RSTB + EDGE:.4e} {{vdd}})
+xdrst vddd rsts rstb bitdrv
+vpre pres 0 dc 0
+xdpre vddd pres preset_en bitdrv
+"""
+
+
+def ref_fb(drv):
+    """ref and fb: PWL sources (rewritten for each run) into driver subcircuit drv."""
+    return ("vrefs refs 0 pwl(0 0 1 0)\nvfbs fbs 0 pwl(0 0 1 0)\n"
+            f"xdref vddd refs ref {drv}\nxdfb vddd fbs fb {drv}\n")
+
+
+# the blocks on vctrl and on the PFD's outputs, wired as in pll_core (both the nominal deck and
+# the hot case's subcircuit); vam reads the pump's own current into vctrl
+BLOCKS = """xbias vdd 0 en ib_cp ib_rep bias
+xrep  vdd 0 vctrl ib_rep vbp vbn replica
+xpfd  vdd 0 ref fb rstb up upb dn dnb pfd
+xcp   vdd 0 up upb dn dnb i0 i1 i2 i3 ib_cp cp_en out cp
+vam out vctrl 0
+xlpf  vctrl 0 lpf
+xpre  vdd 0 preset_en vctrl preset
+xld   vdd 0 ref up dn inlock lockdet
+cinl inlock 0 2f
+"""
+
 
 # ---------------------------------------------------------------- ring session
 def ring_deck(setup):
@@ -535,32 +567,11 @@ vvdd vdd 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 * ref and fb: PWL sources with {EDGE * 1e12:.0f} ps ramps (fb rewritten for each run), kit
 * clock buffers and wires; ref also drives lockdet, as in pll_core
-vrefs refs 0 pwl(0 0 1 0)
-vfbs fbs 0 pwl(0 0 1 0)
-xdref vddd refs ref clkdrv
-xdfb vddd fbs fb clkdrv
-* code bits, en, cp_en, rstb, preset_en through kit buffers; en and cp_en high from the
+{ref_fb('clkdrv')}* code bits, en, cp_en, rstb, preset_en through kit buffers; en and cp_en high from the
 * start (the operating point holds bias and pump settled), rstb released at {T_RSTB * 1e9:g} ns
 """ + "".join(f"vi{b} i{b}s 0 dc 0\nxdi{b} vddd i{b}s i{b} bitdrv\n" for b in range(4)) + \
-        f"""ven ens 0 dc {{vdd}}
-xden vddd ens en bitdrv
-vcpen cpens 0 dc {{vdd}}
-xdcp vddd cpens cp_en bitdrv
-vrst rsts 0 pwl(0 0 {T_RSTB:.4e} 0 {T_RSTB + EDGE:.4e} {{vdd}})
-xdrst vddd rsts rstb bitdrv
-vpre pres 0 dc 0
-xdpre vddd pres preset_en bitdrv
-* the blocks, wired as in pll_core; vam reads the pump's current into vctrl
-xbias vdd 0 en ib_cp ib_rep bias
-xrep  vdd 0 vctrl ib_rep vbp vbn replica
-xpfd  vdd 0 ref fb rstb up upb dn dnb pfd
-xcp   vdd 0 up upb dn dnb i0 i1 i2 i3 ib_cp cp_en out cp
-vam out vctrl 0
-xlpf  vctrl 0 lpf
-xpre  vdd 0 preset_en vctrl preset
-xld   vdd 0 ref up dn inlock lockdet
-cinl inlock 0 2f
-* start: an ideal switch holds vctrl (and so C1, through R, at the operating point) at
+        f"""{CONTROLS}* the blocks, wired as in pll_core; vam reads the pump's current into vctrl
+{BLOCKS}* start: an ideal switch holds vctrl (and so C1, through R, at the operating point) at
 * vstart until {T_HOLD * 1e9:g} ns, then opens (1e15 Ohm)
 vstart vst 0 dc {v / 2:.4f}
 vhold hold 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 50e-12:.4e} 0)
@@ -743,34 +754,13 @@ def hot_deck(setup, header):
 * that each kit device's mismatch can be set by its instance path); vam reads the pump's
 * own current into vctrl
 .subckt hotcore vdd ref fb rstb en cp_en preset_en i0 i1 i2 i3 vctrl
-xbias vdd 0 en ib_cp ib_rep bias
-xrep  vdd 0 vctrl ib_rep vbp vbn replica
-xpfd  vdd 0 ref fb rstb up upb dn dnb pfd
-xcp   vdd 0 up upb dn dnb i0 i1 i2 i3 ib_cp cp_en out cp
-vam out vctrl 0
-xlpf  vctrl 0 lpf
-xpre  vdd 0 preset_en vctrl preset
-xld   vdd 0 ref up dn inlock lockdet
-cinl inlock 0 2f
-.ends hotcore
+{BLOCKS}.ends hotcore
 vvdd vdd 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 * ref and fdiv (fb): PWL sources with {HOT_EDGE * 1e12:.0f} ps ramps into kit buf_2 cells and wires
-vrefs refs 0 pwl(0 0 1 0)
-vfbs fbs 0 pwl(0 0 1 0)
-xdref vddd refs ref bitdrv
-xdfb vddd fbs fb bitdrv
-* pump code {HOT_CODE}; en and cp_en high, preset_en low (the preset parked), rstb released
+{ref_fb('bitdrv')}* pump code {HOT_CODE}; en and cp_en high, preset_en low (the preset parked), rstb released
 * at {T_RSTB * 1e9:g} ns
-{code}ven ens 0 dc {{vdd}}
-xden vddd ens en bitdrv
-vcpen cpens 0 dc {{vdd}}
-xdcp vddd cpens cp_en bitdrv
-vrst rsts 0 pwl(0 0 {T_RSTB:.4e} 0 {T_RSTB + EDGE:.4e} {{vdd}})
-xdrst vddd rsts rstb bitdrv
-vpre pres 0 dc 0
-xdpre vddd pres preset_en bitdrv
-xh vdd ref fb rstb en cp_en preset_en i0 i1 i2 i3 vctrl hotcore
+{code}{CONTROLS}xh vdd ref fb rstb en cp_en preset_en i0 i1 i2 i3 vctrl hotcore
 * vctrl held: i(vvc) is the net current into vctrl from every block on it
 vvc vctrl 0 dc {HOT_VCTRL}
 .options method=trap reltol={PUMP_RELTOL:g}
