@@ -31,11 +31,13 @@
 * right at 350 and 200 MHz too (the deck's count cases, 2026-12-22).
 * Devices: 1.8 V core fets, L = 0.15 um (speed: the path must close at 1 GHz at
 * ss, 1.71 V 125 C). Critical path c0 -> NOR2 -> INV -> NOR3 -> INV -> AOI22
-* (xor) -> AOI22 (load mux) -> flop D: six gates. With the junction areas and
-* wire loads (the deck's count cases at other clocks, 2026-12-22) it counts right
-* at 1.05 GHz at ss and at 0.9 GHz at ss, 1.71 V, -40 C; above that N = 16 divides
-* by 8 (1.11 GHz at ss, 1 GHz at -40 C: after the reload to 16, bit 3's borrow
-* b2 -> b3 -> x3 comes late and 16 steps to 7). 228 transistors, 8 TSPC flip-flops.
+* (xor) -> AOI22 (load mux) -> flop D: six gates. The slowest path at 1.71 V, -40 C
+* is bit 3's borrow after the reload to 16 (b2 -> b3 -> x3; late, 16 steps to 7
+* and N = 16 divides by 8), so the borrow NOR Xb3 has a 2.0 um p stack. With the
+* junction areas and wire loads it counts every N right at 1 GHz at ss, at ff and
+* at ss, 1.71 V, -40 C (the deck's 1 GHz count cases, the last with the ss models
+* at that supply and temperature; schematic, 2026-12-23). 228 transistors, 8 TSPC
+* flip-flops.
 
 * ---------------------------------------------------------------- helpers
 * inverter; default = minimum n, 2x p for balanced edges
@@ -177,7 +179,7 @@ Xi4 vdd vss c4 cb4 counter_inv
 * borrows: bi = all lower bits zero (bit i toggles when counting down)
 Xb2 vdd vss c0 c1 b2 counter_nor2
 Xbb2 vdd vss b2 bb2 counter_inv wn=0.64 wp=1.26
-Xb3 vdd vss bb2 c2 b3 counter_nor2
+Xb3 vdd vss bb2 c2 b3 counter_nor2 wp=2.0 $ p stack 2.0 um: b3's rise after the reload to 16 (bit 3's borrow, 1 GHz at ss, 1.71 V, -40 C)
 Xb4 vdd vss bb2 c2 c3 b4 counter_nor3
 Xbb3 vdd vss b3 bb3 counter_inv
 Xbb4 vdd vss b4 bb4 counter_inv

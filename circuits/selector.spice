@@ -37,30 +37,30 @@
 * Flip-flops: static transmission-gate master-slave with asynchronous reset or
 * set (NAND/NOR in the loops): MUX0's register may go unclocked for a long time
 * (k = 0), so no dynamic storage.
-* Devices: 1.8 V core fets, L = 0.15 um throughout (speed at ss).
+* Devices: 1.8 V core fets, 15 of them low-threshold (nfet_01v8_lvt: MUX0's tree
+* and the AND, below), L = 0.15 um throughout (speed at ss).
 * Critical path: ph(p+1) -> MUX1's flat TG (y1) -> NAND3 (gb falls) -> slave TG
 * p half of MUX0's flop -> skewed inverter -> select line (both lines of the
 * changed bit) -> tree switch, done while ph(p) is still high; y0 (the tree's
 * rising output, three TGs) is the AND's last input in most advances, and
-* advance leads y1 at the first advance of a period. Schematic, with junction
-* areas and wire loads, transistor ring and phase buffers driving
-* (benches/divider.py, 2026-12-23): worst ph(p+1) rising -> select line swapped
-* 452 ps, 26 ps before ph(p) falls at the phase node (ss, 1.71 V, 125 C, 803 MHz);
-* at ss, 1.71 V, -40 C (799 MHz) 488 ps, 18 ps after ph(p) falls there, while the
-* tree's output still holds it (its falling edge lags the phase by ~130 ps): the
-* period comes out right (15 + 7/8, narrowest clk_sw pulse 416 ps) with no margin
-* left on this path.
+* advance leads y1 at the first advance of a period. y0's rise is slow at ss and
+* -40 C (25-75 % in ~400 ps): the tree's n halves and y0's device in the NAND3 are
+* low-threshold fets, so the n halves carry the edge past vdd/2 and the NAND3
+* conducts early on its ramp. Schematic, with junction areas and wire loads,
+* transistor ring and phase buffers driving (benches/divider.py, 2026-12-23):
+* worst ph(p+1) rising -> select line swapped 427 ps, 50 ps before ph(p) falls at
+* the phase node (ss, 1.71 V, 125 C, 803 MHz); 443 ps and 24 ps at ss, 1.71 V,
+* -40 C (799 MHz), narrowest clk_sw pulse 446 ps there.
 * MUX0's outputs see only the tree and one small inverter each (the successor
 * logic's copy, R3).
 * MUX1's path: clk_sw falling -> ckq -> flop -> m; after an advance the successor
 * (a -> gray(a + 1), 180-400 ps at ss) must be in MUX1's masters before
 * clk_sw falls, and m must step before y0 rises again (else g may fire on the
-* stale y1 before MUX0's flops hold the new code). Same runs: m stepped 359 ps
-* after clk_sw fell and 340 ps before clk_sw rose again (ss, 125 C, 803 MHz;
-* 363 / 449 ps at -40 C); on the F1 deck at ss (800 MHz, N = 8, 2026-12-23) the
-* successor settled 200 ps or more before MUX1 sampled and m stepped 91 ps or more
-* before y0 rose.
-* 468 transistors. Power at 800 MHz, tt, N = 8, k = 3, from driven ideal phases:
+* stale y1 before MUX0's flops hold the new code) and be in MUX0's masters
+* before g's next rise (their input TGs are 2x minimum for it). Same runs: m
+* stepped 367 ps after clk_sw fell and 327 ps before clk_sw rose again (ss,
+* 125 C, 803 MHz; 369 / 419 ps at -40 C).
+* 468 transistors (15 lvt). Power at 800 MHz, tt, N = 8, k = 3, from driven ideal phases:
 * not measured on these sizes (0.30 mW with the successor logic and the flops'
 * master TGs at minimum size; scratch run of the f1 deck's stimulus with the
 * selector on its own supply).
@@ -135,25 +135,30 @@ cw_ab ab vss 0.8f $ wire load estimate, 2 connections
 cw_bb bb vss 0.8f $ wire load estimate, 2 connections
 .ends selector_xnor2
 
-* 2:1 transmission-gate multiplexer, y = s ? i1 : i0 (s, sb complementary)
-.subckt selector_mux2 i0 i1 s sb y vdd vss wn=0.6 wp=1.0
-XN0 i0 sb y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ path 0, n half
+* 2:1 transmission-gate multiplexer, y = s ? i1 : i0 (s, sb complementary).
+* The n halves are low-threshold fets (nfet_01v8_lvt; the kit's bins at L = 0.15
+* take w = 0.42, 0.55, 0.64, 0.74, 0.84, 1.0, 1.65, 3.0 ... um): a rising edge
+* passes the n half up to vdd - Vt, and with the lvt device that is past vdd/2 at
+* ss, -40 C, so the slow p halves only finish the edge.
+.subckt selector_mux2 i0 i1 s sb y vdd vss wn=0.84 wp=1.0
+XN0 i0 sb y vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ path 0, n half, lvt (rising edge past vdd/2)
 XP0 i0 s y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ path 0, p half
-XN1 i1 s y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ path 1, n half
+XN1 i1 s y vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*(wn)} as={0.29*(wn)} pd={2*(wn)+0.58} ps={2*(wn)+0.58} $ path 1, n half, lvt
 XP1 i1 sb y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*(wp)} as={0.29*(wp)} pd={2*(wp)+0.58} ps={2*(wp)+0.58} $ path 1, p half
 .ends selector_mux2
 
 * 8:1 tree in Gray code: code (s2 s1 s0) = gray(p) selects i<p>.
 * gray: 0=000 1=001 2=011 3=010 4=110 5=111 6=101 7=100
 * Every phase passes three TGs of equal size (matched paths, <= 2 ps budget).
+* n halves: lvt bins 0.84 um at the two lower levels, 1.0 um at the output level.
 .subckt selector_tree vdd vss i0 i1 i2 i3 i4 i5 i6 i7 s0 s0b s1 s1b s2 s2b y w1=1.0 w2=1.0 w3=1.0
-Xa i0 i1 s0 s0b na vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
-Xb i3 i2 s0 s0b nb vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
-Xc i4 i5 s0 s0b nc vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
-Xd i7 i6 s0 s0b nd vdd vss selector_mux2 wn={0.6*w1} wp={1.0*w1}
-Xl na nb s1 s1b nl vdd vss selector_mux2 wn={0.6*w2} wp={1.0*w2}
-Xr nd nc s1 s1b nr vdd vss selector_mux2 wn={0.6*w2} wp={1.0*w2}
-Xy nl nr s2 s2b y vdd vss selector_mux2 wn={0.6*w3} wp={1.0*w3}
+Xa i0 i1 s0 s0b na vdd vss selector_mux2 wn=0.84 wp={1.0*w1}
+Xb i3 i2 s0 s0b nb vdd vss selector_mux2 wn=0.84 wp={1.0*w1}
+Xc i4 i5 s0 s0b nc vdd vss selector_mux2 wn=0.84 wp={1.0*w1}
+Xd i7 i6 s0 s0b nd vdd vss selector_mux2 wn=0.84 wp={1.0*w1}
+Xl na nb s1 s1b nl vdd vss selector_mux2 wn=0.84 wp={1.0*w2}
+Xr nd nc s1 s1b nr vdd vss selector_mux2 wn=0.84 wp={1.0*w2}
+Xy nl nr s2 s2b y vdd vss selector_mux2 wn=1.0 wp={1.0*w3}
 * estimated wire loads (0.4 fF a connection)
 cw_na na vss 0.8f $ wire load estimate, 2 connections
 cw_nb nb vss 0.8f $ wire load estimate, 2 connections
@@ -200,8 +205,8 @@ cw_cf cf vss 1.2f $ wire load estimate, 3 connections
 * only 23 ps). The master's output inverter (af) feeds slave 2, sized like b's
 * NAND2. 30 transistors.
 .subckt selector_dffr2 vdd vss d ck ckb rb r q qb
-XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, on while ck = 0, minimum
-XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input TG, p half
+XTMN d ckb a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input TG, on while ck = 0; 2x minimum: MUX1's step after an advance must be in it before g's next rise
+XTMP d ck a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input TG, p half, as the n half
 Xmb vdd vss a rb b selector_nand2 wn=1.26 wp=1.26
 Xmf vdd vss b af selector_inv wn=0.84 wp=1.68
 XTFN af ck a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper TG, on while ck = 1, minimum
@@ -308,15 +313,28 @@ cw_sb6 sb6 vss 1.2f $ wire load estimate, 3 connections
 cw_sb7 sb7 vss 1.2f $ wire load estimate, 3 connections
 .ends selector_mux8
 
+* The AND's NAND3, gb = !(y1 adv y0): selector_nand3 with n 3.0 / p 1.0 um, and y0's
+* device (bottom of the stack) a low-threshold fet: y0, the tree's rising output,
+* is the last input in most advances, and the lvt device conducts early on its ramp.
+.subckt selector_gnand3 vdd vss a b c y
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up; gb's rise only ends g
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+XMNA y a m1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ series pull-down (y1): gb's fall opens MUX0's slaves
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ series pull-down (advance)
+XMNC m2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ series pull-down (y0), lvt (kit bin 3.0 um): on early in y0's slow rise
+.ends selector_gnand3
+
 * ---------------------------------------------------------------- selector
 .subckt selector vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 k0 k1 k2 tc rstb clk_sw
 * reset: r = !rstb, rb = rstb buffered (drives 9 flops)
 Xr1 vdd vss rstb r selector_inv wn=0.84 wp=1.68
 Xr2 vdd vss r rb selector_inv wn=0.84 wp=1.68
 
-* MUX0: Gray tree on register a (a2 a1 a0), output y0 -> clk_sw. TGs 1.5x at
-* the two lower levels and 2x at the output level (it carries the largest load):
-* ph -> y0 about 150 ps at ss, which must lead MUX1's y1 into the AND.
+* MUX0: Gray tree on register a (a2 a1 a0), output y0 -> clk_sw. TG p halves 1.5x
+* at the two lower levels and 2x at the output level (it carries the largest
+* load), n halves lvt. y0's rise is the slow edge (three TGs, p halves finishing
+* it); its fall, through the n halves, is fast.
 Xt0 vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a0 a0b a1 a1b a2 a2b y0 selector_tree w1=1.5 w2=1.5 w3=2
 * y0 -> i1 -> clk_sw (the counter's clock input is ~2 fF; the deck adds wire)
 Xo1 vdd vss y0 i1 selector_inv wn=0.84 wp=1.68
@@ -336,9 +354,10 @@ Xt1 vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m0 m0b m1 m1b m2 m2b y1 selector_mux
 * depend on advance (with y0 in the middle, clk_sw's rise was 14 ps later while
 * advance = 1; at the bottom 4 ps). gb clocks only MUX0's 3 flops (~25 fF) and
 * one inverter: g, MUX0's ck.
-* NAND3: n stack 3.0 um (y1 -> gb is the first part of the advance path), p
-* 1.0 um (gb's rise only ends g; smaller drains on gb)
-Xg1 vdd vss y1 adv y0 gb selector_nand3 wn=3.0 wp=1.0
+* NAND3 (selector_gnand3): n stack 3.0 um (y1 -> gb is the first part of the
+* advance path), y0's device lvt, p 1.0 um (gb's rise only ends g; smaller drains
+* on gb)
+Xg1 vdd vss y1 adv y0 gb selector_gnand3
 Xg2 vdd vss gb g selector_inv wn=0.84 wp=1.68
 
 * MUX0 register: rising edge of g, loads MUX1's state (a = m); dual-slave flops,
@@ -383,8 +402,10 @@ Xm2 vdd vss n2 ckq ckqb rb m2 m2b selector_dffr
 
 * k-sequencer: 3-bit down counter c, clocked on clk_sw's falling edge, loads k
 * where tc = 1, otherwise counts down and stops at 0. advance = (c != 0).
-* tc comes from the counter ~240 ps (ss) after clk_sw's rise and must be in the
-* flops by clk_sw's fall (~590 ps high at ss, 800 MHz): tc enters the load
+* tc comes from the counter ~240-330 ps (ss) after clk_sw's rise and must be in
+* the flops by clk_sw's fall; clk_sw is high for less than half the ring period
+* (the tree's slow rise, fast fall): ~435 ps at ss, 1.71 V, -40 C and ~480 ps at
+* ss with the kit's mismatch sample 3 (800 MHz). So tc enters the load
 * AOI22 directly and the AOI22 drives the flop (no inverter between), so each
 * flop holds !c_i (q) and c_i is its qb; the clock is taken after the output
 * inverter (ckq = !clk_sw), which gives tc two more gate delays.
@@ -413,9 +434,9 @@ Xy2 vdd vss c2 w10 y2n selector_xnor2
 Xe2 vdd vss y2n z e2 selector_nor2
 * load multiplexers !d_i = !(tc k_i + !tc e_i)
 Xtb1 vdd vss tc tcb selector_inv wn=0.64 wp=1.26
-Xl0 vdd vss tc k0 tcb e0 d0b selector_aoi22 wn=0.64 wp=2.0 $ p stack 2x: d0b's rise after tc falls (clk_sw's fall follows ~360 ps later at ss, -40 C)
-Xl1 vdd vss tc k1 tcb e1 d1b selector_aoi22 wn=0.64 wp=2.0 $ as Xl0
-Xl2 vdd vss tc k2 tcb e2 d2b selector_aoi22 wn=0.64 wp=2.0 $ as Xl0
+Xl0 vdd vss tc k0 tcb e0 d0b selector_aoi22 wn=1.26 wp=2.0 $ n stack 2x: d0b's fall after tc rises (tc setup to clk_sw's fall); p stack 2x: d0b's rise after tc falls
+Xl1 vdd vss tc k1 tcb e1 d1b selector_aoi22 wn=1.26 wp=2.0 $ as Xl0
+Xl2 vdd vss tc k2 tcb e2 d2b selector_aoi22 wn=1.26 wp=2.0 $ as Xl0
 * estimated wire loads (0.4 fF a connection)
 cw_a0 a0 vss 1.2f $ wire load estimate, 3 connections
 cw_a0b a0b vss 0.8f $ wire load estimate, 2 connections
