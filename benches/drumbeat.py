@@ -39,7 +39,8 @@ the corner, on transistors (design review R7: only what the model's figures need
           review R23); the first session runs the logic's band search for 800 MHz first
   parts   benches/loop_parts.py: the pump's up and down currents against vctrl at every
           code (DC sweeps), the PFD's minimum pulse, the filter's R, C1 and the capacitance
-          on vctrl (.ac)
+          on vctrl (.ac), the pump's enable transient and its charge loss with vctrl free
+          on its node (C_sw)
   noise   benches/ring_noise.py: the ring's impulse sensitivity and device noise, its bias
           lines, the phase buffers and outbuf, divider and PFD, the pump (at 800 MHz)
   delays  benches/phase_delays.py: the divider's per-phase delay errors, nominal and
@@ -1452,7 +1453,8 @@ def model_replay(parts, r, name, ratio, code, tv, tf, scale, log):
                       "pump": parts["pump"], "pfd": dict(parts["pfd"], code=parts["code"]),
                       "filter": parts["filter"]})
     f_of_v = dm.Table(tv, np.asarray(tf) * scale, 2000)
-    tr = dm.replay(plant, ratio, code, f_of_v, t1, e0, v2, v1, pe[-1, 0] + 5e-9)
+    tr = dm.replay(plant, ratio, code, f_of_v, t1, e0, v2, v1, pe[-1, 0] + 5e-9,
+                   t_en=r["t_close"])
     m = min(len(tr), len(pe))
     if m < min(len(pe), 5) or np.max(np.abs(tr[:m, 0] - pe[:m, 0])) > 1e-10:
         log(f"model against run {name}: the traces do not line up")

@@ -9,7 +9,7 @@ pump's up, down and leakage currents against vctrl, the PFD's minimum pulse and 
 at zero phase offset, and the filter's R, C1 and the rest of the capacitance on vctrl. Every
 figure comes from a simulation at the corner; one that can't be measured raises
 RuntimeError. The work is done in corner.sub("parts"), in two ngspice processes (one
-thread each) that run side by side:
+thread each) that run side by side, and a third after the second (step 4):
 
  parts_dc (batch, `ngspice -b`): bias and cp as transistors, wired as pll_core wires them
     (the bias feeds ib_cp; ib_rep loaded by a copy of the replica's input diode), en and
@@ -63,6 +63,26 @@ thread each) that run side by side:
        the charge into vctrl, the integral of the probe's current over [ref - 5 ns,
        ref + 15 ns] (trapezoid on the simulator's own points). trap, reltol 1e-5, 100 ps
        maximum step (see RELTOL).
+    3b. The pump's enable transient: vctrl held at vdd/2, one side held on by a lone edge
+       (ref at T_LONE for up, fb for dn: the tristate PFD keeps that output high), cp_en
+       rising at its source at T_EN0 (cp_en's source is a flat PWL in the other steps); the
+       probe's current on a 1 ns grid to T_EN_SPAN after T_EN0, as a share off the side's
+       DC current. The code switches turning on pull the pump's bias lines (ib, the up
+       sources' gate, and vbn), which recover over about 100 ns: the current overshoots by
+       about a third 20 ns after the edge, where the loop's first comparison falls.
+    4. vctrl free (step 4, a second session of the same deck with vvc taken out and vctrl
+       and C1's plate started at vdd/2 by .ic): one cycle with fb FREE_OFFSET behind ref (up
+       leads) and one with fb as far ahead (dn leads). The pump steers its current (pc on the
+       up side, nc on the dn side) to vbuf, which a buffer holds at out, while its side is
+       off: while a side conducts, its steered node rides on vctrl, and it leaves with its
+       charge when the pulse ends (and the buffer, which carries the other side's whole dump
+       current then, lets vbuf stand off vctrl, so the other side's node joins at the reset
+       away from vctrl). With vctrl held (steps 0 and 3) neither shows; on the free node a
+       pulse leaves about a fifth less charge than the DC currents give. Per cycle: the
+       charge into vctrl (the probe) against the DC currents' charge over the same widths at
+       the same vctrl(t) (the integral of I_up(v(t)) over up's width less that of I_dn(v(t))
+       over dn's, plus the zero-offset extra charge of step 3), divided by how far vctrl
+       moved from the leading side's rising edge to the reset's end: C_sw of that side.
     The left-over pin offset of a zero-offset cycle (a few fs after the skew correction)
     is taken out: of the widths with a slope of one (the later input's pulse is the
     shorter; gain_check measures the slope), of the charge with the DC-measured current of
@@ -85,7 +105,12 @@ Returned (units SI; "into vctrl" is the loop's sign: up sources current into vct
                        at vctrl = 0.45 V, vdd/2 and vdd - 0.45 V, the given code,
            "widths_by_v_s": {v: [up, dn]} the widths at zero offset at those three points
                        (the pump's switch gates load the PFD by an amount that moves with
-                       vctrl)},
+                       vctrl),
+           "enable": {"t_s": [s] from cp_en's source edge, "up": [share], "dn": [share]}
+                       the enable transient of step 3b (I / I_dc - 1),
+           "c_switched_f": {"up": F, "dn": F} C_sw of step 4, the side that leads the
+                       pulse (the model's node carries C2 + C_sw from its rising edge to the
+                       reset's end, and loses C_sw times vctrl's move then)},
    "filter": {"r_ohm", "c1_f", "c2_f": the filter alone at vdd/2,
               "c_vctrl_f": the whole node's C2 at vdd/2 (C2 of the filter and the
                            parasitics of the pump's output, the parked preset and the
@@ -133,6 +158,14 @@ T_REF0 = 6e-9              # first ref edge at its source
 T_PRE = 5e-9               # a cycle's charge over [ref - T_PRE, ref + TREF - T_PRE]
 T_SKEW = 2e-9              # the skew run ends this long after its edges
 OFFSET_GAIN = 100e-12      # gain check: fb at +- this at the pins
+T_LONE = 3e-9              # the enable runs: the lone edge that holds one side on
+T_EN0 = 6e-9               # cp_en's source edge in the enable runs (the time origin)
+T_EN_SPAN = 200e-9         # how long after it the pump's current is read (within 0.2 %
+                           # of its DC value from 160 ns on at tt, ss and ff) ...
+T_EN_STEP = 1e-9           # ... and on what grid
+EN_SHOW = (0, 5e-9, 10e-9, 15e-9, 20e-9, 40e-9, 80e-9, 160e-9, 200e-9)   # logged
+FREE_OFFSET = 1e-9         # the free-node runs: fb this far behind and ahead of ref (the
+                           # loop's large pulses: run settle starts at 1 ns)
 TMAX = 100e-12             # transient max step and reltol (trap): at tt, vdd/2, one cycle
 RELTOL = 1e-5              # at reltol 1e-5 and 100 ps agrees with 5-25 ps steps within 0.01 fC
                            # and 0.05 ps; at 1e-4 (the pump bench's) the charge moved by up to
@@ -331,7 +364,8 @@ vdrv vdrv 0 {{vdd}}
 """ + driven("ref", "pwl(0 0 1 0)", "parts_clk") + driven("fb", "pwl(0 0 1 0)", "parts_clk") + \
         "* code bits, en, cp_en (high), preset_en (low) and rstb through kit buffers\n" + \
         "".join(driven(n, f"dc {x:.4f}") for n, x in code_lv.items()) + \
-        driven("en", "dc {vdd}") + driven("cp_en", "dc {vdd}") + driven("preset_en", "dc 0") + \
+        driven("en", "dc {vdd}") + driven("cp_en", "pwl(0 {vdd} 1 {vdd})") + \
+        driven("preset_en", "dc 0") + \
         driven("rstb", rst) + \
         "xpll " + " ".join(PLL_PORTS[p] for p in ports) + " pll_core\n" + \
         """cinl inlock 0 2f   $ the logic's input on inlock
@@ -445,6 +479,68 @@ def cycles(d, vdd, n, tag):
     return out
 
 
+def free_node(sub, stdcells, core, ports, vdd, code, pump, pfd, skew, note):
+    """Step 4: the parts_pll deck with vctrl free on its own node (the filter, the parked
+    preset, the replica's input and the pump's output; vctrl and C1's plate start at vdd/2),
+    one reference cycle with fb FREE_OFFSET behind ref (up leads) and one with fb as far
+    ahead (dn leads). Per cycle, the charge into vctrl (the probe) against the charge the
+    DC currents give over the same widths at the same vctrl(t), the integral of I_up(v(t))
+    over up's width less that of I_dn(v(t)) over dn's, plus the zero-offset extra charge:
+    the difference, divided by how far vctrl moved from the leading side's rising edge to
+    the reset's end, is the capacitance that leaves the node with the pump's steered node
+    at the pulse's end (see the module docstring). Returns {"up": F, "dn": F}."""
+    deck = sub.workdir / "parts_free.sp"
+    text = pll_deck(sub, stdcells, core, ports, vdd, code)
+    held = "vvc vctrl 0 dc {vdd/2} ac 1"
+    if held not in text:
+        raise RuntimeError("parts_free: the deck's holding source is not where expected")
+    text = text.replace(held, f".ic v(vctrl)={vdd / 2:.5f} v(xpll.xlpf.z)={vdd / 2:.5f}"
+                        "   $ vctrl free")
+    deck.write_text(text.replace("\n.save ", "\n.save v(vctrl) ", 1))
+    sp = Spice(deck, sub.workdir, lambda m: None)
+    try:
+        offs = [FREE_OFFSET, -FREE_OFFSET]
+        tr = [T_REF0 + k * TREF for k in range(len(offs))]
+        sp.cmd(f"alter @vref_s[pwl] = {pwl(tr, vdd)}\n"
+               f"alter @vfb_s[pwl] = {pwl([x + o - skew for x, o in zip(tr, offs)], vdd)}")
+        d = sp.tran(TMAX, tr[-1] + TREF - T_PRE, "parts_free.raw", NODES + ["v(vctrl)"])
+    finally:
+        sp.close()
+    t, vc, th = d["time"], d["v(vctrl)"], vdd / 2
+    pv = np.array(pump["v"])
+    i_up, i_dn = np.array(pump["iup"][code]), np.array(pump["idn"][code])
+    qz = sorted(pfd["q_zero_c"].items())
+    q_extra = [q - (np.interp(v, pv, i_up) - np.interp(v, pv, i_dn)) * pfd["min_pulse_s"]
+               for v, q in qz]
+    out = {}
+    for k, side in enumerate(("up", "dn")):
+        a, b = T_REF0 + k * TREF - T_PRE, T_REF0 + (k + 1) * TREF - T_PRE
+        what = f"parts_free cycle {k}"
+        on = {}
+        for s2 in ("up", "dn"):
+            x = d[f"v(xpll.{s2})"]
+            ra = one_edge(t, x, th, a, b, True, f"{what} {s2}")
+            on[s2] = (ra, one_edge(t, x, th, ra, b, False, f"{what} {s2}"))
+        q = integral(t, d["i(v.xpll.vcpo)"], a, b)
+        q_dc = 0.0
+        for s2, i_s, sign in (("up", i_up, 1), ("dn", i_dn, -1)):
+            ra, fa = on[s2]
+            q_dc += sign * integral(t, np.interp(vc, pv, i_s), ra, fa)
+        t0, t1 = on[side][0], max(on["up"][1], on["dn"][1])
+        v0, v1 = float(np.interp(t0, t, vc)), float(np.interp(t1, t, vc))
+        q_dc += float(np.interp(v1, [v for v, _ in qz], q_extra))
+        if abs(v1 - v0) < 1e-3:
+            raise RuntimeError(f"{what}: vctrl moved only {(v1 - v0) * 1e3:.2f} mV")
+        out[side] = (q_dc - q) / (v1 - v0)
+        note(f"vctrl free from {vdd / 2:.3f} V, {side} leading (fb "
+             f"{offs[k] * 1e12:+.0f} ps): up {(on['up'][1] - on['up'][0]) * 1e12:.1f} ps, dn "
+             f"{(on['dn'][1] - on['dn'][0]) * 1e12:.1f} ps; charge {q * 1e15:+.3f} fC against "
+             f"{q_dc * 1e15:+.3f} fC from the DC currents ({q / q_dc * 100:.1f} %); vctrl moved "
+             f"{(v1 - v0) * 1e3:+.2f} mV over the pulse: the steered node takes "
+             f"{out[side] * 1e15:.1f} fF along")
+    return out
+
+
 # ---------------------------------------------------------------- the whole
 def characterise(corner, code=6, log=print):
     """Pump currents, PFD pulse and charge, and filter at `corner` (a Corner), with the
@@ -545,6 +641,22 @@ def characterise(corner, code=6, log=print):
             tag = f"parts_pfd_{round(vc * 1000)}mv"
             d = sp.tran(TMAX, tr[-1] + TREF - T_PRE, tag + ".raw", NODES)
             runs[vc] = cycles(d, vdd, len(offs), tag)
+
+        # 3b. the pump's enable transient: vctrl held at vdd/2, one side held on by a lone
+        # edge (ref for up, fb for dn) before cp_en rises at its source at T_EN0
+        enable = {}
+        flat = f"[ 0 {vdd:.4f} 1 {vdd:.4f} ]"
+        for side, lone, none in (("up", "ref", "fb"), ("dn", "fb", "ref")):
+            sp.cmd(f"alter @v{lone}_s[pwl] = [ 0 0 {T_LONE:.4e} 0 {T_LONE + EDGE:.4e} "
+                   f"{vdd:.4f} 1 {vdd:.4f} ]\nalter @v{none}_s[pwl] = [ 0 0 1 0 ]\n"
+                   f"alter @vcp_en_s[pwl] = [ 0 0 {T_EN0:.4e} 0 {T_EN0 + EDGE:.4e} {vdd:.4f} "
+                   f"1 {vdd:.4f} ]\nalter vvc dc = {vdd / 2:.5f}")
+            d = sp.tran(TMAX, T_EN0 + T_EN_SPAN, f"parts_enable_{side}.raw", NODES)
+            i_dc = float(np.interp(vdd / 2, v, pump["i" + side][code]))
+            i_t = d["i(v.xpll.vcpo)"] * (1 if side == "up" else -1)
+            grid_t = np.arange(0.0, T_EN_SPAN + 1e-15, T_EN_STEP)
+            enable[side] = (np.interp(T_EN0 + grid_t, d["time"], i_t) / i_dc - 1).tolist()
+        sp.cmd(f"alter @vcp_en_s[pwl] = {flat}")
         t_sim = time.time() - t_load
     finally:
         sp.close()
@@ -574,11 +686,23 @@ def characterise(corner, code=6, log=print):
          f"{i_up_q * 1e6:.2f} uA (lagging) and {i_dn_q * 1e6:.2f} uA (leading) against the "
          f"DC currents {np.interp(vdd / 2, v, pump['iup'][code]) * 1e6:.2f} and "
          f"{np.interp(vdd / 2, v, pump['idn'][code]) * 1e6:.2f} uA")
+    en_t = np.arange(0.0, T_EN_SPAN + 1e-15, T_EN_STEP)
+    for side in ("up", "dn"):
+        x = enable[side]
+        note(f"enable transient, {side} on, vctrl held at {vdd / 2:.3f} V: the current "
+             + ", ".join(f"{x[int(round(u / T_EN_STEP))] * 100:+.1f} %" for u in EN_SHOW)
+             + " off the DC current at " + ", ".join(f"{u * 1e9:g}" for u in EN_SHOW)
+             + " ns after cp_en's source edge")
     up0, dn0 = widths[vdd / 2]
     pfd = {"min_pulse_s": (up0 + dn0) / 2, "up_width_s": up0, "dn_width_s": dn0,
            "gain_check": gain, "q_zero_c": q_zero,
-           "widths_by_v_s": {float(vc): list(widths[vc]) for vc in v_pts}}
+           "widths_by_v_s": {float(vc): list(widths[vc]) for vc in v_pts},
+           "enable": {"t_s": en_t.tolist(), "up": enable["up"], "dn": enable["dn"]}}
     note(f"ngspice: the session's runs took {t_sim:.1f} s after its load")
+
+    # 4. the pump's charge with vctrl free on its own node
+    pfd["c_switched_f"] = free_node(sub, stdcells, core, ports, vdd, code, pump, pfd, skew,
+                                    note)
 
     ru1 = resource.getrusage(resource.RUSAGE_SELF)
     rc1 = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -183,7 +183,7 @@ HOT_TEMP = 125
 # 0.45 V + (1.89 V - 0.9 V) / 5 = 0.65 V on a straight tuning line, and at 0.66 V on the
 # ring's curve, where the keep rule still holds band 7 for 800 MHz
 HOT_VCTRL = 0.66
-HOT_CODE = 6            # the pump table's code that the model bench's plant is measured at
+HOT_CODE = 6            # below the pump table's 9: a leak into vctrl moves the offset more
 HOT_EDGE = 100e-12      # ref and fdiv: kit buf_2 cells driven by 100 ps input edges
 HOT_SEEDS = tuple(range(1, 31))   # mismatch samples, fixed seeds, drawn in one session
 

@@ -4,7 +4,9 @@
 The loop as the model sees it (architecture, sections Loop and budgets and Model):
 
     ref --> PFD (tristate; both outputs high for t_rst after the later edge)
-        --> pump: I = I_up(v) if up, - I_dn(v) if dn, + leakage, at the band's pump code
+        --> pump: I = I_up(v) if up, - I_dn(v) if dn, + leakage, at the band's pump code;
+            while a side conducts its steered node rides on vctrl (C_sw more on the node)
+            and leaves with its charge when the pulse ends: C_sw (v_end - v_start) lost
         --> filter: R + 1/(s C1) in parallel with C2 (C2: every other capacitance on vctrl)
         --> ring: f = f(band, vctrl); its phase theta = integral of f dt, in cycles
         --> divider: fdiv rises each time theta has gone on by N + k/8, plus the delay error
@@ -17,8 +19,9 @@ Every figure it gives is the model's.
 
   Plant          the measured blocks, and what the logic holds: the band search, the pump
                  table, the rule that keeps a band on a ratio write
-  open_loop()    G(s) = Icp Kvco Z(s) / (N s) exp(-s T_ref / 2), Kvco in Hz/V (so that
-                 fc = Icp R Kvco / (2 pi N)): unity-gain frequency and phase margin
+  open_loop()    G(s) = Icp s_q Kvco Z(s) / (N s) exp(-s T_ref / 2), Kvco in Hz/V (so that
+                 fc = Icp s_q R Kvco / (2 pi N)), s_q = C2 / (C2 + C_sw) the share of a short
+                 pulse's charge that stays on vctrl: unity-gain frequency and phase margin
   Loop           the event-driven loop: the filter solved exactly between edges, the ring's
                  phase integrated over the exact vctrl(t), PFD, pump and divider as above
   lock_time(), relock_time(), frac_spur()      runs of Loop
@@ -58,11 +61,14 @@ REF_L_1K_DBC, REF_FLOOR_DBC = -130.0, -150.0
 RELEASE_DELAY_MAX = 1e-9
 T_LOCK_MAX = 6e-6               # a lock or relock run ends here at the latest
 # The pump table (a design constant: the logic's 32 reset values, one a band, which the
-# datasheet gives): code = Icp / 12.5 uA - 1 for fc = Icp R Kvco / (2 pi N) = 2 MHz at each band's
-# centre. From the ring bench at tt (2026-12-21): Kvco / f is 0.25 /V at band 6 (800 MHz) and
-# 0.27 /V at band 23 (400 MHz), and N follows f, so Kvco / N is nearly the same in every band and
-# one code serves them all: Icp = 2 pi 2 MHz / (11 kOhm x 0.25 /V x 50 MHz) = 91 uA, code 6.
-PUMP_TABLE = [6] * 32
+# datasheet gives): code = Icp / 12.5 uA - 1 for fc = Icp s_q R Kvco / (2 pi N) = 2 MHz at each
+# band's centre. From the ring bench at tt (2026-12-21): Kvco / f is 0.25 /V at band 6 (800 MHz)
+# and 0.27 /V at band 23 (400 MHz), and N follows f, so Kvco / N is nearly the same in every band
+# and one code serves them all. s_q, the share of a pulse's charge that stays on vctrl, is
+# C2 / (C2 + C_sw) = 0.62 / (0.62 + 0.20) pF = 0.76 at tt (0.76 at ss, 0.75 at ff; loop_parts'
+# free-node session, 2026-12-23): Icp = 2 pi 2 MHz / (11 kOhm x 0.25 /V x 50 MHz x 0.76) =
+# 120 uA, code 9.
+PUMP_TABLE = [9] * 32
 
 
 # ------------------------------------------------------------------------------- the plant
@@ -129,6 +135,21 @@ class Plant:
             self.q_extra = lambda v: 0.0
         f = d["filter"]
         self.R, self.C1, self.C2 = float(f["r_ohm"]), float(f["c1_f"]), float(f["c_vctrl_f"])
+        # the pump's steered node (pc on the up side, nc on the dn side) joins vctrl while its
+        # side conducts and leaves with its charge at the pulse's end: C_sw more on the node
+        # during a pulse, C_sw (v_end - v_start) lost to it (measured with vctrl free on its
+        # node, the side that leads the pulse; 0 in a plant that does not give it)
+        sw = d["pfd"].get("c_switched_f") or {}
+        self.c_sw = {"up": float(sw.get("up", 0.0)), "dn": float(sw.get("dn", 0.0))}
+        # the share of a short pulse's charge that stays on vctrl (the open loop's gain)
+        self.q_share = self.C2 / (self.C2 + (self.c_sw["up"] + self.c_sw["dn"]) / 2)
+        # the pump's enable transient: each side's current as a share off its DC value against
+        # the time since cp_en's edge (the code switches turning on pull the bias lines ib and
+        # vbn, which recover over about 100 ns), measured with vctrl held; none when not given
+        en = d["pfd"].get("enable")
+        self.enable = None if not en else (
+            float(en["t_s"][-1]), Table(en["t_s"], en["up"], len(en["t_s"])),
+            Table(en["t_s"], en["dn"], len(en["t_s"])))
         dl = d.get("delays") or {}
         self.delays = np.array(dl.get("nominal_s", [0.0] * 8), float)
         self.delay_samples = {str(k): np.array(v, float)
@@ -227,9 +248,10 @@ def filter_z(plant, s):
 
 
 def open_loop_gain(plant, op, n, f):
-    """G(j 2 pi f) = Icp Kvco Z / (N s) exp(-s T_ref / 2)."""
+    """G(j 2 pi f) = Icp s_q Kvco Z / (N s) exp(-s T_ref / 2)."""
     s = 2j * np.pi * np.asarray(f, float)
-    return op["icp"] * op["kvco"] * filter_z(plant, s) / (n * s) * np.exp(-s * T_REF / 2)
+    return (op["icp"] * plant.q_share * op["kvco"] * filter_z(plant, s) / (n * s)
+            * np.exp(-s * T_REF / 2))
 
 
 def open_loop(plant, ratio):
@@ -262,7 +284,9 @@ class Loop:
         by its quadratic about u (v2 moves by tens of mV after a pulse), an fdiv edge found by
         Newton on the same expression.
     Pump on: steps of PUMP_STEP, its current taken at each step's start (so its dependence on
-        vctrl is followed), the phase by Simpson's rule on f(v2(t)), an edge by bisection.
+        vctrl is followed), the phase by Simpson's rule on f(v2(t)), an edge by bisection;
+        the node's C2 is C2 + C_sw of the side that led the pulse (its steered node rides on
+        vctrl) until the reset pulse ends, when that node leaves with its charge.
     An edge that reaches the PFD during its reset pulse is lost."""
     PUMP_STEP = 50e-12
 
@@ -272,7 +296,9 @@ class Loop:
         self.f_of_v = f_of_v or plant.f_table(band)
         self.iup, self.idn, self.ileak = plant.i_up(code), plant.i_dn(code), plant.ileak
         C1, C2, R = plant.C1, plant.C2, plant.R
-        self.C1, self.C2 = C1, C2
+        self.C1, self.C2, self.R = C1, C2, R
+        self.c_on = 0.0                 # C_sw of the side that led the present pulse
+        self.t_en = None                # cp_en's edge (the pump's enable transient from it)
         self.c = C1 / (C1 + C2)
         self.tau = R * C1 * C2 / (C1 + C2)
         self.d_gain = R * C1 / (C1 + C2)
@@ -293,18 +319,23 @@ class Loop:
         self.ratio, self.cycle = ratio, n_eff(ratio)
 
     def filter_step(self, v2, v1, i, h):
-        q = self.C1 * v1 + self.C2 * v2 + i * h
-        d_inf = i * self.d_gain
-        d = d_inf + (v2 - v1 - d_inf) * math.exp(-h / self.tau)
-        v1n = (q - self.C2 * d) / (self.C1 + self.C2)
+        C1, C2 = self.C1, self.C2 + self.c_on
+        q = C1 * v1 + C2 * v2 + i * h
+        d_inf = i * self.R * C1 / (C1 + C2)
+        d = d_inf + (v2 - v1 - d_inf) * math.exp(-h * (C1 + C2) / (self.R * C1 * C2))
+        v1n = (q - C2 * d) / (C1 + C2)
         return v1n + d, v1n
 
     def current(self, v):
         i = self.ileak(v)
+        gu = gd = 1.0
+        en = self.p.enable
+        if en is not None and self.t_en is not None and 0 <= self.t - self.t_en <= en[0]:
+            gu, gd = 1 + en[1](self.t - self.t_en), 1 + en[2](self.t - self.t_en)
         if self.up:
-            i += self.iup(v)
+            i += self.iup(v) * gu
         if self.dn:
-            i -= self.idn(v)
+            i -= self.idn(v) * gd
         return i
 
     # ---- pump on: Simpson steps
@@ -346,6 +377,7 @@ class Loop:
         """The end of the reset pulse: up and dn fall, and the switches' extra charge lands."""
         self.up = self.dn = False
         self.t_reset = None
+        self.c_on = 0.0                 # the steered node leaves with its charge
         self.v2 += self.p.q_extra(self.v2) / self.C2
 
     def advance(self, t_end, target=None):
@@ -397,6 +429,8 @@ class Loop:
         """A rising edge at the PFD now: ref sets up, fdiv sets dn; both set starts the reset."""
         if self.t_reset is not None:
             return
+        if not (self.up or self.dn):    # the side that leads the pulse
+            self.c_on = self.p.c_sw["up" if which == "ref" else "dn"]
         if which == "ref" and not self.up:
             self.up, self.t_up = True, self.t
         elif which == "fdiv" and not self.dn:
@@ -488,12 +522,14 @@ def locked_loop(plant, ratio, t_settle=1.0e-6, delays=None, op=None):
     return loop, float(e.mean())
 
 
-def replay(plant, ratio, code, f_of_v, t_ref1, e0, v2, v1, t_stop):
+def replay(plant, ratio, code, f_of_v, t_ref1, e0, v2, v1, t_stop, t_en=None):
     """The model from a transistor run's first comparison (the loop bench's model_error_pct):
     ref rises at t_ref1 with vctrl at v2 and C1's plate at v1, and fdiv at t_ref1 + e0, as
     measured; from that fdiv edge on the divider counts N + k/8 cycles of the ring f_of_v; the
-    pump at `code`. Returns the phase-error trace from t_ref1 on."""
+    pump at `code`, enabled at t_en (cp_en's edge at its source: the enable transient), if
+    given. Returns the phase-error trace from t_ref1 on."""
     loop = Loop(plant, ratio, None, code, v2, v1, f_of_v=f_of_v)
+    loop.t_en = t_en
     loop.t = min(t_ref1, t_ref1 + e0)
     for t, which in sorted([(t_ref1, "ref"), (t_ref1 + e0, "fdiv")]):
         loop.advance(t)

@@ -19,22 +19,34 @@ model gives is the model's: the bench's log says so, and the README's results ta
 | ring | every band's frequency at vctrl = vdd/2; the tuning shape f(v)/f(vdd/2) of bands 0, 16 and 31 at 0.25, 0.45, vdd/2 - 0.225, vdd/2, vdd/2 + 0.225, vdd - 0.45 and vdd - 0.25 V (the window's ends and 0.2 V beyond them, design review R23); other bands take the shape straight between those | the search deck of the loop bench (bias, replica, ring, four phase buffers), two sessions side by side |
 | pump | up and down currents against vctrl at every code 0..15, and the leakage with both off, 0.25 V .. vdd - 0.25 V | DC sweeps of bias and cp (benches/loop_parts.py) |
 | pfd | the minimum pulse (both outputs high after the later edge), and the net charge per cycle at zero offset at three vctrl points | a transient of pll_core less its ring side, ref and fb through kit clock buffers |
+| pump's enable transient | each side's current against the time since cp_en's edge, as a share off its DC value, to 200 ns | the same deck, vctrl held at vdd/2, one side held on by a lone ref or fb edge, cp_en raised |
+| pump's steered node | C_sw of each side: the charge a pulse loses, against the DC currents over the same widths at the same vctrl(t), per volt that vctrl moves from the leading side's rising edge to the reset's end | the same deck with vctrl free on its own node (filter, parked preset, replica's input) from vdd/2, fb 1 ns behind ref (up) and 1 ns ahead (dn) |
 | filter | R, C1, and the capacitance on vctrl besides C1 (C2, the parked preset, the pump's output, the replica's input) | `.ac` of the vctrl node as pll_core loads it, fitted |
 | delays | the divider's per-phase delay errors e_p (clk_sw's rising edge while MUX0 passes phase p, from the ring's ideal phase), nominal and five mismatch samples | pll_core open loop at 800 MHz, one run for the nominal and one for the samples (benches/phase_delays.py; the second review's case 2) |
 | noise | the ring's free-running phase noise by device group (impulse sensitivity from charge kicks, `.noise` at the cycle's bias points) and its bias lines' FM; the phase buffers' and outbuf's floor; divider and PFD edge noise; the pump's current noise | benches/ring_noise.py, at the 800 MHz band |
 
 ## The loop, as the model sees it
 
-- **Open loop** (phase margin, bandwidth): G(s) = Icp Kvco Z(s) / (N s) exp(-s T_ref / 2), Kvco in
-  Hz/V (so fc = Icp R Kvco / (2 pi N)), Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))),
-  the reference's sampling delay T_ref/2. Each ratio in the band the logic's search picks (binary
+- **Open loop** (phase margin, bandwidth): G(s) = Icp s_q Kvco Z(s) / (N s) exp(-s T_ref / 2), Kvco in
+  Hz/V (so fc = Icp s_q R Kvco / (2 pi N)), Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))),
+  the reference's sampling delay T_ref/2; s_q = C2 / (C2 + C_sw), C_sw the mean of the two sides':
+  the share of a short pulse's charge that stays on vctrl (see the pump's steered node below). Each ratio in the band the logic's search picks (binary
   over the five band bits at vdd/2, then the nearer of two centres), at the pump table's code,
   at the vctrl where the band runs at the target: Kvco is the band's slope there, Icp the mean
   of the measured up and down currents there.
 - **Event-driven loop** (lock, relock, the fractional spur, the comparison with the transistors):
   a tristate PFD whose outputs stay high for the measured minimum pulse after the later edge;
   the pump's measured currents at the present vctrl, and the measured extra charge at zero offset
-  delivered at each reset; the filter solved exactly between edges; the ring's phase integrated
+  delivered at each reset; the pump's steered node (pc on the up side, nc on the dn side: current
+  steering, each held at vbuf = vctrl by a buffer while its side dumps) rides on vctrl while its
+  side conducts, so the node's capacitance is C2 + C_sw of the side that led the pulse from its
+  rising edge to the reset's end, and the steered node leaves with its charge then: a pulse over
+  which vctrl moves by dv leaves C_sw dv less on the node than the DC currents give (about a fifth
+  of the charge at every corner, from 0.2 ns to 1.5 ns pulses at tt); after cp_en rises (the loop's closing),
+  each side's current carries the pump's measured enable transient, I(v) (1 + g(t - t_en)) (the
+  code switches turning on pull the pump's bias lines, which recover over about 100 ns: -100 % at
+  the edge, about +30 % at 20 ns, within 0.2 % from 160 ns), in the comparison with the
+  transistors (the runs' closing instant is known; the model's own lock runs start without it); the filter solved exactly between edges; the ring's phase integrated
   over the exact vctrl(t) (one exact step between pulses, 50 ps steps while a pump side is on);
   the divider: fdiv rises each time the ring's phase has gone on by N + k/8 cycles, plus the
   delay error of the phase MUX0 passes (p moves on by k each reference cycle).
@@ -67,8 +79,9 @@ model gives is the model's: the bench's log says so, and the README's results ta
 ## Design constants the model holds for the logic
 
 - The pump table, `PUMP_TABLE`: one code a band (the logic's 32 reset values, which the datasheet
-  gives). Kvco / f is about 0.25-0.27 /V in every band at tt and N follows f, so code 6 in every
-  band makes fc about 2 MHz (model: 1.7-2.0 MHz at tt).
+  gives). Kvco / f is about 0.25-0.27 /V in every band at tt and N follows f, so one code serves
+  every band; with the share of a pulse's charge that stays on vctrl (s_q = C2 / (C2 + C_sw), about
+  0.76 at each corner) code 9 makes fc about 2 MHz.
 - The band search and the keep rule, as the architecture's Logic section gives them.
 
 ## The comparison with the transistors (row model_agreement)
