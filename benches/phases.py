@@ -41,9 +41,18 @@ Steps:
     its 400 MHz ones. Edges of ph0..ph7 inside pll_core (the selector's inputs) and of the
     ring's differential outputs, at vdd/2 and 0 V, linearly interpolated; max step 10 ps
     (at 800 MHz 5 ps moved no spacing by more than 0.16 ps, 20 ps by up to 0.8 ps).
-    Each run lasts reset plus N + 8 ring periods: the figure takes one used edge of
-    each phase (main's docstring), and the ring's own spacings are averaged over the
-    15 periods after reset (their standard error, ring_sem_*_ps, stays under 0.03 ps).
+    The figures take one burst of MUX0's seven moves (main's docstring), and each run
+    ends TAIL_PERIODS ring periods after that burst's last move (a stop in the deck), when
+    its last phase's first used edges have come: after reset plus about N + 8 ring periods
+    where the divider's first count after reset takes N periods. Under mismatch rstb can
+    rise close to a clk_sw edge and that first count ends later or sooner (tt: seeds 13
+    and 20 three periods late at 800 MHz; seed 8 with some phase buffers six periods
+    early). A late count: the run has room for LATE_PERIODS more. An early one (its burst
+    within EARLY_PERIODS of rstb's rise, too soon for the phase buffers' settling): the
+    next burst, N + 7/8 periods later, is taken. A sample
+    that starts on time costs no more than before. The ring's own spacings are averaged
+    over the periods after reset (15 or more; their standard error, ring_sem_*_ps, stays
+    under 0.03 ps).
     Why k = 7 and which edges count: see main's docstring.
 Figures (lines `name = number`); F is 800 or 400, the ring's frequency of the run:
   spacing_error_ps       the worse of spacing_error_800_ps and spacing_error_400_ps (row
@@ -61,11 +70,13 @@ Figures (lines `name = number`); F is 800 or 400, the ring's frequency of the ru
                          largest standard error of one of them (numerical noise: well under 1 ps)
   spacing_static_error_F_ps  all eight phases at once, averaged over the periods from rstb's
                          rise until MUX0 first moves (MUX0 resting on ph0, MUX1 on ph1: k = 0's
-                         state): the selector's static loads included (record)
-  static_periods_F       the periods averaged for it
+                         state): the selector's static loads included (record; left out where
+                         the divider's first count ends so early that no whole period is left)
+  static_periods_F       the periods averaged for it (4 to 9 at tt; 0 where left out)
   f_ring_F_mhz           1/T in the main run; band_code_F, vctrl_F_v: step 1's choice
   advances_F             the moves of MUX0 seen in the run (7 or more)
   sim_F_seconds          the main run's wall time
+  sim_F_ns               the main run's simulated length (it stops after the burst)
   cpu_seconds            user and system CPU of every ngspice run of the bench
 Every figure is from transistors (no bench model). A figure that could not be measured
 (no oscillation, a missing edge, MUX0 not stepping through all eight phases, a ring off its
@@ -122,6 +133,17 @@ T_RSTB = 7.8e-9         # rstb high from here (benches/phases_frame.sp); the pha
 SETTLE = 3e-9           # the ring's own crossings settle within two periods of the kick; its
                         # spacings are averaged from T_RSTB, when the buffers that load it
                         # have settled too
+LATE_PERIODS = N_DIV    # main run's room for a late divider start: a whole count of N more
+EARLY_PERIODS = 5       # the burst of MUX0's moves the figures take starts at least this many
+                        # periods after T_RSTB (its first used edges at least 12 ns after
+                        # the kick at 800 MHz, when the phase buffers have settled); where
+                        # the divider's first count after reset ends sooner (tt, seed 8 with
+                        # some phase buffers: 2.3 periods after T_RSTB at 800 MHz), the
+                        # next burst, N + 7/8 periods later
+BURST_PERIODS = 6.75    # a burst's first to seventh move: six clk_sw periods of T + T/8
+TAIL_PERIODS = 1.25     # main run's end after the burst's last move (that phase's first used
+                        # rising edge comes about T/8, its falling edge about 5T/8, plus the
+                        # buffer's delay, after the move)
 TMAX = 10e-12           # main run's max step: T/125; 25 ps moved spacings by up to 3 ps
 # pll_core's blocks that touch neither a phase nor the ring nor the divider: they act on
 # vctrl (forced here), ref, fdiv, up and dn only, and the supply is ideal. The main run
@@ -418,14 +440,17 @@ def main():
     divider passes comes from the phase MUX0 is on at that moment. So the figure takes,
     for each phase, the edge that the divider uses in a run where MUX0 steps through all
     eight: after reset the counter reaches tc, the sequencer loads k = 7, and MUX0 steps
-    ph0 -> ph1 -> ... -> ph7 in seven consecutive clk_sw periods. N = 8 (a legal ratio)
-    brings tc soonest; the phases' loads do not depend on N.
+    ph0 -> ph1 -> ... -> ph7 in seven consecutive clk_sw periods (a burst; the next
+    burst, N + 7/8 periods later, ph7 -> ph0 -> ... -> ph6, where the first comes within
+    EARLY_PERIODS of rstb's rise). N = 8 (a legal ratio) brings tc soonest; the phases'
+    loads do not depend on N.
     Each used edge's delay D(p) from the ring's own crossing of that phase (the ring's
     differential outputs) gives the spacing as the divider sees it:
         spacing(p -> p+1) = R(p -> p+1) + D(p+1) - D(p),
     R the ring's own spacing averaged over every period after T_RSTB; the eight add up to
-    T, the mean period of the same run. D(0) is ph0's last used edge before MUX0 leaves it,
-    D(1..7) each phase's first used edge after MUX0 reaches it."""
+    T, the mean period of the same run. D of the burst's first phase is its last used edge
+    before MUX0 leaves it, D of the seven others each one's first used edge after MUX0
+    reaches it."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", help="run by hand at this corner (else signoff's)")
     ap.add_argument("--seed", type=int, help="mismatch sample with this seed (by hand)")
@@ -458,7 +483,7 @@ def main():
         sys.exit(f"phases: --freqs takes names from {list(TARGETS)}")
     ok = True
     figs = {n: {} for n in names}
-    procs, tstops, ends = {}, {}, {}
+    procs, ends = {}, {}
     t_all = time.time()
     try:
         log(f"corner {setup.corner}, vdd {vdd}, mismatch seed {setup.seed or 'none'}")
@@ -484,26 +509,31 @@ def main():
             figs[n]["vctrl_v"] = round(vctrl, 4)
             frame = write_frame(setup, n, band, vctrl, a.whole)
             # reset, then about N - 1 periods to tc, seven advancing periods (each T + T/8),
-            # ph7's first used rising and falling edges, and about one period of margin
-            # (a whole number of max steps: with the end half a step past the last one,
-            # ngspice can stop there with "Timestep too small")
-            tstop = tstops[n] = math.ceil((T_RSTB + (N_DIV + 8) / f_deck) / a.tmax) * a.tmax
+            # ph7's first used rising and falling edges, about one period of margin and
+            # LATE_PERIODS of room for a late first count (a whole number of max steps:
+            # with the end half a step past the last one, ngspice can stop there with
+            # "Timestep too small"); the deck stops TAIL_PERIODS after the burst's last move
+            tstop = math.ceil((T_RSTB + (N_DIV + 8 + LATE_PERIODS) / f_deck) / a.tmax) * a.tmax
             fields = {"HEADER": setup.header, "NETLIST": setup.netlist, "CORE": core,
                       "STDCELLS": setup.stdcells, "FRAME": frame, "SAVE": save,
                       "STEPS": int(20 * tstop / a.tmax), "TMAX": a.tmax,
-                      "TSTOP": f"{tstop:.6e}", "RAW": f"phases_{n}.raw"}
+                      "TSTOP": f"{tstop:.6e}", "RAW": f"phases_{n}.raw",
+                      "VH": f"{vdd / 2:.4f}", "TARM": f"{T_RSTB + 2 / f_deck:.4e}",
+                      "TEARLY": f"{T_RSTB + (EARLY_PERIODS + BURST_PERIODS) / f_deck:.4e}",
+                      "TWO": f"{2 / f_deck:.4e}", "TAIL": f"{TAIL_PERIODS / f_deck:.4e}"}
             procs[n] = (time.time(), start_ngspice(setup, "phases.sp", f"phases_{n}", fields))
             if not side:
                 procs[n][1].wait()
                 ends[n] = time.time()
         for n in names:
             try:
-                finish_ngspice(setup, f"phases_{n}", procs[n][1])
+                text = finish_ngspice(setup, f"phases_{n}", procs[n][1])
                 figs[n]["sim_seconds"] = round(ends.get(n, time.time()) - procs[n][0], 1)
                 d = read_raw(setup.workdir / f"phases_{n}.raw")
-                if d["time"][-1] < tstops[n] * 0.999:
+                if re.search(r"condition met: stop\s+after", text):
                     raise RuntimeError(f"main run stopped at {d['time'][-1] * 1e9:.2f} ns "
                                        "(step limit)")
+                figs[n]["sim_ns"] = round(float(d["time"][-1]) * 1e9, 2)
                 figs[n].update(measure(d, vdd, lambda m: log(f"{n} MHz: {m}")))
                 f_main = figs[n]["f_ring_mhz"] * 1e6
                 if abs(f_main / TARGETS[n]["f"] - 1) > TOL_MAIN:
@@ -548,7 +578,7 @@ def main():
 def per_freq(key, n):
     """A figure's name for target n: the frequency before the unit (spacing_error_400_ps,
     f_ring_400_mhz), or after the name where it has none (band_code_400)."""
-    for unit in ("_ps", "_mhz", "_v", "_seconds"):
+    for unit in ("_ps", "_mhz", "_v", "_seconds", "_ns"):
         if key.endswith(unit):
             return key[:-len(unit)] + f"_{n}" + unit
     return f"{key}_{n}"
@@ -568,6 +598,16 @@ def measure(d, vdd, log):
 
     moves = np.nonzero(np.diff(mux0) != 0)[0]
     steps = [(t[i + 1], mux0[i], mux0[i + 1]) for i in moves if t[i] > T_RSTB]
+    # the burst the figures take: the first whose seventh move comes at or after
+    # T_RSTB + (EARLY_PERIODS + BURST_PERIODS) T (the deck's stop uses the same rule)
+    r0 = ring_edges(d, vdd, True)[0]
+    t_est = float(np.mean(np.diff(r0[r0 > T_RSTB])))
+    t_early = T_RSTB + (EARLY_PERIODS + BURST_PERIODS) * t_est
+    rest = (steps[0][0], steps[0][1]) if steps else (t[-1], 0)  # MUX0's rest after reset
+    while len(steps) >= 7 and steps[6][0] < t_early:
+        log(f"MUX0's burst from {steps[0][0] * 1e9:.2f} ns starts before T_RSTB + "
+            f"{EARLY_PERIODS} periods: the next burst is taken")
+        steps = steps[7:]
     seq = [s[1] for s in steps[:1]] + [s[2] for s in steps]
     log("MUX0 after reset: " + " -> ".join(f"ph{p}" for p in seq) +
         (f" (moves at {', '.join(f'{s[0] * 1e9:.2f}' for s in steps)} ns)" if steps else ""))
@@ -616,15 +656,22 @@ def measure(d, vdd, log):
             out["ring_periods"] = len(r_rows)
             out["ring_sem_ps"] = float(r_sem * 1e12)
             out["f_ring_mhz"] = float(1 / T / 1e6)
-            # the static pattern with MUX0 resting on ph0 (k = 0's state), for the record
-            st = static_spacings(edges, T_RSTB, t_first - T)
-            if len(st) < 4:
-                raise RuntimeError(f"only {len(st)} periods before MUX0 first moves")
-            s_dep = st.mean(axis=0) - st.sum(axis=1).mean() / 8
-            out["spacing_static_error_ps"] = float(np.max(np.abs(s_dep)) * 1e12)
+            # the static pattern with MUX0 resting after reset (k = 0's state), for the
+            # record: between bursts MUX0 rests only about two periods, so only the rest
+            # after reset counts; a divider whose first count ends early leaves one or two
+            # periods, none in the worst case (then the record is left out, with
+            # static_periods = 0: it is no row's figure)
+            st = static_spacings(edges, T_RSTB, rest[0] - T)
             out["static_periods"] = len(st)
-            log(f"static state (MUX0 on ph{p0}, MUX1 on ph{(p0 + 1) % 8}, {len(st)} periods): "
-                "spacing - T/8 (ps): " + ", ".join(f"{x * 1e12:+.2f}" for x in s_dep))
+            if len(st) == 0:
+                log(f"static state: no whole period before MUX0 first moves "
+                    f"({rest[0] * 1e9:.2f} ns): spacing_static_error not measured")
+            else:
+                s_dep = st.mean(axis=0) - st.sum(axis=1).mean() / 8
+                out["spacing_static_error_ps"] = float(np.max(np.abs(s_dep)) * 1e12)
+                log(f"static state (MUX0 on ph{rest[1]}, MUX1 on ph{(rest[1] + 1) % 8}, "
+                    f"{len(st)} periods): spacing - T/8 (ps): "
+                    + ", ".join(f"{x * 1e12:+.2f}" for x in s_dep))
             # the clk_sw periods while MUX0 steps: T + T/8 each, for the record
             cs = crossings(t, d["v(xpll.clk_sw)"], vdd / 2)
             cs = cs[(cs > t_first - 2 * T) & (cs < t_last + 2 * T)]

@@ -21,11 +21,36 @@ drumbeat-ring phases bench: pll_core open loop at 800 or 400 MHz, the eight phas
 .include @FRAME@
 .options method=trap klu
 .save @SAVE@
+* The run ends a little after MUX0 completes a burst of seven moves that starts late enough
+* for the static record (benches/phases.py, EARLY_PERIODS): after reset that is the first
+* burst, ph0 -> ... -> ph7 (its last move to Gray code a2 a1 a0 = 100), unless the divider's
+* first count ended early (MUX0 reaches ph7 before @TEARLY@ s); then the next burst,
+* ph7 -> ph0 -> ... -> ph6 (a2 a1 a0 = 101), about N + 7/8 periods later. The run ends @TAIL@ s
+* after the burst's last move, when that phase's first used rising and falling edges have
+* come. TSTOP leaves room for a first count that ends a whole count late; the step limit
+* (stop after) bounds the run in every case.
 .control
 set num_threads=1
 set filetype=binary
 stop after @STEPS@
+stop when v(xpll.xsel.a2) > @VH@ when v(xpll.xsel.a1) < @VH@ when v(xpll.xsel.a0) < @VH@ when time > @TARM@
 tran @TMAX@ @TSTOP@ 0 @TMAX@
+let tnow = time[length(time) - 1]
+if tnow < @TEARLY@
+  let tarm = tnow + @TWO@
+  delete all
+  stop after @STEPS@
+  stop when v(xpll.xsel.a2) > @VH@ when v(xpll.xsel.a1) < @VH@ when v(xpll.xsel.a0) > @VH@ when time > $&tarm
+  resume
+  let tnow = time[length(time) - 1]
+end
+if tnow < @TSTOP@ * 0.999
+  let tend = tnow + @TAIL@
+  delete all
+  stop after @STEPS@
+  stop when time > $&tend
+  resume
+end
 write @RAW@ @SAVE@
 .endc
 .end
