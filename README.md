@@ -57,12 +57,12 @@ the others at tt, ss and ff without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °
 | least overlap of adjacent bands (%) | ≥ 5 | 12.60 | 6.73 | 18.33 | ring |
 | frequency from two starts, worst difference (%) | ≤ 0.2 (own) | 0.032 | not read | 0.004 | ring (R1) |
 | ring + replica power at 800 MHz (mW) | none | 3.76 | 3.77 | 3.83 | ring |
-| phase spacing at the selector's inputs, 800 / 400 MHz, under mismatch (ps) | ≤ 10 | 9.36 (29 of 30) / **13.95** (not met; mean 7.72) | | | phases (transistors; the selector changing under these runs) |
-| the same without mismatch, 800 / 400 MHz (ps) | ≤ 10 (own) | 4.90 / 0.57 | 3.60 / 0.12 | 0.24 / 0.10 | phases |
+| phase spacing at the selector's inputs, 800 / 400 MHz, under mismatch (ps) | ≤ 10 | 9.36 (29 of 30) / **13.95** (not met after three attempts; mean 7.72) | | | phases (transistors; before the selector's last mend) |
+| the same without mismatch, 800 / 400 MHz (ps) | ≤ 10 (own) | 4.44 / 0.57 | 3.60 / 0.12 | 0.24 / 0.10 | phases (ss and ff before the selector's last mend) |
 | divided periods off (N + k/8), k = 0..7 near 400 and 800 MHz | 0 | 0 | 0 | 0 | divider (transistors) |
-| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 535.3 | 513.6 | 557.9 | divider |
+| narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 551.0 | 525.3 | 576.3 | divider |
 | runs from the selector's dead pairs not dividing right in the third period | 0 (own) | 0 | 0 | 0 | divider (R3) |
-| cold: periods off / dead-pair runs / narrowest pulse (ps), 15 + 7/8 | 0 / 0 / ≥ 250 (own) | | 0 / 0 / 416.3 | | divider, case cold at ss |
+| cold: periods off / dead-pair runs / narrowest pulse (ps), 15 + 7/8 | 0 / 0 / ≥ 250 (own) | | 0 / 0 / 446.0 | | divider, case cold at ss |
 | reference spur at lock (dBc) | ≤ -35 | -68.2 | -69.6 | -65.4 | pump (transistors) |
 | static phase error of PFD and pump, without mismatch (ps) | ±150 (own) | -1.51 | -0.49 | -4.69 | pump |
 | hot, vctrl 0.66 V: worst of nominal and 30 samples (ps) | ≤ 150 (own) | | | 47.8 (nominal -21.6) | pump, hot case at ff |
@@ -74,15 +74,15 @@ the others at tt, ss and ff without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °
 | ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.006 | 0.014 | 0.011 | loop (R1) |
 | lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | lockdet (transistors, F6) |
 | lock window, fb leading / lagging (ps) | ≥ 250 (own) | 422 / 431 | 593 / 616 | 299 / 312 | lockdet |
-| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 533 | 0 / 488 | 0 / 581 | f1 (transistors, F1) |
+| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 533 | 0 / 499 | 0 / 581 | f1 (transistors, F1; tt and ff before the selector's last mend) |
 | counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | counter (transistors, F5) |
-| phase margin, least over the 65 ratios (deg) | ≥ 55 | 61.13 | 64.11 | 57.00 | **model** (bench model) |
-| unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.702 .. 2.039 | 1.610 .. 1.878 | 1.791 .. 2.152 | **model** |
-| lock from preset codes, worst ratio and start (µs) | ≤ 3 | 0.90 | 1.28 | 0.959 | **model** (R9's starts) |
+| phase margin, least over the 65 ratios (deg) | ≥ 55 | 61.47 | 64.27 | 57.40 | **model** (bench model) |
+| unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.791 .. 2.148 | 1.710 .. 1.996 | 1.860 .. 2.238 | **model** |
+| lock from preset codes, worst ratio and start (µs) | ≤ 3 | 0.92 | 1.30 | 0.68 | **model** (R9's starts) |
 | relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.81 | **1.09** (not met) | 0.59 | **model** (R6, R23) |
-| integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **98.99** | **83.49** | **99.07** (not met) | **model** (the ring's bias lines nearly all of it) |
-| fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -44.27 | not measured (a delays sample's divider failed) | -42.90 | **model** (5 samples of per-phase delays) |
-| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | **34.84** | 7.92 | **37.55** (not met) | loop (runs settle and ten against the model) |
+| integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **95.64** | **80.39** | **96.37** (not met) | **model** (the ring's bias lines nearly all of it) |
+| fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -43.79 | -42.94 | -43.05 | **model** (5 samples of per-phase delays) |
+| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | 12.76 | 4.84 | 11.47 | loop (runs settle and ten against the model; before the selector's last mend) |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record. The
 whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
@@ -94,23 +94,28 @@ CI-6; not run again since). Each bench's time per corner is in docs/cost.md. The
 30-sample row (static error under mismatch) was not run by hand on these circuits.
 
 Tight points, met: the ring's lowest frequency at ff is 4.8% under 400 MHz; the band overlap at
-ss is 6.73% against 5; at ss, 1.71 V, -40 °C the selector's advance path ends 18 ps after ph(p)
-falls and the period is right only through the tree's lag (docs/failures.md); `make
-divider-crossings` (tt, ss and ff transistors at 1.71 and 1.89 V, -40 and 125 °C, 15 + 7/8 near
-800 MHz and 8 + 7/8 near 400 MHz, from dead pairs; a run by hand of 2026-12-23, 1,871 CPU-s)
-divides right in all 24 cases, narrowest clk_sw pulse 416.3 ps, advance margin -18.5 ps at ss,
-1.71 V, -40 °C and at least 32.6 ps elsewhere. In one
-mismatch sample at ss (the model bench's per-phase delays, sample 3) the divider stops
-advancing (signoff/pending, divider-mismatch-ss).
+ss is 6.73% against 5; at ss, 1.71 V, -40 °C the selector's advance path ends 23.8 ps before
+ph(p) falls (docs/failures.md). `make divider-crossings` (tt, ss and ff transistors at 1.71
+and 1.89 V, -40 and 125 °C, 15 + 7/8 near 800 MHz and 8 + 7/8 near 400 MHz, from dead pairs; a
+run by hand of 2026-12-23 on the mended selector, 2,530 CPU-s) divides right in all 24 cases,
+narrowest clk_sw pulse 446.0 ps, advance margin 23.8 ps at ss, 1.71 V, -40 °C and at least
+59.0 ps elsewhere. The kit's mismatch sample 3 at ss, which stopped the divider before the
+selector's last mend, divides right (benches/phase_delays.py at ss, 2026-12-23).
+
+The selector's last mend (2026-12-23) came after the runs of the loop bench, the ring bench,
+the phases bench's 30 samples and its ss and ff rows, F1 at tt and ff and the counter at tt;
+those rows' figures are from before it. CI's run on this commit (docs/cost.md) gives every row
+again.
 
 Not met (signoff/pending, with the reasons): the relock at ss (the filter's zero moving with
 R C1, design review R11); the jitter at every corner: the ring's bias lines vbp and vbn (the
 replica's swing reference and its vbn diode, small devices whose flicker the ring turns into
 frequency at 1.6-2.7 GHz/V) give L(1 MHz) near -68 dBc/Hz, where the ring's own devices give
--95.6 dBc/Hz and 4 ps; a circuit fix in the replica is needed; the phase spacing at 400 MHz
-under mismatch (the ring's input pair's offset, in part); and the model's agreement with the
-transistors at tt and ff, which fell once vctrl's capacitance besides C1 fell from C1/23 to
-C1/40 with the preset's mend. The model's assumptions are in model/README.md.
+-95.6 dBc/Hz and 4 ps; a circuit fix in the replica is needed; and the phase spacing at 400 MHz
+under mismatch, after three recorded attempts (the ring's input pair's offset and the phase
+buffers' own spread; the larger pair needs buffers whose delay the selector's cold timing can
+take). The model's assumptions are in model/README.md; since the pump's charge share with
+vctrl free is in it, the pump table is code 9 (model/README.md).
 
 Not built yet, and so not measured: the logic and its flow, the drawn ring. signoff/pending
 lists each, with its reason.

@@ -485,9 +485,45 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   successor logic, MUX1's and the sequencer's master input switches and the load AOI22s' p
   stacks upsized. The divider divides right at tt, ss and ff, at the cold crossing and at the
   24 crossings of `make divider-crossings` (2026-12-23), but at ss, 1.71 V, -40 °C the
-  advance path ends 18 ps after ph(p) falls and holds only through the tree's lag, and in one
-  mismatch sample at ss (the model bench's per-phase delays, sample 3) the divider stops at
-  ph4 (signoff/pending, divider-mismatch-ss).
+  advance path ended 18 ps after ph(p) fell and held only through the tree's lag, and in one
+  mismatch sample at ss (the model bench's per-phase delays, sample 3) the divider stopped at
+  ph4.
+- **No advance-path margin at ss, 1.71 V, -40 °C (-18.5 ps).** MUX0's tree passes a rising
+  phase edge slowly there (25-75 % in about 400 ps: the regular n halves stop well below
+  vdd/2, the ss p halves are weak cold), and y0 is the AND's last input. Fix: the tree's n
+  halves and the AND's y0 device as low-threshold fets (nfet_01v8_lvt): +24 ps cold, +50 ps at
+  ss. The earlier g then met MUX0's minimum master switch before MUX1's step was in it (F1 at
+  ss lost five advances): MUX0's flops' master input switches at twice minimum. A level
+  restorer on y0 (the tree could not pull y0 down against it) and a low-trip buffer pair on y0
+  into the AND (two more gate delays than it saved) did not help. Now +23.8 ps cold.
+- **The divider stopped advancing under mismatch at ss** (the kit's sample 3, 800 MHz,
+  8 + 7/8): the k-sequencer loaded 4 for k = 7. clk_sw is high for less than half the ring
+  period there (about 480 ps of 1.2 ns), tc comes about 320 ps after clk_sw's rise, and the
+  load AOI22s (n stack 0.64 µm) took about 190 ps to pass it, so two of the three bits missed
+  the sequencer's masters. Fix: the load AOI22s' n stack at 1.26 µm.
+
+### counter
+- **N = 16 divided by 8 at 1 GHz, ss, 1.71 V, -40 °C.** After the reload to 16, bit 3's
+  borrow (b2 -> b3 -> x3) came late and 16 stepped to 7. Fix: the borrow NOR Xb3's p stack
+  from 1.26 to 2.0 µm: every N right at 1 GHz there, and at ss and ff.
+
+### model (the row model_agreement)
+- **The model missed the transistors by 34.6 / 7.9 / 37.6 % at tt / ss / ff** (limit 20)
+  after the junction areas and the preset's mend. The pump steers its current between out and
+  vbuf (a buffer holds vbuf at out); while a side conducts, its steered node rides on vctrl and
+  leaves with its charge when the pulse ends, and the buffer, carrying the other side's whole
+  dump current, lets vbuf stand up to 0.2 V off vctrl. With vctrl held (the model's DC sweeps
+  and PFD runs) neither shows; with vctrl free a pulse leaves about a fifth less charge. The
+  preset's mend took the other capacitance on vctrl from about 1 pF to 0.62 pF, so vctrl moves
+  1.6 times as far in a pulse and the loss grew with it. Second, the pump's enable transient:
+  cp_en's rise pulls the bias lines and the current overshoots by about 30 % near 20 ns, where
+  the runs' first comparisons fall. Fix: loop_parts measures each side's charge loss per volt
+  of vctrl's move with vctrl free (C_sw: 185 / 217 fF up / dn at tt) and the enable transient;
+  the model puts C_sw on the node while a side conducts, the transient from the closing
+  instant, and s_q = C2 / (C2 + C_sw) in the open loop: 12.76 / 4.84 / 11.47 %.
+- **The pump table was set from the DC current.** With s_q about 0.76 the loop had 0.76 of the
+  gain code 6 was chosen for: the model's phase margin at ff fell to 53.7° (limit 55) and fc
+  to 1.3-1.7 MHz. Fix: the table at code 9 (fc = Icp s_q R Kvco / (2 pi N) = 2 MHz).
 
 ## The parked preset's leak at ff, 1.89 V, 125 °C (static phase error)
 
@@ -530,7 +566,25 @@ The second attempt cut each bench's work per figure (docs/cost.md). What did not
   10 ps at 400 MHz (worst 13.95 ps). In seeds 15, 19 and 26 the ring alone gives 10.6-12.6 ps
   (an ideal follower of both sides' mean), most likely the ring's input pair (5/0.15 µm):
   its offset moves both outputs' switching alike and converts to time through an input slope
-  that halves at 400 MHz. Not yet run to 30 samples: the pair at 10/0.3 µm with the bank's
-  fixed pad cut to give the load back (one sample: seed 19 10.98 to 8.93 ps), and the buffers'
-  second inverter and keepers at four times their area (their delay spread about 1.5 ps σ
-  against 2.0, estimated from paired samples).
+  that halves at 400 MHz.
+- **Attempt 3: the buffers' second inverter and keepers at l = 0.3 µm, four times their area**
+  (30 samples at tt, 2026-12-23): 400 MHz mean 7.72 to 5.71 ps, but seed 21 11.37 ps (400)
+  and 10.07 (800) and seed 26 10.24 ps: the rest is the ring's own share. Left out.
+- **Attempt 2 with attempt 3: the ring's input pair at 10/0.3 µm** (same W/L, four times the
+  area; the bank's 27 fF pad removed, since the pair's gate load is larger than the pad, and
+  the bands move by about a code): 30 samples at tt worst 9.26 ps (800 MHz) and 8.24 ps
+  (400 MHz), the ring's ranges held (overlap at ss 6.73 to 5.63 %), jitter at ss as before
+  (98.9 against 98.7 ps, same snapshot). But the buffers' delay doubled (ring to phase about
+  340 ps at 800 MHz, tt) and their edges into the selector slowed: the divider bench's cold
+  case (ss, 1.71 V, -40 °C) lost advances again (count_errors_cold 2, dead_state_errors_cold
+  1). Left out.
+- **Attempt 2 alone, on attempt 1's buffers:** the divider's cold case holds (advance margin
+  20.9 ps), but seed 9 gives 10.83 ps at 400 MHz (the first 12 samples run: worst 10.83, the
+  others 4.3-8.6 ps). Left out. The row stands at attempt 1's 13.95 ps.
+
+### phases bench
+- **Samples gave no 800 MHz figure.** The main run had a fixed length (reset and N + 8 ring
+  periods), but under mismatch the divider's first count after reset ends up to three periods
+  late (rstb rising near a clk_sw edge) or six early: in CI seeds 13 and 20 gave no figure.
+  Fix: the deck stops a little after MUX0's burst of seven moves, with room for a whole late
+  count, and takes the next burst when the first comes too soon after reset.

@@ -86,9 +86,10 @@ open in signoff/pending under their own rows or the rows they touch. What covers
 
 | fault | covered by | state |
 |---|---|---|
-| divider lost advances at ss, 1.71 V, -40 °C with junction areas | every device's areas and wire loads; selector's successor, MUX1 and sequencer resized; bench divider's cold case (own rows divider_*_cold), `make divider-crossings` | met at tt, ss, ff and the 24 crossings (README); advance path without margin at ss, cold; one mismatch sample at ss fails (signoff/pending) |
+| divider lost advances at ss, 1.71 V, -40 °C with junction areas | every device's areas and wire loads; selector: tree's n halves and y0's AND device low-threshold, master switches and sequencer loads resized; counter's borrow NOR; bench divider's cold case, `make divider-crossings` | met at tt, ss, ff, cold (advance margin 23.8 ps), 24 crossings, mismatch sample 3 at ss (README) |
+| model missed the transistor loop by 35-38 % | loop_parts measures the pump's charge loss with vctrl free (C_sw) and its enable transient; the model carries both; pump table at code 9 | met: model_error_pct 12.76 / 4.84 / 11.47 % (loop bench by hand) |
 | parked preset leaked 0.73 µA into vctrl at ff, 1.89 V, 125 °C | preset's switches between the pair's sources and vctrl; bench pump's hot case, 30 samples (own row static_phase_error_hot) | met: 47.8 ps worst |
-| phase spacing over 10 ps at 400 MHz under mismatch | bench phases at 800 and 400 MHz (own row phase_spacing_400); phase buffers' keepers strengthened | not met: 13.95 ps (signoff/pending) |
+| phase spacing over 10 ps at 400 MHz under mismatch | bench phases at 800 and 400 MHz, every sample measured (own row phase_spacing_400); phase buffers' keepers; attempts 2 and 3 left out (docs/failures.md) | not met: 13.95 ps after three attempts (signoff/pending) |
 
 ## Departures from the plan's wording
 
