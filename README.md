@@ -38,11 +38,11 @@ ring faster. `circuits/pll_core.spice` wires the twelve leaf blocks with the por
 
 ## Results
 
-Every figure below comes from runs by hand on the circuits of this commit (junction areas and
-wire loads on every device, the mended preset, selector, lock detector and phase buffers),
-2026-12-22 and 23, each bench at each corner with the command of its row in "Commands"
-(ngspice 45, one thread a run; run folders under build/, not committed), as named in the last
-column; CI's own run is in docs/cost.md. Figures come from the schematics (transistors; no
+Every figure below comes from runs on the circuits of this commit (junction areas and wire
+loads on every device, the mended preset, selector, lock detector and phase buffers),
+2026-12-22 and 23: runs by hand of each bench at each corner with the command of its row in
+"Commands", or CI's run CI-11 where a row says so (docs/cost.md) (ngspice 45, one thread a run;
+run folders under build/, not committed), as named in the last column. Figures come from the schematics (transistors; no
 layout yet), except where a row says that a bench model stands in, and the rows marked
 **model**: the phase-domain model on a plant that the model bench measured at that corner on
 transistors (model/README.md). "Limit" is the specification's, or the project's own row where
@@ -57,8 +57,8 @@ the others at tt, ss and ff without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °
 | least overlap of adjacent bands (%) | ≥ 5 | 12.60 | 6.73 | 18.33 | ring |
 | frequency from two starts, worst difference (%) | ≤ 0.2 (own) | 0.032 | not read | 0.004 | ring (R1) |
 | ring + replica power at 800 MHz (mW) | none | 3.76 | 3.77 | 3.83 | ring |
-| phase spacing at the selector's inputs, 800 / 400 MHz, under mismatch (ps) | ≤ 10 | 9.36 (29 of 30) / **13.95** (not met after three attempts; mean 7.72) | | | phases (transistors; before the selector's last mend) |
-| the same without mismatch, 800 / 400 MHz (ps) | ≤ 10 (own) | 4.44 / 0.57 | 3.60 / 0.12 | 0.24 / 0.10 | phases (ss and ff before the selector's last mend) |
+| phase spacing at the selector's inputs, 800 / 400 MHz, under mismatch (ps) | ≤ 10 | **11.11** / **13.99** (not met after three attempts; means 5.74 / 7.72) | | | phases (transistors; CI-11) |
+| the same without mismatch, 800 / 400 MHz (ps) | ≤ 10 (own) | 4.44 / 0.57 | 3.68 / 0.13 | 0.23 / 0.10 | phases (ss and ff: CI-11) |
 | divided periods off (N + k/8), k = 0..7 near 400 and 800 MHz | 0 | 0 | 0 | 0 | divider (transistors) |
 | narrowest clk_sw pulse while the selector advances (ps) | ≥ 250 | 551.0 | 525.3 | 576.3 | divider |
 | runs from the selector's dead pairs not dividing right in the third period | 0 (own) | 0 | 0 | 0 | divider (R3) |
@@ -66,15 +66,15 @@ the others at tt, ss and ff without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °
 | reference spur at lock (dBc) | ≤ -35 | -68.2 | -69.6 | -65.4 | pump (transistors) |
 | static phase error of PFD and pump, without mismatch (ps) | ±150 (own) | -1.51 | -0.49 | -4.69 | pump |
 | hot, vctrl 0.66 V: worst of nominal and 30 samples (ps) | ≤ 150 (own) | | | 47.8 (nominal -21.6) | pump, hot case at ff |
-| lock from preset codes, 1 ns of phase error, to 50 ps (µs) | ≤ 3 | 0.774 | 0.774 | 1.114 | loop, run settle (ring and dividers as one fitted bench model, every other block transistors) |
-| static phase error in the closed loop (ps) | ±150 | -2.1 | +7.6 | -15.4 | loop, run settle |
-| power at 800 MHz (mW) | ≤ 14 at tt | 9.88 | (9.08) | (11.45) | loop, run ten (every block transistors) |
+| lock from preset codes, 1 ns of phase error, to 50 ps (µs) | ≤ 3 | 0.754 | 0.774 | 1.114 | loop, run settle (ring and dividers as one fitted bench model, every other block transistors; CI-11) |
+| static phase error in the closed loop (ps) | ±150 | -1.5 | +8.0 | -14.5 | loop, run settle (CI-11) |
+| power at 800 MHz (mW) | ≤ 14 at tt | 9.88 | (9.07) | (11.44) | loop, run ten (every block transistors; CI-11) |
 | ten cycles at 16 + 0 and at 15 + 7/8: count errors / wrong-sign corrections | 0 / 0 (own) | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 | loop, runs ten and ten_frac (transistors, R2) |
 | reference cycles with inlock low, from 32 after lock | 0 (own) | 0 | 0 | 0 | loop, run settle (R8) |
-| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.006 | 0.014 | 0.011 | loop (R1) |
+| ring deck against the ring in pll_core, same vctrl (%) | ≤ 0.2 (own) | 0.008 | 0.028 | 0.011 | loop (R1; CI-11) |
 | lock detector: wrong reads at 0, ±60 ps, ±2 ns | 0 (own) | 0 | 0 | 0 | lockdet (transistors, F6) |
 | lock window, fb leading / lagging (ps) | ≥ 250 (own) | 422 / 431 | 593 / 616 | 299 / 312 | lockdet |
-| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 533 | 0 / 499 | 0 / 581 | f1 (transistors, F1; tt and ff before the selector's last mend) |
+| divider, ideal phases: count errors / narrowest pulse (ps) | 0 / ≥ 250 (own) | 0 / 550 | 0 / 499 | 0 / 603 | f1 (transistors, F1) |
 | counter: count errors / tc width errors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 | counter (transistors, F5) |
 | phase margin, least over the 65 ratios (deg) | ≥ 55 | 61.47 | 64.27 | 57.40 | **model** (bench model) |
 | unity-gain bandwidth over the 65 ratios (MHz) | 1 .. 4 | 1.791 .. 2.148 | 1.710 .. 1.996 | 1.860 .. 2.238 | **model** |
@@ -82,7 +82,7 @@ the others at tt, ss and ff without mismatch (tt 1.80 V 27 °C, ss 1.71 V 125 °
 | relock after a kept 1/8 step, worst (µs) | ≤ 1 | 0.81 | **1.09** (not met) | 0.59 | **model** (R6, R23) |
 | integrated jitter 10 kHz - 25 MHz, integer mode, worst N (ps rms) | ≤ 12 | **95.64** | **80.39** | **96.37** (not met) | **model** (the ring's bias lines nearly all of it) |
 | fractional spur at k = 1, worst N and mismatch sample (dBc) | ≤ -40 (stretch) | -43.79 | -42.94 | -43.05 | **model** (5 samples of per-phase delays) |
-| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | 12.76 | 4.84 | 11.47 | loop (runs settle and ten against the model; before the selector's last mend) |
+| the model against the transistors, phase step: greatest difference (% of the first error) | ≤ 20 | 11.29 | 5.78 | 10.54 | loop (runs settle and ten against the model; CI-11) |
 
 Power is the specification's at tt only; ss and ff are shown in brackets for the record. The
 whole closed loop on transistors (`make loop-full`, about 70 minutes at tt) was last run on the
@@ -102,10 +102,9 @@ narrowest clk_sw pulse 446.0 ps, advance margin 23.8 ps at ss, 1.71 V, -40 °C a
 59.0 ps elsewhere. The kit's mismatch sample 3 at ss, which stopped the divider before the
 selector's last mend, divides right (benches/phase_delays.py at ss, 2026-12-23).
 
-The selector's last mend (2026-12-23) came after the runs of the loop bench, the ring bench,
-the phases bench's 30 samples and its ss and ff rows, F1 at tt and ff and the counter at tt;
-those rows' figures are from before it. CI's run on this commit (docs/cost.md) gives every row
-again.
+The rows marked CI-11 come from CI's run on the commit before this one's documents
+(docs/cost.md), after the selector's last mend; the ring bench's rows came out there as
+above.
 
 Not met (signoff/pending, with the reasons): the relock at ss (the filter's zero moving with
 R C1, design review R11); the jitter at every corner: the ring's bias lines vbp and vbn (the

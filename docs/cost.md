@@ -1,16 +1,50 @@
 # Cost of the benches (design review F8, R7)
 
-## The last CI runs, pinned to 4 cores (2026-12-23)
+## The last CI run, pinned to 4 cores (2026-12-23)
 
 `taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME and CI=true, on this
 machine (8 cores, four of them given to CI; signoff's default -j, the affinity mask's 4).
+
+**CI-11**, commit 1664ca6 (06:39-07:55 UTC): 4,569 s (76.2 minutes, within the 90 that a 4-core
+run is allowed), **286.4 CPU-minutes** (282.6 user + 3.9 system), exit 0: SIGNOFF OPEN, the
+spec check OPEN (36 of 46 items passed in 3,756 s, every other one in signoff/pending), the
+faults check PASS (both faults caught, 765 s), the lock check PASS. Its CPU time is over both
+budgets (signoff/pending, ci-cpu); it grew from CI-10a's 240.0 with the phases bench's longer
+runs (each sample now waits for the divider's first burst of moves, which comes late in most
+samples) and the model's pump measurements with vctrl free (loop_parts, in the model and loop
+benches at each corner).
+
+Each bench's wall time per corner in CI-11, from its run folder's header to its last output,
+with three other benches beside it on 4 cores (seconds; the 30 samples at tt: range and mean):
+
+| bench | bound (min) | tt | ss | ff | 30 samples at tt |
+|---|---|---|---|---|---|
+| ring | 30 | 204 | 277 | 365 | |
+| phases | 30 | 129 | 110 | 129 | 65-212 (mean 129; 800 and 400 MHz a sample) |
+| divider | 45 | 239 | 296 (with the cold case) | 313 | |
+| pump | 30 | 115 | 112 | 271 (with the hot case) | 13-46 (mean 21) |
+| model | 45 | 779 | 819 | 1,802 | |
+| loop | 60 | 879 | 796 | 1,111 | |
+| lockdet | 30 | 229 | 177 | 147 | |
+| f1 | 40 | 217 | 212 | 314 | |
+| counter | 30 | 155 | 173 | 127 | |
+
+CPU-minutes at each bench's slowest corner: as under CI-10a below, but for loop_parts (in the
+model and loop benches), which now takes about 0.6 CPU-minutes more (51 against 18 CPU-s at tt,
+a run by hand of 2026-12-23), so about 9.4 for the model bench at ff and 15.8 for the loop bench
+at ff (estimates: those sums, not new measurements), against bounds of 45 and 60; and a phases
+sample, 1.4-2.2 (85-133 CPU-s in the runs by hand of 2026-12-23), against 30. Every bound holds
+at least 1.5 times its bench's CPU-minutes.
+
+## CI-10a and CI-10b (2026-12-23, commits abdf638 and 8dcab6e)
 
 - **CI-10a**, commit abdf638: 3,857 s (64.3 minutes, within the 90 that a 4-core run is
   allowed), **240.0 CPU-minutes** (236.6 user + 3.4 system), SIGNOFF FAIL: the spec check
   OPEN (35 of 46 items passed, every other one pending), but the fault cp_nmos_reference_fingers
   was not caught: under it the pump bench at ss exited 1 (its zero-charge search met three
   cycles that did not rise, far from the zero), and a crash is no catch. Mended in 8dcab6e.
-- **CI-10b**, commit 8dcab6e: see below, once it has run.
+- **CI-10b**, commit 8dcab6e: its spec check ended OPEN at 4,001 s (35 of 46 items); the session
+  ended before its faults check, so its verdict is not known.
 
 Each bench's wall time per corner in CI-10a, from its run folder's header to its last output,
 with three other benches beside it on 4 cores (seconds; the 30 samples at tt: range and mean):
