@@ -145,6 +145,8 @@ from corner import Corner  # noqa: E402
 from pump import Spice, integral, kit_cells  # noqa: E402
 from run_deck import instances, pll_core_less  # noqa: E402
 from waveforms import crossings, read_raw  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import drumbeat_model as dm  # noqa: E402
 
 CODES = range(16)          # the pump's DAC: Icp = 12.5 uA (code + 1)
 V_EDGE = 0.25              # the grid's first point; its last is vdd - V_EDGE
@@ -509,9 +511,8 @@ def free_node(sub, stdcells, core, ports, vdd, code, pump, pfd, skew, note):
     t, vc, th = d["time"], d["v(vctrl)"], vdd / 2
     pv = np.array(pump["v"])
     i_up, i_dn = np.array(pump["iup"][code]), np.array(pump["idn"][code])
-    qz = sorted(pfd["q_zero_c"].items())
-    q_extra = [q - (np.interp(v, pv, i_up) - np.interp(v, pv, i_dn)) * pfd["min_pulse_s"]
-               for v, q in qz]
+    v_extra, q_extra = dm.zero_offset_extra(pv, i_up, i_dn, pfd["min_pulse_s"],
+                                            pfd["q_zero_c"])
     out = {}
     for k, side in enumerate(("up", "dn")):
         a, b = T_REF0 + k * TREF - T_PRE, T_REF0 + (k + 1) * TREF - T_PRE
@@ -528,7 +529,7 @@ def free_node(sub, stdcells, core, ports, vdd, code, pump, pfd, skew, note):
             q_dc += sign * integral(t, np.interp(vc, pv, i_s), ra, fa)
         t0, t1 = on[side][0], max(on["up"][1], on["dn"][1])
         v0, v1 = float(np.interp(t0, t, vc)), float(np.interp(t1, t, vc))
-        q_dc += float(np.interp(v1, [v for v, _ in qz], q_extra))
+        q_dc += float(np.interp(v1, v_extra, q_extra))
         if abs(v1 - v0) < 1e-3:
             raise RuntimeError(f"{what}: vctrl moved only {(v1 - v0) * 1e3:.2f} mV")
         out[side] = (q_dc - q) / (v1 - v0)

@@ -72,6 +72,15 @@ PUMP_TABLE = [9] * 32
 
 
 # ------------------------------------------------------------------------------- the plant
+def zero_offset_extra(pv, i_up, i_dn, t_rst, q_zero):
+    """The charge a zero-offset cycle delivers beyond (I_up - I_dn) t_rst at each vctrl of
+    q_zero ({vctrl: charge}): the switches' injection and sharing. Returns (the vctrl points
+    in order, the extra charges), with I_up and I_dn read from the DC sweep (pv, i_up, i_dn)."""
+    qv = sorted((float(v), float(q)) for v, q in q_zero.items())
+    return ([v for v, _ in qv],
+            [q - (np.interp(v, pv, i_up) - np.interp(v, pv, i_dn)) * t_rst for v, q in qv])
+
+
 class Table:
     """y(x) on an even grid, read by straight lines (fast scalar lookups for the loop)."""
 
@@ -125,11 +134,9 @@ class Plant:
         qz = d["pfd"].get("q_zero_c") or {}
         qcode = int(d["pfd"]["code"])
         if qz:
-            qv = sorted((float(v), float(q)) for v, q in qz.items())
-            xs = np.array([v for v, _ in qv])
-            extra = [q - (np.interp(v, self.pv, self.iup_meas[qcode]) -
-                          np.interp(v, self.pv, self.idn_meas[qcode])) * self.t_rst
-                     for v, q in qv]
+            xs, extra = zero_offset_extra(self.pv, self.iup_meas[qcode], self.idn_meas[qcode],
+                                          self.t_rst, qz)
+            xs = np.array(xs)
             self.q_extra = Table(xs, extra, 200) if len(xs) > 1 else (lambda v, q=extra[0]: q)
         else:
             self.q_extra = lambda v: 0.0
