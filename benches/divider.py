@@ -842,4 +842,6 @@ def main():
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report()
     main()

@@ -1695,4 +1695,6 @@ def full_run(setup, args, figures, log):
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report()
     main()

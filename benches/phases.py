@@ -681,4 +681,6 @@ def measure(d, vdd, log):
 
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report()
     main()

@@ -339,4 +339,6 @@ def join_lockdet(figs):
     return err
 
 if __name__ == "__main__":
+    import cpu_time
+    cpu_time.report()
     main()
