@@ -2,39 +2,49 @@
 
 ## The last CI run, pinned to 4 cores (2026-12-23)
 
-`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME and CI=true, on this
-machine (8 cores, four of them given to CI; signoff's default -j, the affinity mask's 4).
+`d=$(mktemp -d) && git clone -q . "$d/main" && cp -r ../shared "$d/shared" && cd "$d/main" &&
+HOME=$(mktemp -d) CI=true taskset -c 0-3 bash .ci/run` on this machine (8 cores, four of them
+given to CI; signoff's default -j, the affinity mask's 4).
 
-**CI-11**, commit 1664ca6 (06:39-07:55 UTC): 4,569 s (76.2 minutes, within the 90 that a 4-core
-run is allowed), **286.4 CPU-minutes** (282.6 user + 3.9 system), exit 0: SIGNOFF OPEN, the
-spec check OPEN (36 of 46 items passed in 3,756 s, every other one in signoff/pending), the
-faults check PASS (both faults caught, 765 s), the lock check PASS. Its CPU time is over both
-budgets (signoff/pending, ci-cpu); it grew from CI-10a's 240.0 with the phases bench's longer
-runs (each sample now waits for the divider's first burst of moves, which comes late in most
-samples) and the model's pump measurements with vctrl free (loop_parts, in the model and loop
-benches at each corner).
+**CI-12**, commit 8edd76d (08:00-09:09 UTC): 4,129 s (68.8 minutes, within the 90 that a 4-core
+run is allowed), **262.2 CPU-minutes** (258.5 user + 3.6 system), exit 0: SIGNOFF OPEN, the spec
+check OPEN (36 of 46 items passed in 3,452 s, every other one in signoff/pending), the faults
+check PASS (both faults caught, 658 s), the lock check PASS. The benches' own CPU time
+(bench_cpu_minutes, each bench's last line: its process and the ngspice processes it waited
+for) adds up to 227.8 CPU-minutes for the spec check's 87 runs: phases 67.2 (30 samples and
+three corners), loop 46.7, model 34.5, divider 23.8, pump 14.3, f1 13.7, ring 11.0, counter
+10.5, lockdet 6.2. CI's CPU time is over both budgets, 120 CPU-minutes for the analog benches
+and 170 with everything built (signoff/pending, ci-cpu): on a 2-core machine it would take
+about two and a quarter hours.
 
-Each bench's wall time per corner in CI-11, from its run folder's header to its last output,
-with three other benches beside it on 4 cores (seconds; the 30 samples at tt: range and mean):
+Each bench's wall time and CPU-minutes per corner in CI-12 (wall: from its run folder's header
+to its last output, with three other benches beside it on 4 cores; CPU: the bench's own
+bench_cpu_minutes), its `minutes` bound, and the bound against 1.5 times the CPU-minutes at
+its slowest corner:
 
-| bench | bound (min) | tt | ss | ff | 30 samples at tt |
-|---|---|---|---|---|---|
-| ring | 30 | 204 | 277 | 365 | |
-| phases | 30 | 129 | 110 | 129 | 65-212 (mean 129; 800 and 400 MHz a sample) |
-| divider | 45 | 239 | 296 (with the cold case) | 313 | |
-| pump | 30 | 115 | 112 | 271 (with the hot case) | 13-46 (mean 21) |
-| model | 45 | 779 | 819 | 1,802 | |
-| loop | 60 | 879 | 796 | 1,111 | |
-| lockdet | 30 | 229 | 177 | 147 | |
-| f1 | 40 | 217 | 212 | 314 | |
-| counter | 30 | 155 | 173 | 127 | |
+| bench | bound (min) | tt | ss | ff | 30 samples at tt | 1.5 x slowest |
+|---|---|---|---|---|---|---|
+| ring | 30 | 189 s, 3.06 | 299 s, 3.68 | 360 s, 4.25 | | 6.4 |
+| phases | 30 | 132 s, 1.72 | 109 s, 1.65 | 75 s, 1.73 | 56-237 s (mean 120), 1.49-2.89 | 4.3 |
+| divider | 45 | 376 s, 7.11 | 390 s, 7.13 | 451 s, 9.56 | | 14.3 |
+| pump | 30 | 130 s, 0.93 | 109 s, 0.92 | 217 s, 2.98 | 14-27 s (mean 19), 0.25-0.38 | 4.5 |
+| model | 45 | 670 s, 9.58 | 734 s, 10.22 | 1,282 s, 14.70 | | 22.1 |
+| loop | 60 | 636 s, 14.19 | 608 s, 12.48 | 939 s, 20.03 | | 30.0 |
+| lockdet | 30 | 157 s, 1.90 | 132 s, 2.19 | 115 s, 2.09 | | 3.3 |
+| f1 | 40 | 294 s, 4.53 | 288 s, 4.28 | 261 s, 4.88 | | 7.3 |
+| counter | 30 | 192 s, 3.54 | 158 s, 3.19 | 172 s, 3.76 | | 5.6 |
 
-CPU-minutes at each bench's slowest corner: as under CI-10a below, but for loop_parts (in the
-model and loop benches), which now takes about 0.6 CPU-minutes more (51 against 18 CPU-s at tt,
-a run by hand of 2026-12-23), so about 9.4 for the model bench at ff and 15.8 for the loop bench
-at ff (estimates: those sums, not new measurements), against bounds of 45 and 60; and a phases
-sample, 1.4-2.2 (85-133 CPU-s in the runs by hand of 2026-12-23), against 30. Every bound holds
-at least 1.5 times its bench's CPU-minutes.
+Every bound holds at least 1.5 times its bench's CPU-minutes at its slowest corner.
+
+**CI-11**, commit 1664ca6 (the same circuits and benches but for the CPU line and the model's
+shared function): 4,569 s, 286.4 CPU-minutes (282.6 user + 3.9 system), exit 0, SIGNOFF OPEN
+(spec 36 of 46, faults PASS in 765 s). It grew from CI-10a's 240.0 with the phases bench's
+longer runs (each sample now waits for the divider's first burst of moves, which comes late in
+most samples) and the model's pump measurements with vctrl free (loop_parts, in the model and
+loop benches at each corner). Its wall times per corner: ring 204 / 277 / 365 s, phases
+129 / 110 / 129, divider 239 / 296 / 313, pump 115 / 112 / 271, model 779 / 819 / 1,802, loop
+879 / 796 / 1,111, lockdet 229 / 177 / 147, f1 217 / 212 / 314, counter 155 / 173 / 127 (tt / ss
+/ ff); it printed no CPU time per bench.
 
 ## CI-10a and CI-10b (2026-12-23, commits abdf638 and 8dcab6e)
 
